@@ -1,0 +1,41 @@
+CARGO ?= cargo
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+IROLAY := target/release/irolay
+CASES := tests/cases/primitives.toml
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all setup crate primitives twins check-rings unit signoff test clean
+
+all: setup primitives twins signoff
+
+setup: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+crate:
+	$(CARGO) build --release --locked
+
+primitives: crate
+	$(IROLAY) build primitives --cases $(CASES) --out build
+
+twins:
+	klayout -zz -r flows/pcell_twins.py -rd cases=$(CASES) -rd out=build/twins
+
+check-rings: primitives
+	$(IROLAY) check-rings build/gds/*.gds
+
+unit: setup
+	$(CARGO) test --release --locked
+	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+
+test: unit check-rings signoff
+
+clean:
+	rm -rf build target

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of the phase injector was reviewed twice before any of the injector was built. Each row
+below holds a case that was shown to fail, the fix taken into the plan and the test or run that
+covers it in the project. Rows 1 to 10 come from the first review, rows 11 and 12 from the second.
+The injector, its benches and its sizing code are not built yet, so no row is covered by a run of
+the injector today; the column says which test or run will cover it and what stands in the
+meantime.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - A C-V probe with the sg13_hv_pmos pins out of the kit's order (d g s b), gate on INJ at
+       1.0 V and vy between 0 V and the clamp spans V_GW from +1.0 V to about -0.4 V only, and
+       the kit gives a Cmax/Cmin of 1.35 to 1.83 there, short of 2.0 at every corner.
+     - high
+     - Gate on INJ and well on vy, vy falling from near VDD as the envelope rises (PMOS
+       common-source detector and inverting shaper), so V_GW runs from about -2 V to -0.45 V.
+       The clamp stays between 1.0 V and 1.4 V at every corner, and the sizing code reads a C-V
+       table characterised at every corner.
+     - Not covered yet: the cv bench at seven corners and both carriers, and a unit test of the
+       sizing code against the committed C-V table.
+   * - 2
+     - At ff_rbcs_cbcs the envelope bandwidth reaches 82 to 88 MHz, no tone of a grid that stops
+       at 83 MHz falls below -3 dB, and the post script voids envelope_bw on a design with
+       twice the bandwidth it needs.
+     - high
+     - Twelve tones at odd multiples of 5 MHz up to 305 MHz. When no tone falls below -3 dB the
+       top tone is printed as a lower bound, and a dead path prints 0.
+     - Not covered yet: calibration cases with an RC corner between two tones, one above the top
+       tone and a dead path.
+   * - 3
+     - Im(Y)/omega at INJ includes the 2 pF driver gate, so a 594/439 fF varactor reads a ratio
+       of 1.06.
+     - high
+     - C is taken from the INJ pin current through a 0 V source between the pin and the load.
+     - Not covered yet: the 100 fF calibration case with the 2 pF load present.
+   * - 4
+     - With no capacitor from vy to VSS the varactor sits in series with the small capacitance of
+       vy: 8.3 fF at INJ against 195 fF with vy held. An ideal source on CTL hides it.
+     - medium
+     - Cbyp of at least five times CV,max at vy, carried through the pole, slew, delay, supply
+       and area budgets. The cv bench holds CTL through an ideal bias tee.
+     - Not covered yet: the cv bench through the bias tee and the calibration case whose far end
+       floats behind a small capacitance.
+   * - 5
+     - Summing 0.69/(2 pi f) gives 1.83 ns for poles at 150 MHz and 100 MHz where the exact delay
+       is 2.21 ns. At ss_rwcs_cwcs a rectified carrier stepped at the unlucky zero crossing
+       gives 3.02 ns against the 3 ns limit.
+     - high
+     - The sizing code uses the exact 50% crossing of the two-pole response to a rectified
+       carrier stepped at either zero crossing, at ss_rwcs_cwcs, with 20% margin. The step bench
+       steps at both crossings.
+     - Not covered yet: an ngspice step of an ideal two-pole circuit against the sizing function,
+       and the step bench at both crossings.
+   * - 6
+     - A finger-level netlist with lumped C costs about 30 s per simulated microsecond at
+       0.9 GHz on one core (65 s with RC). A 1 us window and stretch rows at seven corners add up
+       to 29 min for the injector, and about 59 min with the second extraction.
+     - high
+     - 200 ns windows on a 5 MHz tone grid, lumped C in bench netlists, stretch rows at the
+       typical corner, the cases with and without the injector in one deck, and budgets set
+       again from the first extracted netlist.
+     - Not covered yet: CI printing each bench's time, and the budget table rewritten from the
+       first extracted run. The primitives' signoff run takes under a minute today.
+   * - 7
+     - A staircase of exactly 20 dB evaluates 20 log10(0.21/0.021) to 19.999999999999996 and
+       fails the 20 dB minimum of transfer_range.
+     - medium
+     - Eleven levels 2.05 dB apart (20.5 dB), the range computed from the set amplitudes and
+       rounded to 0.01 dB.
+     - Not covered yet: a unit test of the range computation.
+   * - 8
+     - Below -0.5 V V_GW at ff the device inverts and C climbs from 21.8 fF to 32.2 fF within
+       100 mV. A clamp that drifts across corners and under overdrive can pass the minimum while
+       max/min still reports the whole ratio.
+     - medium
+     - The ratio is taken end to end, C(no input) over C(overdrive), and the clamp stays within
+       1.0 V to 1.4 V.
+     - Not covered yet: a unit test with a C-V curve that turns back up at its end.
+   * - 9
+     - With a 1 V quiescent drop across RF, four times RF pushes the detector into triode, its
+       drain resistance shunts RF and the output pole rises; a toy circuit kept 66 MHz, so
+       rf_length_x4 would not lower the bandwidth.
+     - medium
+     - The sizing code keeps M1 in saturation with RF four times longer and predicts the faulted
+       bandwidth. A miss is listed and the design is not weakened to catch it.
+     - Not covered yet: the rf_length_x4 fault entry and the faulted prediction in the sizing
+       report.
+   * - 10
+     - The kit's Magic rules leave the n-well junction capacitance out, and sg13_hv_pmos has no
+       well diode, so about 50 fF to 70 fF per 200 fF of varactor is missing at the varactor's
+       well.
+     - low
+     - The well sits on vy behind Cbyp, where it is small. The hand analysis adds it, and the
+       second extraction or the project's own estimator can include it.
+     - Not covered yet: a line of the sizing report and the second extraction.
+   * - 11
+     - The vy step kicks the driver gate bias. With 11 varactor units (sg13_hv_pmos w=9.5u l=1u
+       ng=8 each, 45.0 fF at -2.0 V and 17.7 fF at -0.45 V V_GW, tt), 2 pF on INJ and a 10 kohm
+       feed, a 2 ns step of vy from 3.0 V to 1.45 V pushes 0.60 pC through CV. INJ falls to
+       0.713 V, V_GW reaches only -0.725 V 3 ns after the step starts, and C is still 36.0 fF
+       per unit. Half of the change of C comes 9.2 ns after the step and 90% of it after
+       26.6 ns, while vy and V(INJ) - vy reach their 50% points after 1.00 ns and 1.24 ns, so a
+       step bench that times vy or V_GW at 50% passes. With a 100 ohm feed INJ falls to 0.963 V
+       and 90% of the change comes after 1.91 ns.
+     - high
+     - INJ must be held by a feed of low impedance at envelope rates, a condition on the user
+       that the benches model. The step bench also prints the dip of V(INJ) and times the change
+       of C (V_GW reaching the 90% point of the C-V table), not only the 50% point of vy.
+       A decoupling capacitor behind the 10 kohm does not help. A 100 ohm feed is close to the
+       88 ohm reactance of the 2 pF gate at 0.9 GHz, so it must be the driver's own source and
+       not a shunt.
+     - Study: ``ngspice -b benches/study/inj_kick.sp`` (tt, four feeds), with the unit's C-V
+       points from ``benches/study/varactor_unit.sp``. Not covered yet in the step bench; the
+       case stands in the reason of ``phase_injector:spec:step_delay`` on the pending list.
+   * - 12
+     - Nothing in the hand analysis sets the varactor's absolute size. One unit's 27 fF change
+       on the 2 pF gate shifts the phase by at most 0.395 degrees from any resistive source
+       (0.341 degrees at 0.9 GHz from 50 ohm). Three degrees needs 0.238 pF of change with vy
+       ideal, and 11.5 to 12.6 units once a bypass of five times CV,max is in series. The vy load
+       is then about 3.1 pF to 3.4 pF, and moving vy by 0.775 V in 1.4 ns takes 1.71 mA to
+       1.89 mA from the shaper, above the 1.5 mA supply limit before the detector and reference
+       are counted. At a five-fold bypass 1.5 mA allows 10 units and 2.4 to 2.7 degrees.
+     - medium
+     - The sizing code derives the change of C at INJ first, from 3 degrees and a stated driver
+       source impedance, then sizes CV, Cbyp and the shaper from it and settles delay against
+       supply before layout. A smaller bypass ratio is no way out without an RF ripple check,
+       because it puts a third of the RF swing on vy and enlarges the kick of row 11.
+     - Study: ``ngspice -b benches/study/varactor_phase.sp`` (ideal elements, tt). Not covered
+       yet in the sizing code; the case stands in the reason of ``irolay:design:sizing`` on the
+       pending list.
+
+The first review also found the area budget to close (about 5,000 um2 to 8,000 um2 against
+30,000 um2 with the bypass) and could not show a supply failure without device sizes; row 12 now
+shows one.
+
+The primitives built so far have no review row of their own. Their checks are the signoff run of
+``signoff/primitives.toml`` (DRC, LVS, extraction and LEF on six cells) and the guard-ring rule
+with its tests in ``tests/ring_rule.rs``.

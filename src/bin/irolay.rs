@@ -1,0 +1,94 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use irolay::export::{gds, lef, spice};
+use irolay::rules::rings;
+use irolay::Error;
+
+const USAGE: &str = "usage:
+  irolay build primitives [--cases FILE] --out DIR
+      writes DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/lef/CELL.lef for every case
+      (default case file: tests/cases/primitives.toml)
+  irolay check-rings FILE.gds ...
+      the guard-ring rule on each written GDS";
+
+fn build(arguments: &[String]) -> Result<(), Error> {
+    let mut cases = PathBuf::from("tests/cases/primitives.toml");
+    let mut out = None;
+    let mut name = None;
+    let mut rest = arguments.iter();
+    while let Some(argument) = rest.next() {
+        match argument.as_str() {
+            "--out" => out = rest.next().map(PathBuf::from),
+            "--cases" => cases = rest.next().map(PathBuf::from).unwrap_or_default(),
+            other if name.is_none() && !other.starts_with('-') => name = Some(other.to_string()),
+            other => return Err(Error::Input(format!("unknown argument {}\n{}", other, USAGE))),
+        }
+    }
+    let out = out.ok_or_else(|| Error::Input(format!("--out is missing\n{}", USAGE)))?;
+    match name.as_deref() {
+        Some("primitives") => {}
+        Some(other) => return Err(Error::Input(format!("no block is named {}; irolay builds: primitives", other))),
+        None => return Err(Error::Input(format!("name what to build\n{}", USAGE))),
+    }
+
+    let blocks = irolay::cases::build_file(&cases)?;
+    for folder in ["gds", "spice", "lef"] {
+        std::fs::create_dir_all(out.join(folder))
+            .map_err(|error| Error::Input(format!("cannot make {}: {}", out.join(folder).display(), error)))?;
+    }
+    for block in &blocks {
+        let name = &block.cell.name;
+        gds::save(&block.cell, &block.pins, &out.join("gds").join(format!("{}.gds", name)))?;
+        lef::save(&block.cell, &block.pins, &out.join("lef").join(format!("{}.lef", name)))?;
+        let path = out.join("spice").join(format!("{}.spice", name));
+        std::fs::write(&path, spice::write(&block.subckt))
+            .map_err(|error| Error::Input(format!("cannot write {}: {}", path.display(), error)))?;
+    }
+    println!("irolay: {} cells written under {}", blocks.len(), out.display());
+    Ok(())
+}
+
+fn check_rings(files: &[String]) -> Result<bool, Error> {
+    if files.is_empty() {
+        return Err(Error::Input(format!("name at least one GDS file\n{}", USAGE)));
+    }
+    let mut passed = true;
+    for file in files {
+        let report = rings::check_file(Path::new(file))?;
+        for finding in &report.findings {
+            println!("ring rule: {}", finding);
+        }
+        for (cell, gates) in &report.cells {
+            let failed = report.findings.iter().filter(|finding| &finding.cell == cell).count();
+            let verdict = if failed == 0 { "pass" } else { "FAIL" };
+            println!("ring rule: {} {}: {} gates, {} without a proper ring", verdict, cell, gates, failed);
+        }
+        passed &= report.passed();
+    }
+    Ok(passed)
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let result = match arguments.first().map(String::as_str) {
+        Some("build") => build(&arguments[1..]).map(|_| true),
+        Some("check-rings") => check_rings(&arguments[1..]),
+        Some("help") | Some("--help") | Some("-h") => {
+            println!("{}", USAGE);
+            return ExitCode::SUCCESS;
+        }
+        _ => {
+            eprintln!("{}", USAGE);
+            return ExitCode::from(2);
+        }
+    };
+    match result {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::from(1),
+        Err(error) => {
+            eprintln!("irolay: {}", error);
+            ExitCode::from(1)
+        }
+    }
+}

@@ -1,0 +1,279 @@
+use crate::geom::{ceil_to, Nm, Rect};
+use crate::layout::{Cell, Pin, PinRole};
+use crate::netlist::{Device, DeviceKind, Subckt};
+use crate::prim::Block;
+use crate::route::{contact_column, contact_row};
+use crate::tech::sg13g2::*;
+use crate::Error;
+
+/// Which diffusion net is strapped on Metal1 below the fingers; the other is strapped on
+/// Metal2 across them.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Straps {
+    SourceOnMetal1,
+    DrainOnMetal1,
+}
+
+/// Interdigitated hv MOS fingers sharing diffusion, gates joined by a poly bar above the
+/// active area and strapped on Metal1.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MosArray {
+    kind: DeviceKind,
+    finger_width: Nm,
+    length: Nm,
+    fingers: u32,
+    straps: Straps,
+}
+
+/// Ports in the kit's pin order.
+pub const PORTS: [&str; 4] = ["D", "G", "S", "B"];
+
+impl MosArray {
+    pub fn new(kind: DeviceKind, finger_width: Nm, length: Nm, fingers: u32, straps: Straps) -> Result<Self, Error> {
+        let min_width = Cnt_a + 2 * Cnt_c;
+        if finger_width < min_width {
+            return Err(Error::parameter(
+                "finger_width",
+                format!("{} nm", finger_width),
+                format!("below {} nm, the least active width that holds a contact (Cnt.a + 2 Cnt.c)", min_width),
+            ));
+        }
+        if finger_width > HV_MAX_FINGER_WIDTH {
+            return Err(Error::parameter(
+                "finger_width",
+                format!("{} nm", finger_width),
+                format!("above {} nm, the kit's largest hv MOS finger", HV_MAX_FINGER_WIDTH),
+            ));
+        }
+        let (min_length, rule) = match kind {
+            DeviceKind::HvNmos => (Gat_a3, "Gat.a3"),
+            DeviceKind::HvPmos => (Gat_a4, "Gat.a4"),
+        };
+        if length < min_length {
+            return Err(Error::parameter(
+                "length",
+                format!("{} nm", length),
+                format!("below {} nm, the least {} gate length ({})", min_length, kind, rule),
+            ));
+        }
+        if length > HV_MAX_LENGTH {
+            return Err(Error::parameter(
+                "length",
+                format!("{} nm", length),
+                format!("above {} nm, the kit's longest hv MOS gate", HV_MAX_LENGTH),
+            ));
+        }
+        for (name, value) in [("finger_width", finger_width), ("length", length)] {
+            if value % (2 * GRID) != 0 {
+                return Err(Error::parameter(
+                    name,
+                    format!("{} nm", value),
+                    format!("not a multiple of {} nm, so a centred contact would leave the {} nm grid", 2 * GRID, GRID),
+                ));
+            }
+        }
+        if fingers == 0 || fingers > HV_MAX_FINGERS {
+            return Err(Error::parameter(
+                "fingers",
+                fingers,
+                format!("must lie from 1 to {}, the kit's largest finger count", HV_MAX_FINGERS),
+            ));
+        }
+        Ok(MosArray { kind, finger_width, length, fingers, straps })
+    }
+
+    pub fn kind(&self) -> DeviceKind {
+        self.kind
+    }
+
+    pub fn finger_width(&self) -> Nm {
+        self.finger_width
+    }
+
+    pub fn length(&self) -> Nm {
+        self.length
+    }
+
+    pub fn fingers(&self) -> u32 {
+        self.fingers
+    }
+
+    /// Total gate width over all fingers.
+    pub fn width(&self) -> Nm {
+        self.finger_width * self.fingers as Nm
+    }
+
+    pub fn build(&self, name: &str) -> Block {
+        let w = self.finger_width;
+        let l = self.length;
+        let fingers = self.fingers as Nm;
+
+        let end = Cnt_c + Cnt_a + Cnt_f;
+        let pitch = l + Cnt_a + 2 * Cnt_f;
+        let gate_x = |i: Nm| end + i * pitch;
+        let stripe_x = |j: Nm| gate_x(j) - Cnt_f - Cnt_a;
+        let activ = Rect::new(0, 0, stripe_x(fingers) + Cnt_a + Cnt_c, w);
+
+        let mut cell = Cell::new(name);
+        cell.add(Layer::Activ, activ);
+
+        // gates and poly bar
+        let bar = Rect::from_size(gate_x(0), w + M1_e, gate_x(fingers - 1) + l - gate_x(0), Cnt_a + 2 * Cnt_d);
+        for i in 0..fingers {
+            cell.add(Layer::GatPoly, Rect::new(gate_x(i), -Gat_c, gate_x(i) + l, bar.y0));
+        }
+        cell.add(Layer::GatPoly, bar);
+        for contact in contact_row((bar.x0, bar.x1), bar.y0 + Cnt_d, Cnt_d) {
+            cell.add(Layer::Cont, contact);
+        }
+        cell.add_net(Layer::Metal1, bar, "G");
+
+        // diffusion stripes
+        let (metal1_net, metal2_net) = match self.straps {
+            Straps::SourceOnMetal1 => ("S", "D"),
+            Straps::DrainOnMetal1 => ("D", "S"),
+        };
+        let stripe_net = |j: Nm| if j % 2 == 0 { "S" } else { "D" };
+        let contacts = contact_column((0, w), 0, Cnt_c);
+        let contact_low = contacts[0].y0;
+        let contact_high = contacts[contacts.len() - 1].y1;
+
+        let via_y = w / 2 - V1_a / 2;
+        let mut via_stripes = Vec::new();
+        for j in 0..=fingers {
+            let x = stripe_x(j);
+            for contact in &contacts {
+                cell.add(Layer::Cont, contact.translate(x, 0));
+            }
+            if stripe_net(j) == metal2_net {
+                let via = Rect::from_size(x + Cnt_a / 2 - V1_a / 2, via_y, V1_a, V1_a);
+                let high = (contact_high + M1_c1).max(via.y1 + V1_c1);
+                let mut low = (contact_low - M1_c1).min(via.y0 - V1_c1);
+                let width = via.width() + 2 * V1_c;
+                if (width as i128) * ((high - low) as i128) < M1_d {
+                    low = high - ceil_to((M1_d / width as i128) as Nm + 1, GRID);
+                }
+                cell.add(Layer::Via1, via);
+                cell.add_net(Layer::Metal1, Rect::new(via.x0 - V1_c, low, via.x1 + V1_c, high), metal2_net);
+                via_stripes.push((via, low));
+            }
+        }
+
+        // metal1 strap below
+        let stripe_low = via_stripes.iter().map(|(_, low)| *low).min().unwrap_or(0);
+        let strap_top = stripe_low.min(contact_low - M1_c1) - M1_e;
+        let strap = Rect::new(0, strap_top - (Cnt_a + 2 * Cnt_c), activ.x1, strap_top);
+        cell.add_net(Layer::Metal1, strap, metal1_net);
+        for j in 0..=fingers {
+            if stripe_net(j) == metal1_net {
+                let x = stripe_x(j);
+                cell.add_net(Layer::Metal1, Rect::new(x, strap_top, x + Cnt_a, contact_high + M1_c1), metal1_net);
+            }
+        }
+
+        // metal2 strap across
+        let first = via_stripes.first().map(|(via, _)| via.x0).unwrap_or(0) - Mn_c1;
+        let last = via_stripes.last().map(|(via, _)| via.x1).unwrap_or(0) + Mn_c1;
+        let height = V1_a + 2 * Mn_c1;
+        let min_length = ceil_to((Mn_d / height as i128) as Nm + 1, 2 * GRID);
+        let grow = ((min_length - (last - first)).max(0) + 2 * GRID - 1) / (2 * GRID) * GRID;
+        let metal2 = Rect::new(first - grow, via_y - Mn_c1, last + grow, via_y + V1_a + Mn_c1);
+        cell.add_net(Layer::Metal2, metal2, metal2_net);
+
+        // thick oxide and implants
+        cell.add(Layer::ThickGateOx, Rect::new(-TGO_a, -TGO_c, activ.x1 + TGO_a, w + TGO_c));
+        if self.kind == DeviceKind::HvPmos {
+            cell.add(Layer::PSD, Rect::new(-pSD_c, -pSD_i1, activ.x1 + pSD_c, w + pSD_i1));
+            cell.add(Layer::NWell, activ.grow(NW_c1));
+        }
+
+        let mut subckt = Subckt::new(name, &PORTS);
+        subckt.devices.push(Device {
+            name: "M1".to_string(),
+            kind: self.kind,
+            terminals: PORTS.iter().map(|port| port.to_string()).collect(),
+            width: self.width(),
+            length: l,
+            fingers: self.fingers,
+            multiplier: 1,
+        });
+
+        let metal1_pin = Pin { name: metal1_net.to_string(), layer: Layer::Metal1, rect: strap, role: PinRole::Signal };
+        let metal2_pin =
+            Pin { name: metal2_net.to_string(), layer: Layer::Metal2, rect: metal2, role: PinRole::Signal };
+        let gate_pin = Pin { name: "G".to_string(), layer: Layer::Metal1, rect: bar, role: PinRole::Signal };
+        let mut pins = vec![gate_pin, metal1_pin, metal2_pin];
+        pins.sort_by_key(|pin| PORTS.iter().position(|port| *port == pin.name));
+
+        Block { cell, subckt, pins }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nmos(width: Nm, length: Nm, fingers: u32) -> Result<MosArray, Error> {
+        MosArray::new(DeviceKind::HvNmos, width, length, fingers, Straps::SourceOnMetal1)
+    }
+
+    #[test]
+    fn rejects_a_finger_under_the_contact_width() {
+        let error = nmos(290, 450, 1).unwrap_err();
+        let text = error.to_string();
+        assert!(text.contains("finger_width = 290 nm"), "{}", text);
+        assert!(text.contains("Cnt.a + 2 Cnt.c"), "{}", text);
+        assert!(nmos(300, 450, 1).is_ok());
+    }
+
+    #[test]
+    fn rejects_zero_fingers_and_short_gates() {
+        assert!(nmos(300, 450, 0).unwrap_err().to_string().contains("fingers = 0"));
+        assert!(nmos(300, 440, 1).unwrap_err().to_string().contains("Gat.a3"));
+        let pmos = MosArray::new(DeviceKind::HvPmos, 300, 390, 1, Straps::SourceOnMetal1);
+        assert!(pmos.unwrap_err().to_string().contains("Gat.a4"));
+        assert!(MosArray::new(DeviceKind::HvPmos, 300, 400, 1, Straps::SourceOnMetal1).is_ok());
+    }
+
+    #[test]
+    fn rejects_off_grid_and_oversized_values() {
+        assert!(nmos(305, 450, 1).unwrap_err().to_string().contains("grid"));
+        assert!(nmos(10_010, 450, 1).is_err());
+        assert!(nmos(10_000, 450, 1).is_ok());
+        assert!(nmos(300, 450, 101).is_err());
+    }
+
+    #[test]
+    fn layout_and_netlist_agree_on_size() {
+        for fingers in [1, 2, 5, 16] {
+            let array = nmos(2000, 450, fingers).unwrap();
+            let block = array.build("probe");
+            let gates: Vec<_> = block.cell.shapes.iter().filter(|s| s.layer == Layer::GatPoly).collect();
+            let activ = block.cell.shapes.iter().find(|s| s.layer == Layer::Activ).unwrap().rect;
+            let mut drawn = 0;
+            for gate in &gates {
+                if gate.rect.y0 < activ.y0 && gate.rect.y1 > activ.y1 {
+                    assert_eq!(gate.rect.width(), 450);
+                    drawn += activ.height();
+                }
+            }
+            let device = &block.subckt.devices[0];
+            assert_eq!(drawn, device.width);
+            assert_eq!(device.fingers, fingers);
+            assert_eq!(device.length, 450);
+        }
+    }
+
+    #[test]
+    fn every_metal_shape_carries_a_port_net() {
+        let block = nmos(300, 450, 3).unwrap().build("probe");
+        for shape in block.cell.shapes.iter().filter(|s| s.layer.is_metal()) {
+            let net = shape.net.as_deref().unwrap();
+            assert!(PORTS.contains(&net), "{}", net);
+            if shape.layer == Layer::Metal1 {
+                assert!(shape.rect.area() >= M1_d, "{:?}", shape);
+            }
+        }
+        assert_eq!(block.pins.len(), 3);
+    }
+}

@@ -1,0 +1,138 @@
+//! SG13G2 layers and the layout rules the generators use, in nanometres (areas in square
+//! nanometres). Rule names follow the SG13G2 layout rules document of the kit; the kit's
+//! KLayout DRC deck carries the same values.
+#![allow(non_upper_case_globals)]
+
+use crate::geom::Nm;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    Metal1,
+    PSD,
+    Via1,
+    Metal2,
+    NWell,
+    ThickGateOx,
+}
+
+/// Purpose of a shape on its layer.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Purpose {
+    Drawing,
+    Pin,
+    Text,
+}
+
+impl Layer {
+    pub const ALL: [Layer; 9] = [
+        Layer::Activ,
+        Layer::GatPoly,
+        Layer::Cont,
+        Layer::Metal1,
+        Layer::PSD,
+        Layer::Via1,
+        Layer::Metal2,
+        Layer::NWell,
+        Layer::ThickGateOx,
+    ];
+
+    pub fn number(&self) -> i16 {
+        match self {
+            Layer::Activ => 1,
+            Layer::GatPoly => 5,
+            Layer::Cont => 6,
+            Layer::Metal1 => 8,
+            Layer::Metal2 => 10,
+            Layer::PSD => 14,
+            Layer::Via1 => 19,
+            Layer::NWell => 31,
+            Layer::ThickGateOx => 44,
+        }
+    }
+
+    pub fn datatype(&self, purpose: Purpose) -> i16 {
+        match purpose {
+            Purpose::Drawing => 0,
+            Purpose::Pin => 2,
+            Purpose::Text => 25,
+        }
+    }
+
+    pub fn from_gds(number: i16, datatype: i16) -> Option<Layer> {
+        if datatype != 0 {
+            return None;
+        }
+        Layer::ALL.iter().copied().find(|layer| layer.number() == number)
+    }
+
+    /// Name in the kit's technology LEF, for the routing layers.
+    pub fn lef_name(&self) -> Option<&'static str> {
+        match self {
+            Layer::Metal1 => Some("Metal1"),
+            Layer::Metal2 => Some("Metal2"),
+            _ => None,
+        }
+    }
+
+    pub fn is_metal(&self) -> bool {
+        matches!(self, Layer::Metal1 | Layer::Metal2)
+    }
+}
+
+/// Manufacturing grid.
+pub const GRID: Nm = 5;
+
+// activ
+pub const Act_b: Nm = 210;
+
+// thick gate oxide
+pub const TGO_a: Nm = 270;
+pub const TGO_b: Nm = 270;
+pub const TGO_c: Nm = 340;
+
+// gate poly
+pub const Gat_a3: Nm = 450;
+pub const Gat_a4: Nm = 400;
+pub const Gat_c: Nm = 180;
+
+// n-well
+pub const NW_c1: Nm = 620;
+pub const NW_e: Nm = 240;
+
+// p+ implant
+pub const pSD_c: Nm = 180;
+pub const pSD_c1: Nm = 30;
+pub const pSD_i1: Nm = 400;
+
+// contact
+pub const Cnt_a: Nm = 160;
+pub const Cnt_b: Nm = 180;
+pub const Cnt_c: Nm = 70;
+pub const Cnt_d: Nm = 70;
+pub const Cnt_f: Nm = 110;
+
+// metal 1
+pub const M1_c1: Nm = 50;
+pub const M1_d: i128 = 90_000;
+pub const M1_e: Nm = 220;
+
+// via 1
+pub const V1_a: Nm = 190;
+pub const V1_c: Nm = 10;
+pub const V1_c1: Nm = 50;
+
+// metal 2 to 5
+pub const Mn_c1: Nm = 50;
+pub const Mn_d: i128 = 144_000;
+
+/// Contact pitch in a row at minimum space.
+pub const CONTACT_PITCH: Nm = Cnt_a + Cnt_b;
+
+/// Limits of the kit's hv MOS PCells, from its technology parameters
+/// (nmosHV_maxW, pmosHV_maxW, nmosHV_maxL, pmosHV_maxL, nmosHV_maxNG).
+pub const HV_MAX_FINGER_WIDTH: Nm = 10_000;
+pub const HV_MAX_LENGTH: Nm = 10_000;
+pub const HV_MAX_FINGERS: u32 = 100;

@@ -1,0 +1,47 @@
+kit = "ihp-sg13g2"
+
+# hv MOS finger arrays, each drawn inside its guard ring
+# sizes in integer nanometres; finger_width is the width of one finger
+
+[[mos_array]]
+name = "nmos_hv_min"
+device = "sg13_hv_nmos"
+finger_width = 300
+length = 450
+fingers = 1
+
+[[mos_array]]
+name = "nmos_hv_mid"
+device = "sg13_hv_nmos"
+finger_width = 2000
+length = 450
+fingers = 4
+
+[[mos_array]]
+name = "nmos_hv_large"
+device = "sg13_hv_nmos"
+finger_width = 2000
+length = 500
+fingers = 16
+straps = "drain_metal1"
+
+[[mos_array]]
+name = "pmos_hv_min"
+device = "sg13_hv_pmos"
+finger_width = 300
+length = 400
+fingers = 1
+
+[[mos_array]]
+name = "pmos_hv_mid"
+device = "sg13_hv_pmos"
+finger_width = 2000
+length = 400
+fingers = 4
+
+[[mos_array]]
+name = "pmos_hv_large"
+device = "sg13_hv_pmos"
+finger_width = 2000
+length = 400
+fingers = 16

@@ -1,0 +1,66 @@
+use std::path::PathBuf;
+use std::process::{Command, Output};
+
+fn irolay(arguments: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_irolay")).args(arguments).current_dir(env!("CARGO_MANIFEST_DIR")).output().unwrap()
+}
+
+fn out_folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+fn refused(case: &str, expected: &str) {
+    let out = out_folder(case);
+    let path = format!("tests/cases/{}.toml", case);
+    let output = irolay(&["build", "primitives", "--cases", &path, "--out", out.to_str().unwrap()]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "{} was accepted", case);
+    assert!(stderr.contains(expected), "{}: {}", case, stderr);
+    assert!(!out.join("gds").exists(), "{} wrote views", case);
+}
+
+#[test]
+fn finger_under_the_kit_minimum_is_refused() {
+    refused(
+        "finger_width_under_minimum",
+        "nmos_hv_probe.finger_width = 290 nm: below 300 nm, the least active width that holds a contact",
+    );
+}
+
+#[test]
+fn zero_fingers_are_refused() {
+    refused("zero_fingers", "nmos_hv_probe.fingers = 0: must lie from 1 to 100");
+}
+
+#[test]
+fn unknown_kit_is_refused() {
+    refused("nokit", "kit = nokit: irolay draws only for the ihp-sg13g2 kit");
+}
+
+#[test]
+fn missing_case_file_is_refused() {
+    refused("absent", "cannot read tests/cases/absent.toml");
+}
+
+#[test]
+fn every_case_writes_three_views() {
+    let out = out_folder("primitives");
+    let output = irolay(&["build", "primitives", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for name in ["nmos_hv_min", "nmos_hv_mid", "nmos_hv_large", "pmos_hv_min", "pmos_hv_mid", "pmos_hv_large"] {
+        for (folder, suffix) in [("gds", "gds"), ("spice", "spice"), ("lef", "lef")] {
+            assert!(out.join(folder).join(format!("{}.{}", name, suffix)).is_file(), "{} {}", name, folder);
+        }
+    }
+    let spice = std::fs::read_to_string(out.join("spice/nmos_hv_large.spice")).unwrap();
+    assert!(spice.contains("XM1 D G S B sg13_hv_nmos w=32u l=0.5u ng=16 m=1"), "{}", spice);
+}
+
+#[test]
+fn unknown_block_and_bad_usage_fail() {
+    assert!(!irolay(&["build", "nothing", "--out", "x"]).status.success());
+    assert!(!irolay(&["build", "primitives"]).status.success());
+    assert_eq!(irolay(&[]).status.code(), Some(2));
+}

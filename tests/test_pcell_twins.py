@@ -1,0 +1,97 @@
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flows" / "pcell_twins.py"
+CASES = ROOT / "tests" / "cases" / "primitives.toml"
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+
+KLAYOUT = shutil.which("klayout")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+
+def run_flow(cases, out):
+    assert KLAYOUT and PDK_ROOT, "klayout on PATH and PDK_ROOT are needed"
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
+    command = [KLAYOUT, "-zz", "-r", str(FLOW), "-rd", f"cases={cases}", "-rd", f"out={out}"]
+    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def mos_cases():
+    with open(CASES, "rb") as handle:
+        return tomllib.load(handle).get("mos_array", [])
+
+
+def gates(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(*ACTIV)))
+    gatpoly = kdb.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    gate = (gatpoly & activ).merged()
+    return layout, top, gate, gatpoly
+
+
+@pytest.fixture(scope="module")
+def twins(tmp_path_factory):
+    out = tmp_path_factory.mktemp("twins")
+    result = run_flow(CASES, out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.mark.parametrize("case", mos_cases(), ids=lambda case: case["name"])
+def test_twin_gates(twins, case):
+    layout, top, gate, gatpoly = gates(twins / f"twin_{case['name']}.gds")
+
+    assert top.name == f"twin_{case['name']}"
+    assert len(layout.top_cells()) == 1
+    assert gate.count() == case["fingers"]
+
+    # gate sides shared with poly edges run along the width, two per finger
+    shared = (gate.edges() & gatpoly.edges()).merged()
+    width = sum(edge.length() for edge in shared.each()) / 2
+    assert abs(width - case["finger_width"] * case["fingers"]) <= 1
+
+
+def test_other_tables_skipped(tmp_path):
+    cases = tmp_path / "mixed.toml"
+    cases.write_text(
+        '[[res_string]]\nname = "r_string"\nsegments = 4\n\n'
+        '[[mos_array]]\nname = "n_one"\ndevice = "sg13_hv_nmos"\n'
+        "finger_width = 300\nlength = 450\nfingers = 1\n"
+    )
+    out = tmp_path / "out"
+
+    result = run_flow(cases, out)
+
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in out.iterdir()) == ["twin_n_one.gds"]
+
+
+def test_unknown_device_fails(tmp_path):
+    cases = tmp_path / "unknown.toml"
+    cases.write_text(
+        '[[mos_array]]\nname = "n_odd"\ndevice = "sg13_lv_nmos"\n'
+        "finger_width = 300\nlength = 450\nfingers = 1\n"
+    )
+
+    result = run_flow(cases, tmp_path / "out")
+
+    assert result.returncode != 0
+    assert "n_odd" in result.stderr
+    assert "sg13_lv_nmos" in result.stderr
+
+
+def test_missing_case_file_fails(tmp_path):
+    result = run_flow(tmp_path / "absent.toml", tmp_path / "out")
+
+    assert result.returncode != 0
+    assert "absent.toml" in result.stderr
