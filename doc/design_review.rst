@@ -111,7 +111,8 @@ meantime.
        per unit. Half of the change of C comes 9.2 ns after the step and 90% of it after
        26.6 ns, while vy and V(INJ) - vy reach their 50% points after 1.00 ns and 1.24 ns, so a
        step bench that times vy or V_GW at 50% passes. With a 100 ohm feed INJ falls to 0.963 V
-       and 90% of the change comes after 1.91 ns.
+       and 90% of the change comes after 1.91 ns. By hand, 0.60 pC on the 2.4 pF left at INJ
+       after the step is a dip of 0.25 V, beside the 0.29 V simulated.
      - high
      - INJ must be held by a feed of low impedance at envelope rates, a condition on the user
        that the benches model. The step bench also prints the dip of V(INJ) and times the change
@@ -129,7 +130,9 @@ meantime.
        ideal, and 11.5 to 12.6 units once a bypass of five times CV,max is in series. The vy load
        is then about 3.1 pF to 3.4 pF, and moving vy by 0.775 V in 1.4 ns takes 1.71 mA to
        1.89 mA from the shaper, above the 1.5 mA supply limit before the detector and reference
-       are counted. At a five-fold bypass 1.5 mA allows 10 units and 2.4 to 2.7 degrees.
+       are counted. At a five-fold bypass 1.5 mA allows 10 units and 2.4 to 2.7 degrees. By
+       hand, the largest shift of one unit is dC/(2C) = 27.3 fF / 4.0 pF, or 0.39 degrees,
+       beside the 0.395 degrees simulated.
      - medium
      - The sizing code derives the change of C at INJ first, from 3 degrees and a stated driver
        source impedance, then sizes CV, Cbyp and the shaper from it and settles delay against

@@ -60,7 +60,12 @@ fn good_rings_pass() {
 
 #[test]
 fn missing_ring_fails() {
-    failed_with(&check(&array(DeviceKind::HvNmos), "missing_nmos"), "no closed p+ substrate ring");
+    let report = check(&array(DeviceKind::HvNmos), "missing_nmos");
+    failed_with(&report, "no closed p+ substrate ring");
+
+    // first gate by hand: 340 nm of end diffusion, half of 450 nm, half of the 2000 nm finger
+    assert_eq!(report.findings[0].at, irolay::geom::Point::new(340 + 225, 1000));
+    assert_eq!(report.findings[1].at.x - report.findings[0].at.x, 450 + 380);
     failed_with(&check(&array(DeviceKind::HvPmos), "missing_pmos"), "no closed n+ ring inside its n-well");
 }
 

@@ -88,7 +88,11 @@ pub fn write(cell: &Cell, pins: &[Pin]) -> Result<String, Error> {
     let mut library = LefLibrary::new();
     library.version = Some(Decimal::new(58, 1));
     library.macros.push(abstract_view(cell, pins)?);
-    library.to_string().map_err(|error| Error::Input(format!("cannot write LEF of {}: {:?}", cell.name, error)))
+    let text =
+        library.to_string().map_err(|error| Error::Input(format!("cannot write LEF of {}: {:?}", cell.name, error)))?;
+
+    // lef21 ends the MACRO line with a semicolon, which LEF does not allow and its own reader refuses
+    Ok(text.replacen(&format!("MACRO {} ; ", cell.name), &format!("MACRO {}", cell.name), 1))
 }
 
 pub fn save(cell: &Cell, pins: &[Pin], path: &Path) -> Result<(), Error> {

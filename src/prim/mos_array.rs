@@ -241,6 +241,9 @@ mod tests {
         assert!(nmos(10_010, 450, 1).is_err());
         assert!(nmos(10_000, 450, 1).is_ok());
         assert!(nmos(300, 450, 101).is_err());
+        assert!(nmos(300, 450, 100).is_ok());
+        assert!(nmos(300, 10_010, 1).unwrap_err().to_string().contains("length = 10010 nm"));
+        assert!(nmos(300, 10_000, 1).is_ok());
     }
 
     #[test]
