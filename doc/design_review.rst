@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the phase injector was reviewed twice before any of the injector was built. Each row
-below holds a case that was shown to fail, the fix taken into the plan and the test or run that
-covers it in the project. Rows 1 to 10 come from the first review, rows 11 and 12 from the second.
+The cases below were found in two design reviews of the plan of the phase injector, before any of
+the injector was built. Each row holds a case that was shown to fail, the fix taken into the plan
+and the test or run that covers it in the project. Rows 1 to 10 come from the first review, rows
+11 and 12 from the second, whose cases were tried with the study decks named in the last column.
 The injector, its benches and its sizing code are not built yet, so no row is covered by a run of
 the injector today; the column says which test or run will cover it and what stands in the
 meantime.
@@ -124,14 +125,14 @@ meantime.
        points from ``benches/study/varactor_unit.sp``. Not covered yet in the step bench; the
        case stands in the reason of ``phase_injector:spec:step_delay`` on the pending list.
    * - 12
-     - Nothing in the hand analysis sets the varactor's absolute size. One unit's 27 fF change
+     - Nothing in the hand analysis sets the varactor's absolute size. One unit's 28 fF change
        on the 2 pF gate shifts the phase by at most 0.395 degrees from any resistive source
        (0.341 degrees at 0.9 GHz from 50 ohm). Three degrees needs 0.238 pF of change with vy
        ideal, and 11.5 to 12.6 units once a bypass of five times CV,max is in series. The vy load
        is then about 3.1 pF to 3.4 pF, and moving vy by 0.775 V in 1.4 ns takes 1.71 mA to
        1.89 mA from the shaper, above the 1.5 mA supply limit before the detector and reference
        are counted. At a five-fold bypass 1.5 mA allows 10 units and 2.4 to 2.7 degrees. By
-       hand, the largest shift of one unit is dC/(2C) = 27.3 fF / 4.0 pF, or 0.39 degrees,
+       hand, the largest shift of one unit is dC/(2C) = 28 fF / 4.0 pF, or 0.40 degrees,
        beside the 0.395 degrees simulated.
      - medium
      - The sizing code derives the change of C at INJ first, from 3 degrees and a stated driver

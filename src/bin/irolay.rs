@@ -62,7 +62,7 @@ fn check_rings(files: &[String]) -> Result<bool, Error> {
         for (cell, gates) in &report.cells {
             let failed = report.findings.iter().filter(|finding| &finding.cell == cell).count();
             let verdict = if failed == 0 { "pass" } else { "FAIL" };
-            println!("ring rule: {} {}: {} gates, {} without a proper ring", verdict, cell, gates, failed);
+            println!("ring rule: {} {}: {} of {} gates without a proper ring", verdict, cell, failed, gates);
         }
         passed &= report.passed();
     }

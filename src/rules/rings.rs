@@ -1,9 +1,3 @@
-//! The guard-ring rule, run on a written GDS. Every MOS gate (GatPoly over Activ) must be
-//! enclosed by a closed ring of the right kind: p+ tie Activ for a gate outside an n-well,
-//! n+ tie Activ inside the same n-well for a gate in one. The ring also needs a closed Metal1
-//! loop over its Activ and contacts along its whole length at no more than the generator's
-//! pitch. Each test is a flood from outside the layout on a grid made of every shape edge.
-
 use std::collections::{HashMap, HashSet, VecDeque};
 use std::path::Path;
 
@@ -52,6 +46,9 @@ impl Report {
     }
 }
 
+/// Every MOS gate (GatPoly over Activ) must be enclosed by p+ tie Activ outside an n-well, or
+/// by n+ tie Activ inside the same n-well, with a closed Metal1 loop and contacts at no more
+/// than the generator's pitch. Each test floods from outside over a grid of every shape edge.
 pub fn check_file(path: &Path) -> Result<Report, Error> {
     if !path.is_file() {
         return Err(Error::Input(format!("{}: no such file", path.display())));

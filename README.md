@@ -71,9 +71,9 @@ shape edge.
 
 ## Results
 
-From `signoff run signoff/primitives.toml` on the cases above (run of 2026-12-19): DRC, LVS, extraction and the LEF
-checks pass on all six cells, and the fault `ring_removed` is caught by the ring rule. The parity
-rows wait for the parity bench and stand on `signoff/pending`.
+From `signoff run signoff/primitives.toml` on the cases above (run of 2026-12-19): DRC, LVS,
+extraction and the LEF checks pass on all six cells, and the fault `ring_removed` is caught by the
+ring rule. The parity rows wait for the parity bench and stand on `signoff/pending`.
 
 | Cell | Device | Area (um2) |
 |---|---|---|
