@@ -32,7 +32,7 @@ unit: setup
 	$(CARGO) test --release --locked
 	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests
 
-signoff: primitives
+signoff: primitives twins
 	signoff run signoff/primitives.toml
 
 test: unit check-rings signoff

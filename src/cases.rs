@@ -4,7 +4,10 @@ use serde::Deserialize;
 
 use crate::geom::Nm;
 use crate::netlist::DeviceKind;
-use crate::prim::{in_ring, Block, MosArray, RingKind, Straps};
+use crate::prim::{
+    in_ring, Block, CapArray, CentroidPair, Connection, Mirror, MosArray, Pattern, ResString, RingKind, Sharing,
+    Straps, VaractorArray,
+};
 use crate::tech::Kit;
 use crate::Error;
 
@@ -14,6 +17,44 @@ struct CaseFile {
     kit: String,
     #[serde(default)]
     mos_array: Vec<MosCase>,
+    #[serde(default)]
+    centroid_pair: Vec<PairCase>,
+    #[serde(default)]
+    mirror: Vec<MirrorCase>,
+    #[serde(default)]
+    res_string: Vec<ResCase>,
+    #[serde(default)]
+    cap_array: Vec<CapCase>,
+    #[serde(default)]
+    varactor_array: Vec<VaractorCase>,
+}
+
+/// A built case, and whether flows/pcell_twins.py draws a kit PCell twin of it.
+#[derive(Clone, Debug)]
+pub struct Built {
+    pub block: Block,
+    pub twin: bool,
+}
+
+fn mos_kind(device: &str) -> Result<DeviceKind, Error> {
+    DeviceKind::by_model(device)
+        .ok_or_else(|| Error::parameter("device", device, "not an hv MOS of the kit (sg13_hv_nmos, sg13_hv_pmos)"))
+}
+
+fn ring_for(kind: DeviceKind) -> RingKind {
+    if kind == DeviceKind::HvPmos {
+        RingKind::Nwell
+    } else {
+        RingKind::Substrate
+    }
+}
+
+fn pattern(text: Option<&str>) -> Result<Pattern, Error> {
+    match text {
+        None | Some("line") => Ok(Pattern::Line),
+        Some("grid") => Ok(Pattern::Grid),
+        Some(other) => Err(Error::parameter("pattern", other, "must be line or grid")),
+    }
 }
 
 #[derive(Debug, Deserialize)]
@@ -29,41 +70,175 @@ struct MosCase {
 
 impl MosCase {
     fn build(&self) -> Result<Block, Error> {
-        let kind = DeviceKind::by_model(&self.device).ok_or_else(|| {
-            Error::parameter("device", &self.device, "not an hv MOS of the kit (sg13_hv_nmos, sg13_hv_pmos)")
-        })?;
+        let kind = mos_kind(&self.device)?;
         let straps = match self.straps.as_deref() {
             None | Some("source_metal1") => Straps::SourceOnMetal1,
             Some("drain_metal1") => Straps::DrainOnMetal1,
             Some(other) => return Err(Error::parameter("straps", other, "must be source_metal1 or drain_metal1")),
         };
         let array = MosArray::new(kind, self.finger_width, self.length, self.fingers, straps)?;
-        let ring = match kind {
-            DeviceKind::HvNmos => RingKind::Substrate,
-            DeviceKind::HvPmos => RingKind::Nwell,
+        in_ring(array.build(&self.name), ring_for(kind), "B")
+    }
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PairCase {
+    name: String,
+    device: String,
+    finger_width: Nm,
+    length: Nm,
+    unit_fingers: u32,
+    units_a: u32,
+    units_b: u32,
+    dummies: u32,
+    pattern: Option<String>,
+    shared: Option<String>,
+}
+
+impl PairCase {
+    fn build(&self) -> Result<Block, Error> {
+        let kind = mos_kind(&self.device)?;
+        let sharing = match self.shared.as_deref() {
+            None | Some("source") => Sharing::Source,
+            Some("gate_source") => Sharing::GateAndSource,
+            Some(other) => return Err(Error::parameter("shared", other, "must be source or gate_source")),
         };
-        in_ring(array.build(&self.name), ring, "B")
+        let pair = CentroidPair::new(
+            kind,
+            self.finger_width,
+            self.length,
+            self.unit_fingers,
+            self.units_a,
+            self.units_b,
+            self.dummies,
+            pattern(self.pattern.as_deref())?,
+            sharing,
+        )?;
+        in_ring(pair.build(&self.name), ring_for(kind), "B")
+    }
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MirrorCase {
+    name: String,
+    device: String,
+    finger_width: Nm,
+    length: Nm,
+    unit_fingers: u32,
+    reference_units: u32,
+    output_units: u32,
+    dummies: u32,
+    pattern: Option<String>,
+}
+
+impl MirrorCase {
+    fn build(&self) -> Result<Block, Error> {
+        let kind = mos_kind(&self.device)?;
+        let mirror = Mirror::new(
+            kind,
+            self.finger_width,
+            self.length,
+            self.unit_fingers,
+            self.reference_units,
+            self.output_units,
+            self.dummies,
+            pattern(self.pattern.as_deref())?,
+        )?;
+        in_ring(mirror.build(&self.name), ring_for(kind), "B")
+    }
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResCase {
+    name: String,
+    width: Nm,
+    length: Nm,
+    segments: u32,
+    connection: Option<String>,
+}
+
+impl ResCase {
+    fn build(&self) -> Result<Block, Error> {
+        let connection = match self.connection.as_deref() {
+            None | Some("series") => Connection::Series,
+            Some("parallel") => Connection::Parallel,
+            Some(other) => return Err(Error::parameter("connection", other, "must be series or parallel")),
+        };
+        let string = ResString::new(self.width, self.length, self.segments, connection)?;
+        in_ring(string.build(&self.name), RingKind::Substrate, "B")
+    }
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CapCase {
+    name: String,
+    unit_width: Nm,
+    unit_length: Nm,
+    rows: u32,
+    columns: u32,
+}
+
+impl CapCase {
+    fn build(&self) -> Result<Block, Error> {
+        let array = CapArray::new(self.unit_width, self.unit_length, self.rows, self.columns)?;
+        in_ring(array.build(&self.name), RingKind::Substrate, "B")
+    }
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct VaractorCase {
+    name: String,
+    finger_width: Nm,
+    length: Nm,
+    fingers: u32,
+    rows: u32,
+}
+
+impl VaractorCase {
+    fn build(&self) -> Result<Block, Error> {
+        // the array carries its own n-well ring on the well net
+        Ok(VaractorArray::new(self.finger_width, self.length, self.fingers, self.rows)?.build(&self.name))
     }
 }
 
 /// Reads a case file and builds every case, each inside its guard ring. The first bad case
 /// stops the build with its name in the error.
-pub fn build_file(path: &Path) -> Result<Vec<Block>, Error> {
+pub fn build_file(path: &Path) -> Result<Vec<Built>, Error> {
     let text = std::fs::read_to_string(path)
         .map_err(|error| Error::Input(format!("cannot read {}: {}", path.display(), error)))?;
     build_text(&text).map_err(|error| error.within(&path.display().to_string()))
 }
 
-pub fn build_text(text: &str) -> Result<Vec<Block>, Error> {
+pub fn build_text(text: &str) -> Result<Vec<Built>, Error> {
     let file: CaseFile = toml::from_str(text).map_err(|error| Error::Input(error.to_string()))?;
     Kit::by_name(&file.kit)?;
+
+    type Builder<'a> = Box<dyn Fn() -> Result<Block, Error> + 'a>;
+    let mut cases: Vec<(&str, bool, Builder)> = Vec::new();
+    cases.extend(file.mos_array.iter().map(|case| (case.name.as_str(), true, Box::new(|| case.build()) as Builder)));
+    cases.extend(
+        file.centroid_pair.iter().map(|case| (case.name.as_str(), false, Box::new(|| case.build()) as Builder)),
+    );
+    cases.extend(file.mirror.iter().map(|case| (case.name.as_str(), false, Box::new(|| case.build()) as Builder)));
+    cases.extend(file.res_string.iter().map(|case| (case.name.as_str(), true, Box::new(|| case.build()) as Builder)));
+    cases.extend(file.cap_array.iter().map(|case| (case.name.as_str(), true, Box::new(|| case.build()) as Builder)));
+    cases.extend(
+        file.varactor_array.iter().map(|case| (case.name.as_str(), true, Box::new(|| case.build()) as Builder)),
+    );
+
     let mut names = std::collections::HashSet::new();
     let mut blocks = Vec::new();
-    for case in &file.mos_array {
-        if !names.insert(case.name.clone()) {
-            return Err(Error::parameter("name", &case.name, "two cases carry this name"));
+    for (name, twin, build) in cases {
+        if !names.insert(name) {
+            return Err(Error::parameter("name", name, "two cases carry this name"));
         }
-        blocks.push(case.build().map_err(|error| error.within(&case.name))?);
+        let block = build().map_err(|error| error.within(name))?;
+        blocks.push(Built { block, twin });
     }
     if blocks.is_empty() {
         return Err(Error::Input("the case file lists no case".to_string()));
@@ -89,9 +264,10 @@ fingers = 1
     fn builds_a_case_inside_its_ring() {
         let blocks = build_text(GOOD).unwrap();
         assert_eq!(blocks.len(), 1);
-        let names: Vec<_> = blocks[0].pins.iter().map(|pin| pin.name.as_str()).collect();
+        let names: Vec<_> = blocks[0].block.pins.iter().map(|pin| pin.name.as_str()).collect();
         assert_eq!(names, ["D", "G", "S", "B"]);
-        assert_eq!(blocks[0].cell.bbox().unwrap().x0, 0);
+        assert_eq!(blocks[0].block.cell.bbox().unwrap().x0, 0);
+        assert!(blocks[0].twin);
     }
 
     #[test]

@@ -7,6 +7,8 @@ use crate::geom::Nm;
 pub enum DeviceKind {
     HvNmos,
     HvPmos,
+    Rppd,
+    CapCmim,
 }
 
 impl DeviceKind {
@@ -14,9 +16,16 @@ impl DeviceKind {
         match self {
             DeviceKind::HvNmos => "sg13_hv_nmos",
             DeviceKind::HvPmos => "sg13_hv_pmos",
+            DeviceKind::Rppd => "rppd",
+            DeviceKind::CapCmim => "cap_cmim",
         }
     }
 
+    pub fn is_mos(&self) -> bool {
+        matches!(self, DeviceKind::HvNmos | DeviceKind::HvPmos)
+    }
+
+    /// An hv MOS by its model name; the passives are not chosen this way.
     pub fn by_model(model: &str) -> Option<DeviceKind> {
         match model {
             "sg13_hv_nmos" => Some(DeviceKind::HvNmos),
@@ -32,15 +41,17 @@ impl fmt::Display for DeviceKind {
     }
 }
 
-/// One kit device. MOS terminals follow the kit's pin order d g s b.
+/// One kit device in the kit's pin order: d g s b for MOS, plus minus bulk for rppd, top
+/// and bottom plate for cap_cmim.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
     pub kind: DeviceKind,
     pub terminals: Vec<String>,
-    /// Total gate width over all fingers.
+    /// Total gate width over all fingers for MOS, body width for rppd, plate width for cap_cmim.
     pub width: Nm,
     pub length: Nm,
+    /// Gate fingers for MOS; 1 for the passives.
     pub fingers: u32,
     pub multiplier: u32,
 }
@@ -56,6 +67,11 @@ pub struct Subckt {
 impl Subckt {
     pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
         Subckt { name: name.into(), ports: ports.iter().map(|port| port.to_string()).collect(), devices: Vec::new() }
+    }
+
+    /// The same subcircuit under another name, for a twin drawn from the kit's PCells.
+    pub fn renamed(&self, name: &str) -> Subckt {
+        Subckt { name: name.to_string(), ..self.clone() }
     }
 
     /// Copies the devices of `other`, prefixing their names and renaming nets.

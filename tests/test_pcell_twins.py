@@ -61,10 +61,10 @@ def test_twin_gates(twins, case):
     assert abs(width - case["finger_width"] * case["fingers"]) <= 1
 
 
-def test_other_tables_skipped(tmp_path):
+def test_tables_without_twins_skipped(tmp_path):
     cases = tmp_path / "mixed.toml"
     cases.write_text(
-        '[[res_string]]\nname = "r_string"\nsegments = 4\n\n'
+        '[[centroid_pair]]\nname = "pair"\nunits_a = 2\n\n'
         '[[mos_array]]\nname = "n_one"\ndevice = "sg13_hv_nmos"\n'
         "finger_width = 300\nlength = 450\nfingers = 1\n"
     )

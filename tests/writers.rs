@@ -9,7 +9,7 @@ use irolay::tech::sg13g2::{Layer, Purpose};
 
 fn case(name: &str) -> irolay::prim::Block {
     let blocks = irolay::cases::build_file(&PathBuf::from("tests/cases/primitives.toml")).unwrap();
-    blocks.into_iter().find(|block| block.cell.name == name).unwrap()
+    blocks.into_iter().map(|built| built.block).find(|block| block.cell.name == name).unwrap()
 }
 
 #[test]

@@ -7,7 +7,8 @@ use irolay::Error;
 
 const USAGE: &str = "usage:
   irolay build primitives [--cases FILE] --out DIR
-      writes DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/lef/CELL.lef for every case
+      writes DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/lef/CELL.lef for every case,
+      and DIR/spice/twin_CELL.spice for every case that has a kit PCell twin
       (default case file: tests/cases/primitives.toml)
   irolay check-rings FILE.gds ...
       the guard-ring rule on each written GDS";
@@ -37,13 +38,21 @@ fn build(arguments: &[String]) -> Result<(), Error> {
         std::fs::create_dir_all(out.join(folder))
             .map_err(|error| Error::Input(format!("cannot make {}: {}", out.join(folder).display(), error)))?;
     }
-    for block in &blocks {
+    let write = |path: PathBuf, text: String| {
+        std::fs::write(&path, text).map_err(|error| Error::Input(format!("cannot write {}: {}", path.display(), error)))
+    };
+    for built in &blocks {
+        let block = &built.block;
         let name = &block.cell.name;
         gds::save(&block.cell, &block.pins, &out.join("gds").join(format!("{}.gds", name)))?;
         lef::save(&block.cell, &block.pins, &out.join("lef").join(format!("{}.lef", name)))?;
-        let path = out.join("spice").join(format!("{}.spice", name));
-        std::fs::write(&path, spice::write(&block.subckt))
-            .map_err(|error| Error::Input(format!("cannot write {}: {}", path.display(), error)))?;
+        write(out.join("spice").join(format!("{}.spice", name)), spice::write(&block.subckt))?;
+
+        // the kit PCell twin is drawn by flows/pcell_twins.py and holds the same devices
+        if built.twin {
+            let twin = block.subckt.renamed(&format!("twin_{}", name));
+            write(out.join("spice").join(format!("{}.spice", twin.name)), spice::write(&twin))?;
+        }
     }
     println!("irolay: {} cells written under {}", blocks.len(), out.display());
     Ok(())

@@ -1,25 +1,29 @@
 use std::fmt::Write;
 
 use crate::export::microns;
-use crate::netlist::Subckt;
+use crate::netlist::{DeviceKind, Subckt};
 
 pub fn write(subckt: &Subckt) -> String {
     let mut text = String::new();
     writeln!(text, "* {} (written by irolay)", subckt.name).unwrap();
     writeln!(text, ".subckt {} {}", subckt.name, subckt.ports.join(" ")).unwrap();
     for device in &subckt.devices {
-        writeln!(
-            text,
-            "X{} {} {} w={}u l={}u ng={} m={}",
-            device.name,
-            device.terminals.join(" "),
-            device.kind.model(),
-            microns(device.width),
-            microns(device.length),
-            device.fingers,
-            device.multiplier
-        )
-        .unwrap();
+        let sizes = match device.kind {
+            DeviceKind::HvNmos | DeviceKind::HvPmos => format!(
+                "w={}u l={}u ng={} m={}",
+                microns(device.width),
+                microns(device.length),
+                device.fingers,
+                device.multiplier
+            ),
+            DeviceKind::Rppd => {
+                format!("w={}u l={}u b=0 m={}", microns(device.width), microns(device.length), device.multiplier)
+            }
+            DeviceKind::CapCmim => {
+                format!("w={}u l={}u m={}", microns(device.width), microns(device.length), device.multiplier)
+            }
+        };
+        writeln!(text, "X{} {} {} {}", device.name, device.terminals.join(" "), device.kind.model(), sizes).unwrap();
     }
     writeln!(text, ".ends {}", subckt.name).unwrap();
     text
@@ -28,7 +32,7 @@ pub fn write(subckt: &Subckt) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::netlist::{Device, DeviceKind};
+    use crate::netlist::Device;
 
     #[test]
     fn kit_device_in_port_order() {
@@ -46,5 +50,24 @@ mod tests {
         assert!(text.contains(".subckt probe D G S B\n"));
         assert!(text.contains("XM1 D G S B sg13_hv_pmos w=8u l=0.4u ng=4 m=1\n"));
         assert!(text.ends_with(".ends probe\n"));
+    }
+
+    #[test]
+    fn passives_carry_their_own_sizes() {
+        let mut subckt = Subckt::new("probe", &["PLUS", "MINUS", "B"]);
+        let device = |name: &str, kind, terminals: &[&str]| Device {
+            name: name.into(),
+            kind,
+            terminals: terminals.iter().map(|terminal| terminal.to_string()).collect(),
+            width: 1000,
+            length: 4500,
+            fingers: 1,
+            multiplier: 2,
+        };
+        subckt.devices.push(device("R1", DeviceKind::Rppd, &["PLUS", "MINUS", "B"]));
+        subckt.devices.push(device("C1", DeviceKind::CapCmim, &["PLUS", "MINUS"]));
+        let text = write(&subckt);
+        assert!(text.contains("XR1 PLUS MINUS B rppd w=1u l=4.5u b=0 m=2\n"), "{}", text);
+        assert!(text.contains("XC1 PLUS MINUS cap_cmim w=1u l=4.5u m=2\n"), "{}", text);
     }
 }

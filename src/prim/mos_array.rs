@@ -48,6 +48,9 @@ impl MosArray {
         let (min_length, rule) = match kind {
             DeviceKind::HvNmos => (Gat_a3, "Gat.a3"),
             DeviceKind::HvPmos => (Gat_a4, "Gat.a4"),
+            other => {
+                return Err(Error::parameter("device", other, "not an hv MOS of the kit (sg13_hv_nmos, sg13_hv_pmos)"))
+            }
         };
         if length < min_length {
             return Err(Error::parameter(

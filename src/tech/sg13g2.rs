@@ -16,6 +16,19 @@ pub enum Layer {
     Metal2,
     NWell,
     ThickGateOx,
+    SalBlock,
+    Via2,
+    Metal3,
+    Via3,
+    Metal4,
+    Via4,
+    Metal5,
+    MIM,
+    TopVia1,
+    TopMetal1,
+    EXTBlock,
+    PolyRes,
+    Vmim,
 }
 
 /// Purpose of a shape on its layer.
@@ -27,7 +40,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 9] = [
+    pub const ALL: [Layer; 22] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -37,6 +50,19 @@ impl Layer {
         Layer::Metal2,
         Layer::NWell,
         Layer::ThickGateOx,
+        Layer::SalBlock,
+        Layer::Via2,
+        Layer::Metal3,
+        Layer::Via3,
+        Layer::Metal4,
+        Layer::Via4,
+        Layer::Metal5,
+        Layer::MIM,
+        Layer::TopVia1,
+        Layer::TopMetal1,
+        Layer::EXTBlock,
+        Layer::PolyRes,
+        Layer::Vmim,
     ];
 
     pub fn number(&self) -> i16 {
@@ -50,6 +76,19 @@ impl Layer {
             Layer::Via1 => 19,
             Layer::NWell => 31,
             Layer::ThickGateOx => 44,
+            Layer::SalBlock => 28,
+            Layer::Via2 => 29,
+            Layer::Metal3 => 30,
+            Layer::Via3 => 49,
+            Layer::Metal4 => 50,
+            Layer::Via4 => 66,
+            Layer::Metal5 => 67,
+            Layer::MIM => 36,
+            Layer::TopVia1 => 125,
+            Layer::TopMetal1 => 126,
+            Layer::EXTBlock => 111,
+            Layer::PolyRes => 128,
+            Layer::Vmim => 129,
         }
     }
 
@@ -73,12 +112,16 @@ impl Layer {
         match self {
             Layer::Metal1 => Some("Metal1"),
             Layer::Metal2 => Some("Metal2"),
+            Layer::Metal3 => Some("Metal3"),
+            Layer::Metal4 => Some("Metal4"),
+            Layer::Metal5 => Some("Metal5"),
+            Layer::TopMetal1 => Some("TopMetal1"),
             _ => None,
         }
     }
 
     pub fn is_metal(&self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2)
+        self.lef_name().is_some()
     }
 }
 

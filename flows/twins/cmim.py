@@ -1,0 +1,9 @@
+from .common import fail
+
+
+def check(case):
+    fail(f"case {case['name']}: the cmim twin is not drawn yet")
+
+
+def draw(layout, top, case):
+    fail(f"case {case['name']}: the cmim twin is not drawn yet")
