@@ -6,7 +6,7 @@ CASES := tests/cases/primitives.toml
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup crate primitives twins check-rings unit signoff test clean
+.PHONY: all setup crate primitives twins check-rings varactor-cv unit signoff test clean
 
 all: setup primitives twins signoff
 
@@ -27,6 +27,9 @@ twins:
 
 check-rings: primitives
 	$(IROLAY) check-rings build/gds/*.gds
+
+varactor-cv:
+	$(PYTHON_EXE) tools/varactor_cv.py
 
 unit: setup
 	$(CARGO) test --release --locked
