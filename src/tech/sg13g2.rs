@@ -171,6 +171,26 @@ pub const V1_c1: Nm = 50;
 pub const Mn_c1: Nm = 50;
 pub const Mn_d: i128 = 144_000;
 
+// rppd
+pub const Rppd_a: Nm = 500;
+pub const Rppd_b: Nm = 180;
+pub const Rppd_c: Nm = 200;
+pub const Rppd_d: Nm = 180;
+pub const Rppd_e: Nm = 500;
+pub const Sal_a: Nm = 420;
+pub const Sal_c: Nm = 200;
+pub const EXTB_a: Nm = 310;
+pub const EXTB_c: Nm = 310;
+pub const pSD_a: Nm = 310;
+pub const pSD_b: Nm = 310;
+pub const Gat_b: Nm = 180;
+/// Limits of the kit's rppd PCell from its technology parameters (rppd_maxW, rppd_maxL). Its
+/// least width and length equal Rppd.a and Rppd.e. The longest string has as many segments as
+/// the most bent rppd has stripes (rppd_maxB + 1).
+pub const RPPD_MAX_WIDTH: Nm = 1_000_000;
+pub const RPPD_MAX_LENGTH: Nm = 1_000_000;
+pub const RPPD_MAX_SEGMENTS: u32 = 101;
+
 /// Contact pitch in a row at minimum space.
 pub const CONTACT_PITCH: Nm = Cnt_a + Cnt_b;
 

@@ -45,3 +45,26 @@ device = "sg13_hv_pmos"
 finger_width = 2000
 length = 400
 fingers = 16
+
+# rppd strings, each drawn inside a substrate ring on B
+# width and length are those of one straight segment
+
+[[res_string]]
+name = "rppd_min"
+width = 500
+length = 500
+segments = 1
+
+[[res_string]]
+name = "rppd_mid"
+width = 1000
+length = 20000
+segments = 2
+connection = "parallel"
+
+[[res_string]]
+name = "rppd_large"
+width = 1000
+length = 5000
+segments = 8
+connection = "series"
