@@ -1,7 +1,7 @@
 use crate::geom::{Nm, Rect};
 use crate::layout::{Cell, Pin, PinRole};
 use crate::netlist::{Device, DeviceKind, Subckt};
-use crate::prim::{Block, RING_CLEARANCE};
+use crate::prim::Block;
 use crate::route::contact_row;
 use crate::tech::sg13g2::*;
 use crate::Error;
@@ -42,11 +42,6 @@ const IMPLANT_MARGIN: Nm = greater(greater(Rppd_b, Rppd_d), Sal_c);
 
 /// Space between bodies; the end pads beside it are wider than 0.3 um.
 const SEGMENT_SPACE: Nm = greater(Gat_b, M1_e);
-
-/// The substrate ring's pSD lies RING_CLEARANCE - pSD.c1 from the outermost shape, nearer than
-/// pSD.b and EXTB.c allow to the string's pSD and EXTBlock. The end pads reach this far past
-/// the implant, so the ring is pushed out by the difference.
-const PAD_OVERHANG: Nm = greater(greater(pSD_b, EXTB_c) - (RING_CLEARANCE - pSD_c1), 0);
 
 impl ResString {
     pub fn new(width: Nm, length: Nm, segments: u32, connection: Connection) -> Result<Self, Error> {
@@ -177,10 +172,7 @@ impl ResString {
             bottom.push(low.as_str());
             top.push(high.as_str());
         }
-        let rows = [
-            (bottom, implant.y0 - PAD_OVERHANG, low_contact + Cnt_a + M1_c1),
-            (top, high_contact - M1_c1, implant.y1 + PAD_OVERHANG),
-        ];
+        let rows = [(bottom, implant.y0, low_contact + Cnt_a + M1_c1), (top, high_contact - M1_c1, implant.y1)];
         let mut pins = Vec::new();
         for (row, y0, y1) in rows {
             let mut first = 0;
@@ -192,8 +184,8 @@ impl ResString {
                 }
                 let mut pad = Rect::new(body_x(first), y0, body_x(last) + w, y1);
                 match net {
-                    "PLUS" => pad.x0 = implant.x0 - PAD_OVERHANG,
-                    "MINUS" => pad.x1 = implant.x1 + PAD_OVERHANG,
+                    "PLUS" => pad.x0 = implant.x0,
+                    "MINUS" => pad.x1 = implant.x1,
                     _ => {}
                 }
                 cell.add_net(Layer::Metal1, pad, net);
@@ -398,7 +390,6 @@ mod tests {
 
     #[test]
     fn the_substrate_ring_keeps_clear_of_the_implants() {
-        assert_eq!(PAD_OVERHANG % GRID, 0);
         for connection in [Connection::Series, Connection::Parallel] {
             for segments in [1, 2, 3] {
                 let block = ResString::new(500, 500, segments, connection).unwrap().build("probe");

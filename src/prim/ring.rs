@@ -170,6 +170,17 @@ pub enum RingKind {
 /// 0.3 um (M1.e).
 pub const RING_CLEARANCE: Nm = if TGO_b > M1_e { TGO_b } else { M1_e };
 
+/// Space from the block's pSD or EXTBlock to a substrate ring's Activ, whose own pSD reaches
+/// pSD.c1 past it and must keep pSD.b and EXTB.c from them.
+pub const IMPLANT_CLEARANCE: Nm = if pSD_b > EXTB_c { pSD_b + pSD_c1 } else { EXTB_c + pSD_c1 };
+
+fn clearance(kind: RingKind, layer: Layer) -> Nm {
+    match (kind, layer) {
+        (RingKind::Substrate, Layer::PSD | Layer::EXTBlock) => IMPLANT_CLEARANCE.max(RING_CLEARANCE),
+        _ => RING_CLEARANCE,
+    }
+}
+
 /// Minimum ring: one contact across.
 pub const RING_WIDTH: Nm = Cnt_a + 2 * Cnt_c;
 
@@ -177,15 +188,14 @@ pub const RING_WIDTH: Nm = Cnt_a + 2 * Cnt_c;
 /// its lower left corner is the origin.
 pub fn in_ring(block: Block, kind: RingKind, net: &str) -> Result<Block, Error> {
     let name = block.cell.name.clone();
-    let enclosed = block
+    let inner = block
         .cell
         .shapes
         .iter()
         .filter(|shape| shape.layer != Layer::NWell)
-        .map(|shape| shape.rect)
+        .map(|shape| shape.rect.grow(clearance(kind, shape.layer)))
         .reduce(|a, b| a.union(&b))
         .ok_or_else(|| Error::Input(format!("cell {} has nothing to enclose", name)))?;
-    let inner = enclosed.grow(RING_CLEARANCE);
     let ring = match kind {
         RingKind::Substrate => SubstrateRing::new(inner, RING_WIDTH, net)?.build(&name),
         RingKind::Nwell => NwellRing::new(inner, RING_WIDTH, net)?.build(&name),
