@@ -45,3 +45,26 @@ device = "sg13_hv_pmos"
 finger_width = 2000
 length = 400
 fingers = 16
+
+# pmos varactors: source, drain and n-well on W, gate on G, each array in its own n-well ring
+
+[[varactor_array]]
+name = "var_min"
+finger_width = 300
+length = 400
+fingers = 1
+rows = 1
+
+[[varactor_array]]
+name = "var_mid"
+finger_width = 2500
+length = 1000
+fingers = 4
+rows = 1
+
+[[varactor_array]]
+name = "var_large"
+finger_width = 2500
+length = 1000
+fingers = 8
+rows = 7
