@@ -1,0 +1,129 @@
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flows" / "pcell_twins.py"
+CASES = ROOT / "tests" / "cases" / "primitives.toml"
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+NWELL = (31, 0)
+
+KLAYOUT = shutil.which("klayout")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+
+
+def run_flow(cases, out):
+    assert KLAYOUT and PDK_ROOT, "klayout on PATH and PDK_ROOT are needed"
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
+    command = [KLAYOUT, "-zz", "-r", str(FLOW), "-rd", f"cases={cases}", "-rd", f"out={out}"]
+    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def varactor_cases():
+    with open(CASES, "rb") as handle:
+        return tomllib.load(handle).get("varactor_array", [])
+
+
+def table(case):
+    lines = ["[[varactor_array]]"]
+    for key, value in case.items():
+        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def region(layout, top, layer):
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+@pytest.fixture(scope="module")
+def twins(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("varactor")
+    cases = folder / "varactor.toml"
+    cases.write_text("\n".join(table(case) for case in varactor_cases()))
+    result = run_flow(cases, folder / "out")
+    assert result.returncode == 0, result.stderr
+    return folder / "out"
+
+
+def test_cases_are_listed():
+    names = [case["name"] for case in varactor_cases()]
+    assert names == ["var_min", "var_mid", "var_large"]
+
+
+@pytest.mark.parametrize("case", varactor_cases(), ids=lambda case: case["name"])
+def test_twin_gates_and_pins(twins, case):
+    layout = kdb.Layout()
+    layout.read(str(twins / f"twin_{case['name']}.gds"))
+    top = layout.top_cell()
+    assert top.name == f"twin_{case['name']}"
+    assert len(layout.top_cells()) == 1
+
+    # gates: count, length and width
+    gates = (region(layout, top, GATPOLY) & region(layout, top, ACTIV)).merged()
+    assert gates.count() == case["fingers"] * case["rows"]
+    for gate in gates.each():
+        assert gate.bbox().width() == case["length"]
+        assert gate.bbox().height() == case["finger_width"]
+    width = sum(gate.bbox().height() for gate in gates.each())
+    assert width == case["finger_width"] * case["fingers"] * case["rows"]
+
+    # one n-well around every gate
+    well = region(layout, top, NWELL).merged()
+    assert well.count() == 1
+    assert (gates - well).is_empty()
+
+    # G and W once each, in the top cell, on Metal1 over a pin shape
+    texts = [shape.text for shape in top.shapes(layout.layer(*METAL1_TEXT)).each() if shape.is_text()]
+    assert sorted(text.string for text in texts) == ["G", "W"]
+    pins = region(layout, top, METAL1_PIN)
+    metal = region(layout, top, METAL1)
+    for text in texts:
+        spot = kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
+        assert not (pins & kdb.Region(spot)).is_empty(), text.string
+        assert not (metal & kdb.Region(spot)).is_empty(), text.string
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        ({"finger_width": 200}, "finger_width = 200 nm"),
+        ({"length": 350}, "length = 350 nm"),
+        ({"finger_width": 2505}, "no multiple"),
+        ({"fingers": 101}, "pmosHV_maxNG"),
+        ({"rows": 0}, "rows must be a positive integer"),
+        ({"rows": "7"}, "rows must be a positive integer"),
+    ],
+)
+def test_bad_case_fails_naming_it(tmp_path, change, words):
+    case = {"name": "var_bad", "finger_width": 2500, "length": 1000, "fingers": 4, "rows": 1}
+    case.update(change)
+    cases = tmp_path / "bad.toml"
+    cases.write_text(table(case))
+
+    result = run_flow(cases, tmp_path / "out")
+
+    assert result.returncode != 0
+    assert "var_bad" in result.stderr
+    assert words in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_rows_fails(tmp_path):
+    cases = tmp_path / "short.toml"
+    cases.write_text('[[varactor_array]]\nname = "var_short"\nfinger_width = 2500\nlength = 1000\nfingers = 4\n')
+
+    result = run_flow(cases, tmp_path / "out")
+
+    assert result.returncode != 0
+    assert "var_short" in result.stderr
+    assert "rows" in result.stderr
