@@ -171,6 +171,35 @@ pub const V1_c1: Nm = 50;
 pub const Mn_c1: Nm = 50;
 pub const Mn_d: i128 = 144_000;
 
+// mim capacitor and its routes
+pub const V1_b: Nm = 220;
+pub const Vn_a: Nm = 190;
+pub const Vn_b: Nm = 220;
+pub const Vn_c1: Nm = 50;
+pub const TV1_a: Nm = 420;
+pub const TV1_c: Nm = 100;
+pub const TV1_d: Nm = 420;
+pub const TM1_a: Nm = 1640;
+pub const TM1_b: Nm = 1640;
+pub const MIM_a: Nm = 1140;
+pub const MIM_b: Nm = 600;
+pub const MIM_c: Nm = 600;
+pub const MIM_d: Nm = 360;
+pub const MIM_e: Nm = 600;
+pub const MIM_f: i128 = 1_300_000;
+pub const MIM_g: i128 = 5_625_000_000;
+pub const MIM_gR: i128 = 174_800_000_000;
+
+/// Space between the Vmim cuts of the kit's cmim PCell, twice TV1.b. The same spacing gives
+/// the top plate the PCell's extent.
+pub const CMIM_VIA_SPACE: Nm = 840;
+
+/// cap_cmim model of the kit (cmim_core): area and perimeter capacitance in aF/um2 and aF/um,
+/// and the largest unit in its PCell's parameters (cmim_maxC), in aF.
+pub const CMIM_AREA_CAP: i128 = 1500;
+pub const CMIM_PERIMETER_CAP: i128 = 40;
+pub const CMIM_MAX_CAPACITANCE: i128 = 8_000_000;
+
 /// Contact pitch in a row at minimum space.
 pub const CONTACT_PITCH: Nm = Cnt_a + Cnt_b;
 

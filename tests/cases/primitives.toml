@@ -45,3 +45,28 @@ device = "sg13_hv_pmos"
 finger_width = 2000
 length = 400
 fingers = 16
+
+# cap_cmim arrays on one Metal5 bottom plate, in a substrate ring on B
+# unit_width and unit_length are the sides of one unit's MIM; 1140 x 1150 nm is the least
+# unit on the 10 nm step, as 1140 x 1140 nm falls under MIM.f; cmim_large is about 3.3 pF
+
+[[cap_array]]
+name = "cmim_min"
+unit_width = 1140
+unit_length = 1150
+rows = 1
+columns = 1
+
+[[cap_array]]
+name = "cmim_mid"
+unit_width = 7000
+unit_length = 7000
+rows = 2
+columns = 2
+
+[[cap_array]]
+name = "cmim_large"
+unit_width = 9350
+unit_length = 9350
+rows = 5
+columns = 5
