@@ -91,3 +91,28 @@ finger_width = 2500
 length = 1000
 fingers = 8
 rows = 7
+
+# cap_cmim arrays on one Metal5 bottom plate, in a substrate ring on B
+# unit_width and unit_length are the sides of one unit's MIM; 1140 x 1150 nm is the least
+# unit on the 10 nm step, as 1140 x 1140 nm falls under MIM.f; cmim_large is about 3.3 pF
+
+[[cap_array]]
+name = "cmim_min"
+unit_width = 1140
+unit_length = 1150
+rows = 1
+columns = 1
+
+[[cap_array]]
+name = "cmim_mid"
+unit_width = 7000
+unit_length = 7000
+rows = 2
+columns = 2
+
+[[cap_array]]
+name = "cmim_large"
+unit_width = 9350
+unit_length = 9350
+rows = 5
+columns = 5
