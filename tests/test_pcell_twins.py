@@ -12,6 +12,9 @@ FLOW = ROOT / "flows" / "pcell_twins.py"
 CASES = ROOT / "tests" / "cases" / "primitives.toml"
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+METALS = {8: "Metal1", 10: "Metal2"}
+PIN = 2
+TEXT = 25
 
 KLAYOUT = shutil.which("klayout")
 PDK_ROOT = os.environ.get("PDK_ROOT")
@@ -59,6 +62,59 @@ def test_twin_gates(twins, case):
     shared = (gate.edges() & gatpoly.edges()).merged()
     width = sum(edge.length() for edge in shared.each()) / 2
     assert abs(width - case["finger_width"] * case["fingers"]) <= 1
+
+
+def labels(layout, top):
+    found = {}
+    for number in METALS:
+        pins = kdb.Region(top.shapes(layout.layer(number, PIN)))
+        metal = kdb.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        for shape in top.shapes(layout.layer(number, TEXT)).each():
+            if shape.is_text():
+                found[shape.text.string] = (number, shape.text.position(), pins, metal)
+    return found
+
+
+@pytest.mark.parametrize("case", mos_cases(), ids=lambda case: case["name"])
+def test_twin_gates_joined(twins, case):
+    layout, top, gate, gatpoly = gates(twins / f"twin_{case['name']}.gds")
+
+    # the PCell's separate gate stripes and the bar merge into one poly shape
+    assert gatpoly.merged().count() == 1
+    assert gate.count() == case["fingers"]
+
+
+@pytest.mark.parametrize("case", mos_cases(), ids=lambda case: case["name"])
+def test_twin_labels(twins, case):
+    layout, top, _, _ = gates(twins / f"twin_{case['name']}.gds")
+    found = labels(layout, top)
+
+    assert sorted(found) == ["B", "D", "G", "S"]
+    for name, (number, position, pins, metal) in found.items():
+        spot = kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1)
+        assert not (pins & kdb.Region(spot)).is_empty(), f"{name} has no pin shape under its text"
+        assert not (metal & kdb.Region(spot)).is_empty(), f"{name} is not on drawn {METALS[number]}"
+
+    drain_layer = "Metal1" if case.get("straps") == "drain_metal1" else "Metal2"
+    source_layer = "Metal2" if drain_layer == "Metal1" else "Metal1"
+    assert METALS[found["D"][0]] == drain_layer
+    assert METALS[found["S"][0]] == source_layer
+    assert METALS[found["G"][0]] == "Metal1"
+    assert METALS[found["B"][0]] == "Metal1"
+
+
+def test_unknown_straps_fail(tmp_path):
+    cases = tmp_path / "straps.toml"
+    cases.write_text(
+        '[[mos_array]]\nname = "n_straps"\ndevice = "sg13_hv_nmos"\n'
+        'finger_width = 300\nlength = 450\nfingers = 1\nstraps = "gate_metal2"\n'
+    )
+
+    result = run_flow(cases, tmp_path / "out")
+
+    assert result.returncode != 0
+    assert "n_straps" in result.stderr
+    assert "gate_metal2" in result.stderr
 
 
 def test_tables_without_twins_skipped(tmp_path):

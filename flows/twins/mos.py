@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 from .common import fail, microns, place, positive_integers
 
 PCELLS = {
@@ -5,11 +8,218 @@ PCELLS = {
     "sg13_hv_pmos": "pmosHV",
 }
 
+STRAPS = {
+    None: ("S", "D"),
+    "source_metal1": ("S", "D"),
+    "drain_metal1": ("D", "S"),
+}
+
+TECH = Path(__file__).resolve().parents[2] / "src" / "tech" / "sg13g2.rs"
+PIN = 2
+TEXT = 25
+
+
+def read_tech():
+    # rule values and layer numbers live once, in the crate's technology file
+    try:
+        text = TECH.read_text()
+    except OSError as error:
+        fail(f"cannot read rule values from {TECH.name}: {error.strerror}")
+    rules = {
+        name: int(value.replace("_", ""))
+        for name, value in re.findall(r"pub const (\w+): (?:Nm|i128) = ([0-9_]+);", text)
+    }
+    layers = {name: int(number) for name, number in re.findall(r"Layer::(\w+) => (\d+),", text)}
+    return rules, layers
+
 
 def check(case):
     if case.get("device") not in PCELLS:
         fail(f"case {case['name']}: unknown device {case.get('device')!r}")
     positive_integers(case, ("finger_width", "length", "fingers"))
+    if case.get("straps") not in STRAPS:
+        fail(f"case {case['name']}: straps must be source_metal1 or drain_metal1, got {case.get('straps')!r}")
+
+
+def ceil_to(value, step):
+    return -(-value // step) * step
+
+
+def contact_row(rules, low, high, across, enclosure):
+    pitch = rules["Cnt_a"] + rules["Cnt_b"]
+    count = max((high - low - 2 * enclosure + rules["Cnt_b"]) // pitch, 0)
+    span = count * pitch - rules["Cnt_b"]
+    start = low + (high - low - span) // 2
+    return [(start + i * pitch, across) for i in range(count)]
+
+
+class Drawing:
+    def __init__(self, layout, top, rules, layers):
+        self.layout = layout
+        self.top = top
+        self.rules = rules
+        self.layers = layers
+
+    def box(self, layer, x0, y0, x1, y1, purpose=0):
+        import pya
+
+        index = self.layout.layer(self.layers[layer], purpose)
+        self.top.shapes(index).insert(pya.Box(x0, y0, x1, y1))
+
+    def contact(self, x, y):
+        side = self.rules["Cnt_a"]
+        self.box("Cont", x, y, x + side, y + side)
+
+    def pin(self, name, layer, x0, y0, x1, y1):
+        import pya
+
+        self.box(layer, x0, y0, x1, y1, PIN)
+        index = self.layout.layer(self.layers[layer], TEXT)
+        self.top.shapes(index).insert(pya.Text(name, pya.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+
+
+def pcell_shapes(layout, pcell, layers, layer):
+    index = layout.find_layer(layers[layer], 0)
+    if index is None:
+        return []
+    boxes = (shape.bbox() for shape in pcell.shapes(index).each())
+    return sorted((box.left, box.bottom, box.right, box.top) for box in boxes)
+
+
+def read_device(layout, pcell, layers, case):
+    # the wiring follows the PCell's own gates and diffusion stripes
+    fingers = case["fingers"]
+    gates = pcell_shapes(layout, pcell, layers, "GatPoly")
+    stripes = pcell_shapes(layout, pcell, layers, "Metal1")
+    contacts = pcell_shapes(layout, pcell, layers, "Cont")
+    activ = pcell_shapes(layout, pcell, layers, "Activ")
+    if len(gates) != fingers or any(gate[2] - gate[0] != case["length"] for gate in gates):
+        fail(f"case {case['name']}: the PCell drew {len(gates)} gates, not {fingers} of length {case['length']}")
+    if len(stripes) != fingers + 1 or not contacts or not activ:
+        fail(f"case {case['name']}: the PCell drew {len(stripes)} Metal1 stripes, not {fingers + 1}")
+    first = [contact for contact in contacts if contact[0] >= stripes[0][0] and contact[2] <= stripes[0][2]]
+    return {
+        "gates": [gate[0] for gate in gates],
+        "stripes": [stripe[0] for stripe in stripes],
+        "top": max(stripe[3] for stripe in stripes),
+        "contact_low": min(contact[1] for contact in first),
+        "contact_high": max(contact[3] for contact in first),
+        "right": max(box[2] for box in activ),
+    }
+
+
+def stripe_net(j):
+    return ("S", "D")[j % 2]
+
+
+def draw_wiring(drawing, case, device):
+    rules = drawing.rules
+    w = case["finger_width"]
+    l = case["length"]
+    metal1_net, metal2_net = STRAPS[case.get("straps")]
+    gates = device["gates"]
+    stripes = device["stripes"]
+    contact_low = device["contact_low"]
+    contact_high = device["contact_high"]
+
+    # poly bar joining the gates
+    bar_low = w + rules["M1_e"]
+    bar = (gates[0], bar_low, gates[-1] + l, bar_low + rules["Cnt_a"] + 2 * rules["Cnt_d"])
+    for x in gates:
+        drawing.box("GatPoly", x, w, x + l, bar[1])
+    drawing.box("GatPoly", *bar)
+    for x, y in contact_row(rules, bar[0], bar[2], bar[1] + rules["Cnt_d"], rules["Cnt_d"]):
+        drawing.contact(x, y)
+    drawing.box("Metal1", *bar)
+
+    # vias up to the metal2 stripes
+    via_y = w // 2 - rules["V1_a"] // 2
+    vias = []
+    for j, x in enumerate(stripes):
+        if stripe_net(j) != metal2_net:
+            continue
+        via_x = x + rules["Cnt_a"] // 2 - rules["V1_a"] // 2
+        high = max(contact_high + rules["M1_c1"], via_y + rules["V1_a"] + rules["V1_c1"], device["top"])
+        low = min(contact_low - rules["M1_c1"], via_y - rules["V1_c1"])
+        width = rules["V1_a"] + 2 * rules["V1_c"]
+        if width * (high - low) < rules["M1_d"]:
+            low = high - ceil_to(rules["M1_d"] // width + 1, rules["GRID"])
+        drawing.box("Via1", via_x, via_y, via_x + rules["V1_a"], via_y + rules["V1_a"])
+        drawing.box("Metal1", via_x - rules["V1_c"], low, via_x + rules["V1_a"] + rules["V1_c"], high)
+        vias.append((via_x, low))
+
+    # metal1 strap below
+    stripe_low = min([low for _, low in vias], default=0)
+    strap_top = min(stripe_low, contact_low - rules["M1_c1"]) - rules["M1_e"]
+    strap = (0, strap_top - (rules["Cnt_a"] + 2 * rules["Cnt_c"]), device["right"], strap_top)
+    drawing.box("Metal1", *strap)
+    for j, x in enumerate(stripes):
+        if stripe_net(j) == metal1_net:
+            drawing.box("Metal1", x, strap_top, x + rules["Cnt_a"], device["top"])
+
+    # metal2 strap across
+    first = (vias[0][0] if vias else 0) - rules["Mn_c1"]
+    last = (vias[-1][0] + rules["V1_a"] if vias else 0) + rules["Mn_c1"]
+    height = rules["V1_a"] + 2 * rules["Mn_c1"]
+    least = ceil_to(rules["Mn_d"] // height + 1, 2 * rules["GRID"])
+    grow = (max(least - (last - first), 0) + 2 * rules["GRID"] - 1) // (2 * rules["GRID"]) * rules["GRID"]
+    metal2 = (first - grow, via_y - rules["Mn_c1"], last + grow, via_y + rules["V1_a"] + rules["Mn_c1"])
+    drawing.box("Metal2", *metal2)
+
+    return {"G": ("Metal1", bar), metal1_net: ("Metal1", strap), metal2_net: ("Metal2", metal2)}
+
+
+def draw_ring(drawing, case, enclosed):
+    rules = drawing.rules
+    width = rules["Cnt_a"] + 2 * rules["Cnt_c"]
+    clearance = max(rules["TGO_b"], rules["M1_e"])
+    contact_pitch = rules["Cnt_a"] + rules["Cnt_b"]
+
+    # inner edge grown to whole contact pitches, as the primitive's ring
+    def fit(low, high):
+        extra = ceil_to(high - low + width, contact_pitch) - (high - low + width)
+        before = extra // (2 * rules["GRID"]) * rules["GRID"]
+        return low - before, high + extra - before
+
+    x0, x1 = fit(enclosed[0] - clearance, enclosed[2] + clearance)
+    y0, y1 = fit(enclosed[1] - clearance, enclosed[3] + clearance)
+
+    def sides(by):
+        inner = (x0 + by, y0 + by, x1 - by, y1 - by)
+        outer = (x0 - width - by, y0 - width - by, x1 + width + by, y1 + width + by)
+        return [
+            (outer[0], outer[1], outer[2], inner[1]),
+            (outer[0], inner[3], outer[2], outer[3]),
+            (outer[0], outer[1], inner[0], outer[3]),
+            (inner[2], outer[1], outer[2], outer[3]),
+        ]
+
+    for side in sides(0):
+        drawing.box("Activ", *side)
+        drawing.box("Metal1", *side)
+
+    # contacts on the centre line
+    half = width // 2
+    centre = (x0 - half, y0 - half, x1 + half, y1 + half)
+    side = rules["Cnt_a"]
+    points = []
+    for k in range((centre[2] - centre[0]) // contact_pitch + 1):
+        x = centre[0] + k * contact_pitch
+        points += [(x, centre[1]), (x, centre[3])]
+    for k in range(1, (centre[3] - centre[1]) // contact_pitch):
+        y = centre[1] + k * contact_pitch
+        points += [(centre[0], y), (centre[2], y)]
+    for x, y in points:
+        drawing.contact(x - side // 2, y - side // 2)
+
+    # p+ tie in the substrate, or n+ tie in a well around both
+    if case["device"] == "sg13_hv_nmos":
+        for side in sides(rules["pSD_c1"]):
+            drawing.box("PSD", *side)
+    else:
+        well = rules["NW_e"]
+        drawing.box("NWell", x0 - width - well, y0 - width - well, x1 + width + well, y1 + width + well)
+    return sides(0)[0]
 
 
 def draw(layout, top, case):
@@ -19,5 +229,26 @@ def draw(layout, top, case):
         "l": microns(case["length"]),
         "ng": str(fingers),
     }
-    place(layout, top, PCELLS[case["device"]], parameters)
-    return f"{PCELLS[case['device']]} {parameters}"
+    pcell = place(layout, top, PCELLS[case["device"]], parameters)
+
+    rules, layers = read_tech()
+    drawing = Drawing(layout, top, rules, layers)
+    pins = draw_wiring(drawing, case, read_device(layout, pcell, layers, case))
+
+    # ring clears every drawn shape but the n-well
+    well = layout.find_layer(layers["NWell"], 0)
+    box = None
+    for index in layout.layer_indexes():
+        if index == well:
+            continue
+        for cell in (pcell, top):
+            bbox = cell.bbox_per_layer(index)
+            if not bbox.empty():
+                box = bbox if box is None else box + bbox
+    bulk = draw_ring(drawing, case, (box.left, box.bottom, box.right, box.top))
+    pins["B"] = ("Metal1", bulk)
+
+    for name in ("D", "G", "S", "B"):
+        layer, rect = pins[name]
+        drawing.pin(name, layer, *rect)
+    return f"{PCELLS[case['device']]} {parameters}, straps {pins['S'][0]} S, {pins['D'][0]} D"
