@@ -6,7 +6,7 @@ CASES := tests/cases/primitives.toml
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup crate primitives twins check-rings unit signoff test clean
+.PHONY: all setup crate primitives twins check-rings unit signoff parity-geometry test clean
 
 all: setup primitives twins signoff
 
@@ -35,7 +35,12 @@ unit: setup
 signoff: primitives twins
 	signoff run signoff/primitives.toml
 
+# reads the netlists that the last signoff run extracted
+parity-geometry: setup
+	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m measure.geometry --cases $(CASES) --netlists build/signoff/primitives/netlists
+
 test: unit check-rings signoff
+	$(MAKE) parity-geometry
 
 clean:
 	rm -rf build target

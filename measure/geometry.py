@@ -1,0 +1,275 @@
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+PASSIVES = ("rppd", "cap_cmim")
+TABLES = ("mos_array", "res_string", "cap_array", "varactor_array")
+TOLERANCE_PERCENT = Decimal(1)
+SCALES = {
+    "t": Decimal("1e12"),
+    "g": Decimal("1e9"),
+    "meg": Decimal("1e6"),
+    "k": Decimal("1e3"),
+    "m": Decimal("1e-3"),
+    "u": Decimal("1e-6"),
+    "n": Decimal("1e-9"),
+    "p": Decimal("1e-12"),
+    "f": Decimal("1e-15"),
+}
+
+# units of the messages, as Magic writes them
+SHOWN = {"w": "u", "l": "u", "ps": "u", "pd": "u", "as": "p", "ad": "p"}
+
+
+class GeometryError(Exception):
+    pass
+
+
+def show(key, value):
+    suffix = SHOWN.get(key)
+    if suffix is None:
+        return f"{value.normalize():f}" if isinstance(value, Decimal) else str(value)
+    return f"{(value / SCALES[suffix]).normalize():f}{suffix}"
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    parameters: dict = field(default_factory=dict)
+
+    def size(self, key, default=None):
+        if key in self.parameters:
+            return self.parameters[key]
+        if default is None:
+            raise GeometryError(f"device {self.name} ({self.model}) has no {key}")
+        return default
+
+
+def number(text):
+    text = text.lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return Decimal(text[: -len(suffix)]) * SCALES[suffix]
+            except InvalidOperation:
+                break
+    try:
+        return Decimal(text)
+    except InvalidOperation:
+        raise GeometryError(f"{text!r} is not a number") from None
+
+
+def read_netlist(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise GeometryError(f"cannot read netlist {path}: {getattr(error, 'strerror', None) or error}") from error
+
+    # join continuation lines
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+
+    subckts = [line for line in lines if line.lower().startswith(".subckt")]
+    ends = [line for line in lines if line.lower().startswith(".ends")]
+    if len(subckts) != 1 or len(ends) != 1:
+        raise GeometryError(f"netlist {path} does not hold exactly one subcircuit")
+
+    devices = []
+    for line in lines:
+        if line[0].lower() != "x":
+            continue
+        tokens = line.split()
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if len(positional) < 2:
+            raise GeometryError(f"netlist {path}: garbled device line {line!r}")
+        device = Device(tokens[0], positional[-1].lower(), positional[:-1])
+        if device.model not in MOS + PASSIVES:
+            raise GeometryError(f"netlist {path}: device {device.name} is a {device.model}, which is not compared")
+        for token in tokens[1:]:
+            if "=" in token:
+                key, _, value = token.partition("=")
+                try:
+                    device.parameters[key.lower()] = number(value)
+                except GeometryError as error:
+                    raise GeometryError(f"netlist {path}: device {device.name}: {key} = {error}") from None
+        devices.append(device)
+    if not devices:
+        raise GeometryError(f"netlist {path} holds no device")
+    return devices
+
+
+def oriented(device):
+    # source side first, on port S where the device touches it, so swapped fingers compare alike
+    if len(device.nets) != 4:
+        raise GeometryError(f"device {device.name} ({device.model}) has {len(device.nets)} terminals, not 4")
+    drain = (device.nets[0], device.size("ad", Decimal(0)), device.size("pd", Decimal(0)))
+    source = (device.nets[2], device.size("as", Decimal(0)), device.size("ps", Decimal(0)))
+    if drain[0] == "S" or (source[0] != "S" and drain[0] > source[0]):
+        drain, source = source, drain
+    return {
+        "model": device.model,
+        "w": device.size("w"),
+        "l": device.size("l"),
+        "m": device.size("m", Decimal(1)),
+        "nets": (source[0], drain[0]),
+        "as": source[1],
+        "ad": drain[1],
+        "ps": source[2],
+        "pd": drain[2],
+    }
+
+
+def apart_percent(value, reference):
+    if reference == 0:
+        return Decimal(0) if value == 0 else Decimal("Infinity")
+    return abs(value - reference) / abs(reference) * 100
+
+
+def compare_fingers(primitive, twin):
+    # Magic writes one device per finger, so fingers are counted per model and length
+    def fingers(devices):
+        counts = {}
+        for device in devices:
+            if device.model in MOS:
+                key = (device.model, device.size("l"))
+                counts[key] = counts.get(key, 0) + device.size("ng", Decimal(1))
+        return counts
+
+    ours, theirs = fingers(primitive), fingers(twin)
+    failures = []
+    for key in sorted(set(ours) | set(theirs), key=str):
+        if ours.get(key, 0) != theirs.get(key, 0):
+            failures.append(
+                f"{key[0]} l={show('l', key[1])}: ng {ours.get(key, 0)} fingers "
+                f"against {theirs.get(key, 0)} in the twin"
+            )
+    return failures
+
+
+def compare_mos(primitive, twin):
+    exact = ("model", "w", "l", "m", "nets")
+    close = ("as", "ad", "ps", "pd")
+
+    def records(devices):
+        found = [oriented(device) for device in devices if device.model in MOS]
+        return sorted(found, key=lambda record: tuple(record[key] for key in exact + close))
+
+    ours, theirs = records(primitive), records(twin)
+    failures = []
+    if len(ours) != len(theirs):
+        failures.append(f"{len(ours)} MOS devices against {len(theirs)} in the twin")
+    for index, (mine, other) in enumerate(zip(ours, theirs)):
+        label = f"MOS device {index + 1} ({mine['model']} w={show('w', mine['w'])} l={show('l', mine['l'])})"
+        for key in exact:
+            if mine[key] != other[key]:
+                failures.append(f"{label}: {key} {show(key, mine[key])} against {show(key, other[key])} in the twin")
+        for key in close:
+            apart = apart_percent(mine[key], other[key])
+            if apart > TOLERANCE_PERCENT:
+                failures.append(
+                    f"{label}: {key} {show(key, mine[key])} against {show(key, other[key])} in the twin, "
+                    f"{apart:.2f} % apart (at most {TOLERANCE_PERCENT} %)"
+                )
+    return failures
+
+
+def compare_passives(primitive, twin):
+    def records(devices):
+        return sorted(
+            (device.model, device.size("w"), device.size("l"), device.size("m", Decimal(1)))
+            for device in devices
+            if device.model in PASSIVES
+        )
+
+    ours, theirs = records(primitive), records(twin)
+    failures = []
+    if len(ours) != len(theirs):
+        failures.append(f"{len(ours)} passive devices against {len(theirs)} in the twin")
+    for index, (mine, other) in enumerate(zip(ours, theirs)):
+        for key, value, reference in zip(("model", "w", "l", "m"), mine, other):
+            if value != reference:
+                failures.append(
+                    f"{mine[0]} device {index + 1}: {key} {show(key, value)} against {show(key, reference)} in the twin"
+                )
+    return failures
+
+
+def compare_devices(primitive, twin):
+    return compare_fingers(primitive, twin) + compare_mos(primitive, twin) + compare_passives(primitive, twin)
+
+
+def read_cases(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            tables = tomllib.load(handle)
+    except OSError as error:
+        raise GeometryError(f"cannot read case file {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise GeometryError(f"cannot parse case file {path}: {error}") from error
+    names = []
+    for table in TABLES:
+        for entry in tables.get(table, []):
+            name = entry.get("name") if isinstance(entry, dict) else None
+            if not isinstance(name, str) or not name:
+                raise GeometryError(f"{table} in {path} has an entry without a name")
+            names.append(name)
+    if not names:
+        raise GeometryError(f"case file {path} has no case with a kit PCell twin")
+    return names
+
+
+def check(cases_path, folder):
+    folder = Path(folder)
+    results = []
+    for name in read_cases(cases_path):
+        try:
+            primitive = read_netlist(folder / f"{name}.spice")
+            twin = read_netlist(folder / f"twin_{name}.spice")
+            failures = compare_devices(primitive, twin)
+        except GeometryError as error:
+            failures = [str(error)]
+        results.append((name, failures))
+    return results
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="extracted device geometry of each primitive against its PCell twin")
+    parser.add_argument("--cases", type=Path, default=Path("tests/cases/primitives.toml"))
+    parser.add_argument("--netlists", type=Path, default=Path("build/signoff/primitives/netlists"))
+    arguments = parser.parse_args(arguments)
+
+    try:
+        results = check(arguments.cases, arguments.netlists)
+    except GeometryError as error:
+        print(f"geometry: {error}", file=sys.stderr)
+        return 1
+
+    failed = 0
+    for name, failures in results:
+        if failures:
+            failed += 1
+            for failure in failures:
+                print(f"FAIL {name}: {failure}")
+        else:
+            print(f"pass {name}: extracted devices agree with twin_{name}")
+    print(f"geometry: {len(results) - failed} of {len(results)} pairs agree")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+kit = "ihp-sg13g2"
+
+[[mos_array]]
+name = "probe"
+device = "sg13_hv_nmos"
+finger_width = 2000
+length = 450
+fingers = 4
+
+[[res_string]]
+name = "resistor"
+width = 1000
+length = 4500
+segments = 2
+
+[[cap_array]]
+name = "capacitor"
+unit_width = 5000
+unit_length = 5000
+rows = 2
+columns = 2
