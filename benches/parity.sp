@@ -11,6 +11,15 @@ vdrain_nmos drain_nmos 0 dc {vdd}
 vgate_pmos gate_pmos 0 dc {vdd/2} ac 1
 vdrain_pmos drain_pmos 0 dc 0
 
+* rppd: 0.1 V from PLUS to MINUS, B grounded
+vresistor resistor 0 dc 0.1
+
+* cmim: top plate driven and the current read at the bottom plate, which leaves out the plate to substrate
+vtop_plate top_plate 0 dc 0 ac 1
+
+* varactor: W at vdd, v(G, W) = -1.5 V (inversion plateau) at point 1 and -0.45 V (minimum) at point 2
+vvaractor varactor_gate 0 dc {vdd-1.5} ac 1
+
 xnmos_hv_min d_nmos_hv_min g_nmos_hv_min 0 0 nmos_hv_min
 vd_nmos_hv_min drain_nmos d_nmos_hv_min 0
 vg_nmos_hv_min gate_nmos g_nmos_hv_min 0
@@ -53,6 +62,51 @@ xtwin_pmos_hv_large d_twin_pmos_hv_large g_twin_pmos_hv_large supply supply twin
 vd_twin_pmos_hv_large drain_pmos d_twin_pmos_hv_large 0
 vg_twin_pmos_hv_large gate_pmos g_twin_pmos_hv_large 0
 
+xrppd_min plus_rppd_min 0 0 rppd_min
+vplus_rppd_min resistor plus_rppd_min 0
+xtwin_rppd_min plus_twin_rppd_min 0 0 twin_rppd_min
+vplus_twin_rppd_min resistor plus_twin_rppd_min 0
+
+xrppd_mid plus_rppd_mid 0 0 rppd_mid
+vplus_rppd_mid resistor plus_rppd_mid 0
+xtwin_rppd_mid plus_twin_rppd_mid 0 0 twin_rppd_mid
+vplus_twin_rppd_mid resistor plus_twin_rppd_mid 0
+
+xrppd_large plus_rppd_large 0 0 rppd_large
+vplus_rppd_large resistor plus_rppd_large 0
+xtwin_rppd_large plus_twin_rppd_large 0 0 twin_rppd_large
+vplus_twin_rppd_large resistor plus_twin_rppd_large 0
+
+xcmim_min top_plate minus_cmim_min 0 cmim_min
+vminus_cmim_min minus_cmim_min 0 0
+xtwin_cmim_min top_plate minus_twin_cmim_min 0 twin_cmim_min
+vminus_twin_cmim_min minus_twin_cmim_min 0 0
+
+xcmim_mid top_plate minus_cmim_mid 0 cmim_mid
+vminus_cmim_mid minus_cmim_mid 0 0
+xtwin_cmim_mid top_plate minus_twin_cmim_mid 0 twin_cmim_mid
+vminus_twin_cmim_mid minus_twin_cmim_mid 0 0
+
+xcmim_large top_plate minus_cmim_large 0 cmim_large
+vminus_cmim_large minus_cmim_large 0 0
+xtwin_cmim_large top_plate minus_twin_cmim_large 0 twin_cmim_large
+vminus_twin_cmim_large minus_twin_cmim_large 0 0
+
+xvar_min varactor_gate w_var_min var_min
+vw_var_min w_var_min supply 0
+xtwin_var_min varactor_gate w_twin_var_min twin_var_min
+vw_twin_var_min w_twin_var_min supply 0
+
+xvar_mid varactor_gate w_var_mid var_mid
+vw_var_mid w_var_mid supply 0
+xtwin_var_mid varactor_gate w_twin_var_mid twin_var_mid
+vw_twin_var_mid w_twin_var_mid supply 0
+
+xvar_large varactor_gate w_var_large var_large
+vw_var_large w_var_large supply 0
+xtwin_var_large varactor_gate w_twin_var_large twin_var_large
+vw_twin_var_large w_twin_var_large supply 0
+
 .control
 set num_threads=1
 
@@ -70,6 +124,7 @@ alter vgate_nmos dc = $supply
 alter vdrain_nmos dc = 0.1
 alter vgate_pmos dc = 0
 alter vdrain_pmos dc = $supply - 0.1
+alter vvaractor dc = $supply - 0.45
 op
 write parity_op_2.raw
 ac lin 1 1meg 1meg
