@@ -1,5 +1,5 @@
-use crate::geom::{Nm, Rect};
-use crate::tech::sg13g2::{Cnt_a, Cnt_b, CONTACT_PITCH};
+use crate::geom::{ceil_to, Nm, Rect};
+use crate::tech::sg13g2::{Cnt_a, Cnt_b, CONTACT_PITCH, GRID, M1_d, V1_c, V1_c1};
 
 /// Count of minimum contacts that fit in `span` with `enclosure` left at both ends.
 pub fn contact_count(span: Nm, enclosure: Nm) -> Nm {
@@ -20,6 +20,38 @@ pub fn contact_column(along: (Nm, Nm), across: Nm, enclosure: Nm) -> Vec<Rect> {
     contact_row(along, 0, enclosure).into_iter().map(|rect| Rect::from_size(across, rect.x0, Cnt_a, Cnt_a)).collect()
 }
 
+/// Which end of a Metal1 pad grows when the pad is short of M1.d.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Lengthen {
+    Down,
+    Up,
+}
+
+/// Metal1 over a contact column that spans `low` to `high` (endcaps included) and over `via`
+/// on the same column, lengthened at one end to the least Metal1 area.
+pub fn via1_pad(via: Rect, low: Nm, high: Nm, lengthen: Lengthen) -> Rect {
+    let mut high = high.max(via.y1 + V1_c1);
+    let mut low = low.min(via.y0 - V1_c1);
+    let width = via.width() + 2 * V1_c;
+    if (width as i128) * ((high - low) as i128) < M1_d {
+        let length = ceil_to((M1_d / width as i128) as Nm + 1, GRID);
+        match lengthen {
+            Lengthen::Down => low = high - length,
+            Lengthen::Up => high = low + length,
+        }
+    }
+    Rect::new(via.x0 - V1_c, low, via.x1 + V1_c, high)
+}
+
+/// A horizontal track from `x0` to `x1` and `y0` to `y1`, lengthened evenly at both ends
+/// to `min_area`.
+pub fn track(x0: Nm, x1: Nm, y0: Nm, y1: Nm, min_area: i128) -> Rect {
+    let height = y1 - y0;
+    let min_length = ceil_to((min_area / height as i128) as Nm + 1, 2 * GRID);
+    let grow = ((min_length - (x1 - x0)).max(0) + 2 * GRID - 1) / (2 * GRID) * GRID;
+    Rect::new(x0 - grow, y0, x1 + grow, y1)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -38,5 +70,22 @@ mod tests {
         assert_eq!(row[0].x0, 70);
         assert_eq!(row[5].x1, 1930);
         assert_eq!(row[1].x0 - row[0].x0, 340);
+    }
+
+    #[test]
+    fn short_pads_and_tracks_reach_the_least_area() {
+        let via = Rect::from_size(0, 0, 190, 190);
+        let down = via1_pad(via, 0, 100, Lengthen::Down);
+        let up = via1_pad(via, 0, 100, Lengthen::Up);
+        assert_eq!((down.y1, up.y0), (240, -50));
+        assert!(down.area() >= M1_d && up.area() >= M1_d);
+        assert_eq!(down.height(), up.height());
+        let long = via1_pad(via, -1000, 1000, Lengthen::Down);
+        assert_eq!((long.y0, long.y1, long.width()), (-1000, 1000, 210));
+
+        let short = track(0, 290, 0, 290, 144_000);
+        assert!(short.area() >= 144_000);
+        assert_eq!(short.x0 + short.x1, 290);
+        assert_eq!(track(0, 2000, 0, 290, 144_000), Rect::new(0, 0, 2000, 290));
     }
 }

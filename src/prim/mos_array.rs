@@ -1,8 +1,8 @@
-use crate::geom::{ceil_to, Nm, Rect};
+use crate::geom::{Nm, Rect};
 use crate::layout::{Cell, Pin, PinRole};
 use crate::netlist::{Device, DeviceKind, Subckt};
 use crate::prim::Block;
-use crate::route::{contact_column, contact_row};
+use crate::route::{contact_column, contact_row, track, via1_pad, Lengthen};
 use crate::tech::sg13g2::*;
 use crate::Error;
 
@@ -30,51 +30,7 @@ pub const PORTS: [&str; 4] = ["D", "G", "S", "B"];
 
 impl MosArray {
     pub fn new(kind: DeviceKind, finger_width: Nm, length: Nm, fingers: u32, straps: Straps) -> Result<Self, Error> {
-        let min_width = Cnt_a + 2 * Cnt_c;
-        if finger_width < min_width {
-            return Err(Error::parameter(
-                "finger_width",
-                format!("{} nm", finger_width),
-                format!("below {} nm, the least active width that holds a contact (Cnt.a + 2 Cnt.c)", min_width),
-            ));
-        }
-        if finger_width > HV_MAX_FINGER_WIDTH {
-            return Err(Error::parameter(
-                "finger_width",
-                format!("{} nm", finger_width),
-                format!("above {} nm, the kit's largest hv MOS finger", HV_MAX_FINGER_WIDTH),
-            ));
-        }
-        let (min_length, rule) = match kind {
-            DeviceKind::HvNmos => (Gat_a3, "Gat.a3"),
-            DeviceKind::HvPmos => (Gat_a4, "Gat.a4"),
-            other => {
-                return Err(Error::parameter("device", other, "not an hv MOS of the kit (sg13_hv_nmos, sg13_hv_pmos)"))
-            }
-        };
-        if length < min_length {
-            return Err(Error::parameter(
-                "length",
-                format!("{} nm", length),
-                format!("below {} nm, the least {} gate length ({})", min_length, kind, rule),
-            ));
-        }
-        if length > HV_MAX_LENGTH {
-            return Err(Error::parameter(
-                "length",
-                format!("{} nm", length),
-                format!("above {} nm, the kit's longest hv MOS gate", HV_MAX_LENGTH),
-            ));
-        }
-        for (name, value) in [("finger_width", finger_width), ("length", length)] {
-            if value % (2 * GRID) != 0 {
-                return Err(Error::parameter(
-                    name,
-                    format!("{} nm", value),
-                    format!("not a multiple of {} nm, so a centred contact would leave the {} nm grid", 2 * GRID, GRID),
-                ));
-            }
-        }
+        check_finger(kind, finger_width, length)?;
         if fingers == 0 || fingers > HV_MAX_FINGERS {
             return Err(Error::parameter(
                 "fingers",
@@ -111,25 +67,18 @@ impl MosArray {
         let l = self.length;
         let fingers = self.fingers as Nm;
 
-        let end = Cnt_c + Cnt_a + Cnt_f;
-        let pitch = l + Cnt_a + 2 * Cnt_f;
-        let gate_x = |i: Nm| end + i * pitch;
-        let stripe_x = |j: Nm| gate_x(j) - Cnt_f - Cnt_a;
-        let activ = Rect::new(0, 0, stripe_x(fingers) + Cnt_a + Cnt_c, w);
+        let row = FingerRow { length: l, fingers };
+        let activ = row.activ(w);
 
         let mut cell = Cell::new(name);
         cell.add(Layer::Activ, activ);
 
         // gates and poly bar
-        let bar = Rect::from_size(gate_x(0), w + M1_e, gate_x(fingers - 1) + l - gate_x(0), Cnt_a + 2 * Cnt_d);
+        let bar_y = w + M1_e;
         for i in 0..fingers {
-            cell.add(Layer::GatPoly, Rect::new(gate_x(i), -Gat_c, gate_x(i) + l, bar.y0));
+            cell.add(Layer::GatPoly, Rect::new(row.gate_x(i), -Gat_c, row.gate_x(i) + l, bar_y));
         }
-        cell.add(Layer::GatPoly, bar);
-        for contact in contact_row((bar.x0, bar.x1), bar.y0 + Cnt_d, Cnt_d) {
-            cell.add(Layer::Cont, contact);
-        }
-        cell.add_net(Layer::Metal1, bar, "G");
+        let bar = gate_bar(&mut cell, row.gate_x(0), row.gate_x(fingers - 1) + l, bar_y, "G");
 
         // diffusion stripes
         let (metal1_net, metal2_net) = match self.straps {
@@ -144,21 +93,16 @@ impl MosArray {
         let via_y = w / 2 - V1_a / 2;
         let mut via_stripes = Vec::new();
         for j in 0..=fingers {
-            let x = stripe_x(j);
+            let x = row.stripe_x(j);
             for contact in &contacts {
                 cell.add(Layer::Cont, contact.translate(x, 0));
             }
             if stripe_net(j) == metal2_net {
                 let via = Rect::from_size(x + Cnt_a / 2 - V1_a / 2, via_y, V1_a, V1_a);
-                let high = (contact_high + M1_c1).max(via.y1 + V1_c1);
-                let mut low = (contact_low - M1_c1).min(via.y0 - V1_c1);
-                let width = via.width() + 2 * V1_c;
-                if (width as i128) * ((high - low) as i128) < M1_d {
-                    low = high - ceil_to((M1_d / width as i128) as Nm + 1, GRID);
-                }
+                let pad = via1_pad(via, contact_low - M1_c1, contact_high + M1_c1, Lengthen::Down);
                 cell.add(Layer::Via1, via);
-                cell.add_net(Layer::Metal1, Rect::new(via.x0 - V1_c, low, via.x1 + V1_c, high), metal2_net);
-                via_stripes.push((via, low));
+                cell.add_net(Layer::Metal1, pad, metal2_net);
+                via_stripes.push((via, pad.y0));
             }
         }
 
@@ -169,7 +113,7 @@ impl MosArray {
         cell.add_net(Layer::Metal1, strap, metal1_net);
         for j in 0..=fingers {
             if stripe_net(j) == metal1_net {
-                let x = stripe_x(j);
+                let x = row.stripe_x(j);
                 cell.add_net(Layer::Metal1, Rect::new(x, strap_top, x + Cnt_a, contact_high + M1_c1), metal1_net);
             }
         }
@@ -177,18 +121,10 @@ impl MosArray {
         // metal2 strap across
         let first = via_stripes.first().map(|(via, _)| via.x0).unwrap_or(0) - Mn_c1;
         let last = via_stripes.last().map(|(via, _)| via.x1).unwrap_or(0) + Mn_c1;
-        let height = V1_a + 2 * Mn_c1;
-        let min_length = ceil_to((Mn_d / height as i128) as Nm + 1, 2 * GRID);
-        let grow = ((min_length - (last - first)).max(0) + 2 * GRID - 1) / (2 * GRID) * GRID;
-        let metal2 = Rect::new(first - grow, via_y - Mn_c1, last + grow, via_y + V1_a + Mn_c1);
+        let metal2 = track(first, last, via_y - Mn_c1, via_y + V1_a + Mn_c1, Mn_d);
         cell.add_net(Layer::Metal2, metal2, metal2_net);
 
-        // thick oxide and implants
-        cell.add(Layer::ThickGateOx, Rect::new(-TGO_a, -TGO_c, activ.x1 + TGO_a, w + TGO_c));
-        if self.kind == DeviceKind::HvPmos {
-            cell.add(Layer::PSD, Rect::new(-pSD_c, -pSD_i1, activ.x1 + pSD_c, w + pSD_i1));
-            cell.add(Layer::NWell, activ.grow(NW_c1));
-        }
+        implants(&mut cell, self.kind, activ);
 
         let mut subckt = Subckt::new(name, &PORTS);
         subckt.devices.push(Device {
@@ -209,6 +145,103 @@ impl MosArray {
         pins.sort_by_key(|pin| PORTS.iter().position(|port| *port == pin.name));
 
         Block { cell, subckt, pins }
+    }
+}
+
+/// Gate and stripe positions of fingers that share one Activ from x = 0: stripe j lies
+/// left of gate j, and each end leaves room for a contact column.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) struct FingerRow {
+    pub length: Nm,
+    pub fingers: Nm,
+}
+
+impl FingerRow {
+    pub fn pitch(&self) -> Nm {
+        self.length + Cnt_a + 2 * Cnt_f
+    }
+
+    pub fn gate_x(&self, i: Nm) -> Nm {
+        Cnt_c + Cnt_a + Cnt_f + i * self.pitch()
+    }
+
+    pub fn stripe_x(&self, j: Nm) -> Nm {
+        self.gate_x(j) - Cnt_f - Cnt_a
+    }
+
+    pub fn activ(&self, finger_width: Nm) -> Rect {
+        Rect::new(0, 0, self.stripe_x(self.fingers) + Cnt_a + Cnt_c, finger_width)
+    }
+}
+
+/// The kit's limits on one hv MOS finger.
+pub(crate) fn check_finger(kind: DeviceKind, finger_width: Nm, length: Nm) -> Result<(), Error> {
+    let min_width = Cnt_a + 2 * Cnt_c;
+    if finger_width < min_width {
+        return Err(Error::parameter(
+            "finger_width",
+            format!("{} nm", finger_width),
+            format!("below {} nm, the least active width that holds a contact (Cnt.a + 2 Cnt.c)", min_width),
+        ));
+    }
+    if finger_width > HV_MAX_FINGER_WIDTH {
+        return Err(Error::parameter(
+            "finger_width",
+            format!("{} nm", finger_width),
+            format!("above {} nm, the kit's largest hv MOS finger", HV_MAX_FINGER_WIDTH),
+        ));
+    }
+    let (min_length, rule) = match kind {
+        DeviceKind::HvNmos => (Gat_a3, "Gat.a3"),
+        DeviceKind::HvPmos => (Gat_a4, "Gat.a4"),
+        other => {
+            return Err(Error::parameter("device", other, "not an hv MOS of the kit (sg13_hv_nmos, sg13_hv_pmos)"))
+        }
+    };
+    if length < min_length {
+        return Err(Error::parameter(
+            "length",
+            format!("{} nm", length),
+            format!("below {} nm, the least {} gate length ({})", min_length, kind, rule),
+        ));
+    }
+    if length > HV_MAX_LENGTH {
+        return Err(Error::parameter(
+            "length",
+            format!("{} nm", length),
+            format!("above {} nm, the kit's longest hv MOS gate", HV_MAX_LENGTH),
+        ));
+    }
+    for (name, value) in [("finger_width", finger_width), ("length", length)] {
+        if value % (2 * GRID) != 0 {
+            return Err(Error::parameter(
+                name,
+                format!("{} nm", value),
+                format!("not a multiple of {} nm, so a centred contact would leave the {} nm grid", 2 * GRID, GRID),
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// Poly bar over the gate ends from `x0` to `x1` with its lower edge at `y0`, a row of
+/// contacts and Metal1 on `net`.
+pub(crate) fn gate_bar(cell: &mut Cell, x0: Nm, x1: Nm, y0: Nm, net: &str) -> Rect {
+    let bar = Rect::new(x0, y0, x1, y0 + Cnt_a + 2 * Cnt_d);
+    cell.add(Layer::GatPoly, bar);
+    for contact in contact_row((bar.x0, bar.x1), bar.y0 + Cnt_d, Cnt_d) {
+        cell.add(Layer::Cont, contact);
+    }
+    cell.add_net(Layer::Metal1, bar, net);
+    bar
+}
+
+/// Thick oxide over the fingers' Activ, and for pmos the p+ implant and the n-well.
+pub(crate) fn implants(cell: &mut Cell, kind: DeviceKind, activ: Rect) {
+    cell.add(Layer::ThickGateOx, Rect::new(activ.x0 - TGO_a, activ.y0 - TGO_c, activ.x1 + TGO_a, activ.y1 + TGO_c));
+    if kind == DeviceKind::HvPmos {
+        cell.add(Layer::PSD, Rect::new(activ.x0 - pSD_c, activ.y0 - pSD_i1, activ.x1 + pSD_c, activ.y1 + pSD_i1));
+        cell.add(Layer::NWell, activ.grow(NW_c1));
     }
 }
 
