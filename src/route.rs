@@ -1,5 +1,5 @@
 use crate::geom::{ceil_to, Nm, Rect};
-use crate::tech::sg13g2::{Cnt_a, Cnt_b, CONTACT_PITCH, GRID, M1_d, V1_c, V1_c1};
+use crate::tech::sg13g2::{Cnt_a, Cnt_b, M1_d, V1_c, V1_c1, CONTACT_PITCH, GRID};
 
 /// Count of minimum contacts that fit in `span` with `enclosure` left at both ends.
 pub fn contact_count(span: Nm, enclosure: Nm) -> Nm {

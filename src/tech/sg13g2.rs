@@ -179,3 +179,11 @@ pub const CONTACT_PITCH: Nm = Cnt_a + Cnt_b;
 pub const HV_MAX_FINGER_WIDTH: Nm = 10_000;
 pub const HV_MAX_LENGTH: Nm = 10_000;
 pub const HV_MAX_FINGERS: u32 = 100;
+
+// dummy gate bars, metal 2 and 3 tracks over via 1 and via 2
+pub const Gat_d: Nm = 70;
+pub const Cnt_e: Nm = 140;
+pub const Mn_a: Nm = 200;
+pub const Mn_b: Nm = 210;
+pub const Vn_a: Nm = 190;
+pub const Vn_c1: Nm = 50;
