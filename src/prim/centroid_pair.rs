@@ -848,7 +848,7 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn finger_limits_are_the_kit_s() {
+    fn finger_limits_follow_the_kit() {
         let with =
             |kind, width, length| CentroidPair::new(kind, width, length, 2, 2, 2, 1, Pattern::Line, Sharing::Source);
         refused(with(DeviceKind::HvNmos, 290, 450), &["finger_width = 290 nm", "Cnt.a + 2 Cnt.c"]);
@@ -1047,7 +1047,7 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn drawn_gate_width_is_the_netlist_s() {
+    fn drawn_gate_width_equals_the_netlist() {
         for (a, b, pattern) in [(1, 2, Pattern::Line), (4, 4, Pattern::Grid), (2, 8, Pattern::Grid)] {
             let pair = CentroidPair::new(DeviceKind::HvPmos, 1500, 600, 4, a, b, 2, pattern, Sharing::Source).unwrap();
             let block = pair.build("probe");

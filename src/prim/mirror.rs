@@ -81,7 +81,7 @@ mod tests {
     }
 
     #[test]
-    fn errors_name_the_mirror_s_parameters() {
+    fn errors_name_the_mirror_parameters() {
         let text = mirror(1, 1, Pattern::Line).unwrap_err().to_string();
         assert!(text.contains("reference_units = 1") && text.contains("output_units = 1"), "{}", text);
         let text = mirror(2, 3, Pattern::Grid).unwrap_err().to_string();
@@ -130,7 +130,7 @@ mod tests {
     }
 
     #[test]
-    fn pins_and_metal_carry_the_mirror_s_nets() {
+    fn pins_and_metal_carry_the_mirror_nets() {
         for pattern in [Pattern::Line, Pattern::Grid] {
             let block = mirror(2, 4, pattern).unwrap().build("probe");
             let names: Vec<_> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
