@@ -140,6 +140,7 @@ pub const TGO_c: Nm = 340;
 pub const Gat_a3: Nm = 450;
 pub const Gat_a4: Nm = 400;
 pub const Gat_c: Nm = 180;
+pub const Gat_d: Nm = 70;
 
 // n-well
 pub const NW_c1: Nm = 620;
@@ -155,6 +156,7 @@ pub const Cnt_a: Nm = 160;
 pub const Cnt_b: Nm = 180;
 pub const Cnt_c: Nm = 70;
 pub const Cnt_d: Nm = 70;
+pub const Cnt_e: Nm = 140;
 pub const Cnt_f: Nm = 110;
 
 // metal 1
@@ -168,6 +170,8 @@ pub const V1_c: Nm = 10;
 pub const V1_c1: Nm = 50;
 
 // metal 2 to 5
+pub const Mn_a: Nm = 200;
+pub const Mn_b: Nm = 210;
 pub const Mn_c1: Nm = 50;
 pub const Mn_d: i128 = 144_000;
 
