@@ -9,6 +9,7 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 PASSIVES = ("rppd", "cap_cmim")
 TABLES = ("mos_array", "res_string", "cap_array", "varactor_array")
 TOLERANCE_PERCENT = Decimal(1)
+PENDING_KEY = "irolay:check:parity_geometry:"
 SCALES = {
     "t": Decimal("1e12"),
     "g": Decimal("1e9"),
@@ -160,16 +161,50 @@ def compare_fingers(primitive, twin):
     return failures
 
 
+def compare_tied(ours, theirs):
+    # Magic gives a net's diffusion that no finger claims as its drain to one finger's source,
+    # and which finger it picks is arbitrary where drain and source are one net (a varactor),
+    # so such fingers are compared by their totals over the net
+    def totals(records):
+        found = {}
+        for record in records:
+            key = (record["model"], record["w"], record["l"], record["m"], record["nets"][0])
+            count, area, perimeter = found.get(key, (0, Decimal(0), Decimal(0)))
+            found[key] = (count + 1, area + record["as"] + record["ad"], perimeter + record["ps"] + record["pd"])
+        return found
+
+    mine, other = totals(ours), totals(theirs)
+    failures = []
+    for key in sorted(set(mine) | set(other), key=str):
+        model, width, length, _, net = key
+        label = f"MOS devices on {net} alone ({model} w={show('w', width)} l={show('l', length)})"
+        if key not in mine or key not in other:
+            failures.append(f"{label}: {mine.get(key, (0,))[0]} against {other.get(key, (0,))[0]} in the twin")
+            continue
+        if mine[key][0] != other[key][0]:
+            failures.append(f"{label}: {mine[key][0]} against {other[key][0]} in the twin")
+        for name, unit, index in (("as + ad", "p", 1), ("ps + pd", "u", 2)):
+            apart = apart_percent(mine[key][index], other[key][index])
+            if apart > TOLERANCE_PERCENT:
+                failures.append(
+                    f"{label}: {name} {(mine[key][index] / SCALES[unit]).normalize():f}{unit} against "
+                    f"{(other[key][index] / SCALES[unit]).normalize():f}{unit} in the twin, "
+                    f"{apart:.2f} % apart (at most {TOLERANCE_PERCENT} %)"
+                )
+    return failures
+
+
 def compare_mos(primitive, twin):
     exact = ("model", "w", "l", "m", "nets")
     close = ("as", "ad", "ps", "pd")
 
-    def records(devices):
+    def records(devices, tied):
         found = [oriented(device) for device in devices if device.model in MOS]
+        found = [record for record in found if (record["nets"][0] == record["nets"][1]) == tied]
         return sorted(found, key=lambda record: tuple(record[key] for key in exact + close))
 
-    ours, theirs = records(primitive), records(twin)
-    failures = []
+    failures = compare_tied(records(primitive, True), records(twin, True))
+    ours, theirs = records(primitive, False), records(twin, False)
     if len(ours) != len(theirs):
         failures.append(f"{len(ours)} MOS devices against {len(theirs)} in the twin")
     for index, (mine, other) in enumerate(zip(ours, theirs)):
@@ -233,6 +268,16 @@ def read_cases(path):
     return names
 
 
+def read_pending(path):
+    """Cases whose comparison is a known miss, from rows irolay:check:parity_geometry:CASE."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise GeometryError(f"cannot read pending list {path}: {getattr(error, 'strerror', None) or error}") from error
+    return {line.split()[0][len(PENDING_KEY):] for line in text.splitlines() if line.startswith(PENDING_KEY)}
+
+
 def check(cases_path, folder):
     folder = Path(folder)
     results = []
@@ -251,23 +296,37 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="extracted device geometry of each primitive against its PCell twin")
     parser.add_argument("--cases", type=Path, default=Path("tests/cases/primitives.toml"))
     parser.add_argument("--netlists", type=Path, default=Path("build/signoff/primitives/netlists"))
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     arguments = parser.parse_args(arguments)
 
     try:
         results = check(arguments.cases, arguments.netlists)
+        pending = read_pending(arguments.pending)
     except GeometryError as error:
         print(f"geometry: {error}", file=sys.stderr)
         return 1
 
-    failed = 0
+    failed = opened = 0
     for name, failures in results:
-        if failures:
+        if failures and name in pending:
+            opened += 1
+            for failure in failures:
+                print(f"open {name}: {failure} [{PENDING_KEY}{name} in {arguments.pending}]")
+        elif failures:
             failed += 1
             for failure in failures:
                 print(f"FAIL {name}: {failure}")
+        elif name in pending:
+            failed += 1
+            print(f"FAIL {name}: nothing fails under the pending row {PENDING_KEY}{name}: remove the row")
         else:
             print(f"pass {name}: extracted devices agree with twin_{name}")
-    print(f"geometry: {len(results) - failed} of {len(results)} pairs agree")
+    names = {name for name, _ in results}
+    for name in sorted(pending - names):
+        failed += 1
+        print(f"FAIL {name}: the pending row {PENDING_KEY}{name} names no case")
+    agreed = sum(1 for name, failures in results if not failures and name not in pending)
+    print(f"geometry: {agreed} of {len(results)} pairs agree, {opened} open on the pending list")
     return 1 if failed else 0
 
 

@@ -9,10 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "tests" / "cases" / "geometry"
 CASES = NETLISTS / "cases.toml"
+PENDING = NETLISTS / "pending"
 
 
-def run(netlists, cases=CASES):
+def run(netlists, cases=CASES, pending=PENDING):
     command = [sys.executable, "-B", "-m", "measure.geometry", "--cases", str(cases), "--netlists", str(netlists)]
+    command += ["--pending", str(pending)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
@@ -36,7 +38,7 @@ def test_agreeing_pairs_pass():
     result = run(NETLISTS)
 
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "3 of 3 pairs agree" in result.stdout
+    assert "4 of 4 pairs agree, 0 open on the pending list" in result.stdout
 
 
 def test_one_finger_short_fails(netlists):
@@ -136,3 +138,73 @@ def test_missing_case_file_fails(netlists):
 
     assert result.returncode != 0
     assert "absent.toml" in result.stderr
+
+
+def test_tied_fingers_compare_by_net_totals():
+    # the unclaimed diffusion sits on X0 in one netlist and on X2 in the other
+    result = run(NETLISTS)
+
+    assert "pass varactor" in result.stdout
+
+
+@pytest.mark.parametrize("perimeter, fails", [("152.15u", True), ("148.69u", True), ("151.98u", False), ("148.85u", False)])
+def test_tied_perimeter_tolerance(netlists, perimeter, fails):
+    # the primitive's total is 164.72 um; these set the twin's 1.05 % apart from it either way, then 0.95 %
+    edit(netlists / "twin_varactor.spice", "X2", "ps=150.4u", f"ps={perimeter}")
+
+    result = run(netlists)
+
+    if fails:
+        assert result.returncode != 0
+        assert "FAIL varactor: MOS devices on W alone (sg13_hv_pmos w=2.5u l=1u): ps + pd" in result.stdout
+    else:
+        assert result.returncode == 0, result.stdout
+
+
+def test_tied_finger_count_exact(netlists):
+    path = netlists / "varactor.spice"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("X3 ")))
+
+    result = run(netlists)
+
+    assert result.returncode != 0
+    assert "FAIL varactor: MOS devices on W alone (sg13_hv_pmos w=2.5u l=1u): 3 against 4 in the twin" in result.stdout
+
+
+def test_pending_case_is_open_not_failed(netlists, tmp_path):
+    edit(netlists / "twin_varactor.spice", "X2", "ps=150.4u", "ps=160u")
+    pending = tmp_path / "pending"
+    pending.write_text("irolay:check:parity_geometry:varactor    known miss\n")
+
+    result = run(netlists, pending=pending)
+
+    assert result.returncode == 0, result.stdout
+    assert "open varactor: MOS devices on W alone" in result.stdout
+    assert "3 of 4 pairs agree, 1 open on the pending list" in result.stdout
+
+
+def test_pending_case_that_passes_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("irolay:check:parity_geometry:probe    known miss\n")
+
+    result = run(NETLISTS, pending=pending)
+
+    assert result.returncode != 0
+    assert "FAIL probe: nothing fails under the pending row irolay:check:parity_geometry:probe" in result.stdout
+
+
+def test_pending_row_of_no_case_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("irolay:check:parity_geometry:nothing    stale\n")
+
+    result = run(NETLISTS, pending=pending)
+
+    assert result.returncode != 0
+    assert "FAIL nothing: the pending row irolay:check:parity_geometry:nothing names no case" in result.stdout
+
+
+def test_missing_pending_list_fails(tmp_path):
+    result = run(NETLISTS, pending=tmp_path / "absent")
+
+    assert result.returncode != 0
+    assert "cannot read pending list" in result.stderr

@@ -25,7 +25,7 @@ def kit_rules():
 
     parameters = SG13_Tech().getTechParams()
     names = (
-        "grid", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "M1_e", "TGO_b", "NW_e",
+        "grid", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "M1_c1", "M1_e", "TGO_b", "NW_e",
         "pmosHV_minW", "pmosHV_maxW", "pmosHV_minL", "pmosHV_maxL",
     )
     rules = {name: nanometres(parameters[name]) for name in names}
@@ -131,8 +131,11 @@ def draw(layout, top, case):
     bar_height = rules["Cnt_a"] + 2 * rules["Cnt_d"]
     strap_height = rules["Cnt_a"] + 2 * rules["Cnt_c"]
     bar = pya.Box(gates[0].left, activ.top + rules["M1_e"], gates[-1].right, activ.top + rules["M1_e"] + bar_height)
+    # strap below, M1.e under the strips and the lowest contact's metal as irolay draws it
+    contact_low = min(box.bottom for box in boxes(layout, device, CONT))
     strip_low = min(box.bottom for box in strips)
-    strap = pya.Box(min(box.left for box in strips), strip_low - strap_height, activ.right, strip_low)
+    strap_top = min(strip_low, contact_low - rules["M1_c1"]) - rules["M1_e"]
+    strap = pya.Box(min(box.left for box in strips), strap_top - strap_height, activ.right, strap_top)
     pitch = bar.top - strap.bottom + rules["M1_e"]
     last = (rows - 1) * pitch
     spine = pya.Box(activ.left - rules["M1_e"] - bar_height, bar.bottom, activ.left - rules["M1_e"], bar.top + last)
@@ -164,6 +167,8 @@ def draw(layout, top, case):
 
         # source and drain strips down to a strap that runs to the ring
         add(METAL1, pya.Box(strap.left, strap.bottom, outer.right, strap.top).moved(0, dy))
+        for strip in strips:
+            add(METAL1, pya.Box(strip.left, strap.top, strip.right, strip.bottom).moved(0, dy))
 
     # implant and thick oxide over all rows, one well for all
     add(PSD, implant + implant.moved(0, last))

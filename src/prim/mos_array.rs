@@ -7,11 +7,13 @@ use crate::tech::sg13g2::*;
 use crate::Error;
 
 /// Which diffusion net is strapped on Metal1 below the fingers; the other is strapped on
-/// Metal2 across them.
+/// Metal2 across them. Tied joins every stripe to the Metal1 strap, for a varactor whose
+/// source and drain are one net.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Straps {
     SourceOnMetal1,
     DrainOnMetal1,
+    Tied,
 }
 
 /// Interdigitated hv MOS fingers sharing diffusion, gates joined by a poly bar above the
@@ -27,6 +29,9 @@ pub struct MosArray {
 
 /// Ports in the kit's pin order.
 pub const PORTS: [&str; 4] = ["D", "G", "S", "B"];
+
+/// Ports of an array whose source and drain are tied.
+pub const TIED_PORTS: [&str; 3] = ["G", "S", "B"];
 
 impl MosArray {
     pub fn new(kind: DeviceKind, finger_width: Nm, length: Nm, fingers: u32, straps: Straps) -> Result<Self, Error> {
@@ -82,10 +87,11 @@ impl MosArray {
 
         // diffusion stripes
         let (metal1_net, metal2_net) = match self.straps {
-            Straps::SourceOnMetal1 => ("S", "D"),
+            Straps::SourceOnMetal1 | Straps::Tied => ("S", "D"),
             Straps::DrainOnMetal1 => ("D", "S"),
         };
         let stripe_net = |j: Nm| if j % 2 == 0 { "S" } else { "D" };
+        let on_metal2 = |j: Nm| self.straps != Straps::Tied && stripe_net(j) == metal2_net;
         let contacts = contact_column((0, w), 0, Cnt_c);
         let contact_low = contacts[0].y0;
         let contact_high = contacts[contacts.len() - 1].y1;
@@ -97,7 +103,7 @@ impl MosArray {
             for contact in &contacts {
                 cell.add(Layer::Cont, contact.translate(x, 0));
             }
-            if stripe_net(j) == metal2_net {
+            if on_metal2(j) {
                 let via = Rect::from_size(x + Cnt_a / 2 - V1_a / 2, via_y, V1_a, V1_a);
                 let pad = via1_pad(via, contact_low - M1_c1, contact_high + M1_c1, Lengthen::Down);
                 cell.add(Layer::Via1, via);
@@ -112,37 +118,42 @@ impl MosArray {
         let strap = Rect::new(0, strap_top - (Cnt_a + 2 * Cnt_c), activ.x1, strap_top);
         cell.add_net(Layer::Metal1, strap, metal1_net);
         for j in 0..=fingers {
-            if stripe_net(j) == metal1_net {
+            if !on_metal2(j) {
                 let x = row.stripe_x(j);
                 cell.add_net(Layer::Metal1, Rect::new(x, strap_top, x + Cnt_a, contact_high + M1_c1), metal1_net);
             }
         }
 
+        let gate_pin = Pin { name: "G".to_string(), layer: Layer::Metal1, rect: bar, role: PinRole::Signal };
+        let metal1_pin = Pin { name: metal1_net.to_string(), layer: Layer::Metal1, rect: strap, role: PinRole::Signal };
+        let mut pins = vec![gate_pin, metal1_pin];
+
         // metal2 strap across
-        let first = via_stripes.first().map(|(via, _)| via.x0).unwrap_or(0) - Mn_c1;
-        let last = via_stripes.last().map(|(via, _)| via.x1).unwrap_or(0) + Mn_c1;
-        let metal2 = track(first, last, via_y - Mn_c1, via_y + V1_a + Mn_c1, Mn_d);
-        cell.add_net(Layer::Metal2, metal2, metal2_net);
+        if self.straps != Straps::Tied {
+            let first = via_stripes.first().map(|(via, _)| via.x0).unwrap_or(0) - Mn_c1;
+            let last = via_stripes.last().map(|(via, _)| via.x1).unwrap_or(0) + Mn_c1;
+            let metal2 = track(first, last, via_y - Mn_c1, via_y + V1_a + Mn_c1, Mn_d);
+            cell.add_net(Layer::Metal2, metal2, metal2_net);
+            pins.push(Pin { name: metal2_net.to_string(), layer: Layer::Metal2, rect: metal2, role: PinRole::Signal });
+        }
 
         implants(&mut cell, self.kind, activ);
 
-        let mut subckt = Subckt::new(name, &PORTS);
+        let (ports, terminals) = match self.straps {
+            Straps::Tied => (&TIED_PORTS[..], ["S", "G", "S", "B"]),
+            _ => (&PORTS[..], PORTS),
+        };
+        let mut subckt = Subckt::new(name, ports);
         subckt.devices.push(Device {
             name: "M1".to_string(),
             kind: self.kind,
-            terminals: PORTS.iter().map(|port| port.to_string()).collect(),
+            terminals: terminals.iter().map(|net| net.to_string()).collect(),
             width: self.width(),
             length: l,
             fingers: self.fingers,
             multiplier: 1,
         });
-
-        let metal1_pin = Pin { name: metal1_net.to_string(), layer: Layer::Metal1, rect: strap, role: PinRole::Signal };
-        let metal2_pin =
-            Pin { name: metal2_net.to_string(), layer: Layer::Metal2, rect: metal2, role: PinRole::Signal };
-        let gate_pin = Pin { name: "G".to_string(), layer: Layer::Metal1, rect: bar, role: PinRole::Signal };
-        let mut pins = vec![gate_pin, metal1_pin, metal2_pin];
-        pins.sort_by_key(|pin| PORTS.iter().position(|port| *port == pin.name));
+        pins.sort_by_key(|pin| ports.iter().position(|port| *port == pin.name));
 
         Block { cell, subckt, pins }
     }
@@ -238,10 +249,14 @@ pub(crate) fn gate_bar(cell: &mut Cell, x0: Nm, x1: Nm, y0: Nm, net: &str) -> Re
 
 /// Thick oxide over the fingers' Activ, and for pmos the p+ implant and the n-well.
 pub(crate) fn implants(cell: &mut Cell, kind: DeviceKind, activ: Rect) {
-    cell.add(Layer::ThickGateOx, Rect::new(activ.x0 - TGO_a, activ.y0 - TGO_c, activ.x1 + TGO_a, activ.y1 + TGO_c));
     if kind == DeviceKind::HvPmos {
+        // thick oxide over the whole n-well, as the kit's pmosHV PCell draws it, so that the
+        // ring sits as far from the gates as around the PCell and the gate capacitance agrees
+        cell.add(Layer::ThickGateOx, activ.grow(NW_c1));
         cell.add(Layer::PSD, Rect::new(activ.x0 - pSD_c, activ.y0 - pSD_i1, activ.x1 + pSD_c, activ.y1 + pSD_i1));
         cell.add(Layer::NWell, activ.grow(NW_c1));
+    } else {
+        cell.add(Layer::ThickGateOx, Rect::new(activ.x0 - TGO_a, activ.y0 - TGO_c, activ.x1 + TGO_a, activ.y1 + TGO_c));
     }
 }
 
@@ -314,5 +329,26 @@ mod tests {
             }
         }
         assert_eq!(block.pins.len(), 3);
+    }
+
+    #[test]
+    fn tied_stripes_all_reach_the_metal1_strap() {
+        let array = MosArray::new(DeviceKind::HvPmos, 2500, 1000, 4, Straps::Tied).unwrap();
+        let block = array.build("probe");
+        assert!(block.cell.shapes.iter().all(|s| !matches!(s.layer, Layer::Metal2 | Layer::Via1)));
+        let strap = block.pin("S").unwrap().rect;
+        let stripes: Vec<_> = block
+            .cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Metal1 && s.rect.y0 == strap.y1)
+            .map(|s| s.rect)
+            .collect();
+        assert_eq!(stripes.len(), 5);
+        assert!(block.cell.shapes.iter().filter(|s| s.layer.is_metal()).all(|s| s.net.as_deref() != Some("D")));
+        let names: Vec<_> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(names, ["G", "S"]);
+        assert_eq!(block.subckt.ports, ["G", "S", "B"]);
+        assert_eq!(block.subckt.devices[0].terminals, ["S", "G", "S", "B"]);
     }
 }

@@ -18,17 +18,21 @@ pub struct VaractorArray {
     ring: NwellRing,
 }
 
-/// Where the rows sit: the row pitch and the box the ring must enclose.
+/// Where the rows sit: the row pitch and the box the ring must enclose. The rows share one
+/// implant and one thick oxide, so only the drawn conductors set the pitch.
 fn outline(row: &Block, rows: u32) -> (Nm, Rect) {
-    let body = row
-        .cell
-        .shapes
-        .iter()
-        .filter(|shape| shape.layer != Layer::NWell)
-        .map(|shape| shape.rect)
-        .reduce(|a, b| a.union(&b))
-        .unwrap_or(Rect::new(0, 0, 0, 0));
-    let pitch = body.height() + M1_e;
+    let extent = |shared: bool| {
+        row.cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer != Layer::NWell)
+            .filter(|shape| shared || !matches!(shape.layer, Layer::PSD | Layer::ThickGateOx))
+            .map(|shape| shape.rect)
+            .reduce(|a, b| a.union(&b))
+            .unwrap_or(Rect::new(0, 0, 0, 0))
+    };
+    let pitch = extent(false).height() + M1_e;
+    let body = extent(true);
     let spine = spine(row, rows, pitch);
     let stack = body.union(&body.translate(0, (rows as Nm - 1) * pitch));
     (pitch, stack.union(&spine))
@@ -47,7 +51,7 @@ fn pin_rect(row: &Block, name: &str) -> Rect {
 
 impl VaractorArray {
     pub fn new(finger_width: Nm, length: Nm, fingers: u32, rows: u32) -> Result<Self, Error> {
-        let row = MosArray::new(DeviceKind::HvPmos, finger_width, length, fingers, Straps::SourceOnMetal1)?;
+        let row = MosArray::new(DeviceKind::HvPmos, finger_width, length, fingers, Straps::Tied)?;
         if rows == 0 {
             return Err(Error::parameter("rows", rows, "must be at least 1"));
         }
@@ -98,15 +102,6 @@ impl VaractorArray {
                     Some(net) => cell.add_net(shape.layer, rect, well_net(net)),
                     None => cell.add(shape.layer, rect),
                 }
-            }
-
-            // drain stripes down to the source strap
-            for pad in row.cell.shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some("D")) {
-                cell.add_net(
-                    Layer::Metal1,
-                    Rect::new(pad.rect.x0, strap.y1, pad.rect.x1, pad.rect.y0).translate(0, dy),
-                    "W",
-                );
             }
 
             // strap to the ring, bar to the spine

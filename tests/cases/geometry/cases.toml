@@ -19,3 +19,10 @@ unit_width = 5000
 unit_length = 5000
 rows = 2
 columns = 2
+
+[[varactor_array]]
+name = "varactor"
+finger_width = 2500
+length = 1000
+fingers = 4
+rows = 1
