@@ -7,7 +7,7 @@ and the test or run that covers it in the project. Rows 1 to 10 come from the fi
 11 and 12 from the second, whose cases were tried with the study decks named in the last column.
 The injector, its benches and its sizing code are not built yet, so no row is covered by a run of
 the injector today; the column says which test or run will cover it and what stands in the
-meantime.
+meantime. Findings made while the primitives were built follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,10 @@ meantime.
        common-source detector and inverting shaper), so V_GW runs from about -2 V to -0.45 V.
        The clamp stays between 1.0 V and 1.4 V at every corner, and the sizing code reads a C-V
        table characterised at every corner.
-     - Not covered yet: the cv bench at seven corners and both carriers, and a unit test of the
-       sizing code against the committed C-V table.
+     - In part: the C-V table of the varactor unit at all seven corners and both carriers
+       (``make varactor-cv``, generated into ``src/design/phase_injector/varactor_cv.csv``) and
+       its test against the plan's table at tt, ss and ff (``tests/test_varactor_cv.py``). Not
+       covered yet: the cv bench and the unit test of the sizing code against the table.
    * - 2
      - At ff_rbcs_cbcs the envelope bandwidth reaches 82 to 88 MHz, no tone of a grid that stops
        at 83 MHz falls below -3 dB, and the post script voids envelope_bw on a design with
@@ -147,6 +149,67 @@ The first review also found the area budget to close (about 5,000 um2 to 8,000 u
 30,000 um2 with the bypass) and could not show a supply failure without device sizes; row 12 now
 shows one.
 
-The primitives built so far have no review row of their own. Their checks are the signoff run of
-``signoff/primitives.toml`` (DRC, LVS, extraction and LEF on six cells) and the guard-ring rule
-with its tests in ``tests/ring_rule.rs``.
+Findings while building the primitives
+--------------------------------------
+
+Each case below was found by a run of ``signoff/primitives.toml``, the parity bench, the
+extracted-geometry comparison or the varactor's C-V generator, and was mended in the library or
+stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The plan's C-V table of the varactor unit is said to hold within 2% at 1 MHz and 0.9 GHz.
+       It holds at 1.88 GHz (within 0.24% at every listed point at tt, ss and ff), but from
+       -0.55 V upward the 0.9 GHz values lie up to 4.0% higher (tt, -0.45 V: 2.9%), and a
+       charge-method transient gives 18.93 fF against 18.23 fF at tt and -0.45 V. The unit shows
+       about 770 ohm in series at that bias.
+     - low
+     - The table holds both carriers, so sizing at 0.9 GHz reads its own column and not the
+       1.88 GHz one.
+     - ``tests/test_varactor_cv.py``: the 1.88 GHz comparison passes; the 0.9 GHz and
+       charge-method points beyond 2% stand as expected failures with their figures.
+   * - P2
+     - pmos_hv_min's gate capacitance was 4.29% above its PCell twin's at ss_rwcs_cwcs (limit
+       2%). The kit's pmosHV PCell draws its thick oxide over the whole n-well, 620 nm around the
+       Activ, where the primitive drew 270 nm at the sides and 340 nm at the ends, so the
+       primitive's ring sat closer to the gate.
+     - medium
+     - ``MosArray`` draws a pmos's ThickGateOx over its n-well, as the PCell does.
+     - Parity bench, ``primitives:spec:mos_gate_cap``: 0.17% at worst.
+   * - P3
+     - var_min's capacitance was 8.4% off its twin at -0.45 V. The varactor rows reused the
+       MosArray with the drain on Metal2 and the twin ran its strap under the gate ends, so the
+       gate saw different wiring on each side.
+     - medium
+     - The varactor rows tie every stripe to the Metal1 strap below (``Straps::Tied``), their pitch
+       leaves out the shared implant and oxide, and the twin draws its strap as irolay does.
+     - Parity bench, ``primitives:spec:varactor_capacitance``: 0.43% at worst.
+   * - P4
+     - Where source and drain are one net, Magic gives the diffusion that no finger claims to one
+       finger of its choice, so finger-by-finger AS and PS of var_large differ by up to 97%
+       between primitive and twin with equal Activ.
+     - low
+     - Such fingers are compared by their totals over the net. var_large still lies 1.35% apart
+       in PS + PD and stands on the pending list as
+       ``irolay:check:parity_geometry:var_large``.
+     - ``make parity-geometry`` and its tests in ``tests/test_geometry.py``.
+   * - P5
+     - A substrate ring around an rppd string put its pSD 240 nm from the string's pSD and
+       EXTBlock, under pSD.b and EXTB.c (310 nm).
+     - medium
+     - ``in_ring`` keeps a substrate ring's Activ 340 nm from the enclosed pSD and EXTBlock.
+     - DRC of rppd_min, rppd_mid and rppd_large; the unit test
+       ``the_substrate_ring_keeps_clear_of_the_implants``.
+
+The primitives are checked by the signoff run of ``signoff/primitives.toml`` (DRC, LVS,
+extraction and LEF on 21 cells and 15 twins, the parity rows at three corners, the fault
+``ring_removed``), by ``make parity-geometry`` and by the guard-ring rule with its tests in
+``tests/ring_rule.rs``.

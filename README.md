@@ -12,8 +12,11 @@ Applications* (section 3.6.2, Phase (Capacitance) Injection).
 | Command | What it does |
 |---|---|
 | `make` | sets up the Python environment, builds the crate, writes every primitive case into `build/`, places the kit PCell twins and runs `signoff run signoff/primitives.toml` |
-| `make test` | cargo tests, pytest, the guard-ring rule on every written GDS, then `signoff run signoff/primitives.toml`, whole |
+| `make test` | cargo tests, pytest, the guard-ring rule on every written GDS, `signoff run signoff/primitives.toml` whole, then the extracted-geometry comparison of every primitive with its twin |
 | `make check-rings` | the guard-ring rule alone, on a fresh build of the cases |
+| `make twins` | places the kit PCell twin of every MOS, rppd, cap_cmim and varactor case in `build/twins/` |
+| `make parity-geometry` | compares the devices that the last signoff run extracted from each primitive and its twin |
+| `make varactor-cv` | runs the varactor unit at every corner of the injector's specification and rewrites its C-V table |
 
 The binary takes two commands.
 
@@ -21,9 +24,11 @@ The binary takes two commands.
     irolay check-rings build/gds/*.gds
 
 `irolay build primitives` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and
-`build/lef/CELL.lef` for every case of the case file. An illegal parameter stops it with a
-non-zero exit and a message that names the case, the parameter, its value and the rule, for
-example `nmos_hv_probe.fingers = 0: must lie from 1 to 100, the kit's largest finger count`.
+`build/lef/CELL.lef` for every case of the case file, and `build/spice/twin_CELL.spice`, the same
+subcircuit under the twin's name, for every case that has a kit PCell twin. An illegal parameter
+stops it with a non-zero exit and a message that names the case, the parameter, its value and the
+rule, for example `nmos_hv_probe.fingers = 0: must lie from 1 to 100, the kit's largest finger
+count`.
 
 The project needs the `signoff` command of this machine to sign a block off. It runs DRC with the
 kit's KLayout deck, LVS with Magic and Netgen, extraction with Magic, the LEF checks, the benches
@@ -40,23 +45,37 @@ Rule values live in `src/tech/sg13g2.rs` under their names in the SG13G2 layout 
 
 | Primitive | Parameters | Layout |
 |---|---|---|
-| `MosArray` | sg13_hv_nmos or sg13_hv_pmos, finger width, length, fingers, straps | interdigitated fingers sharing diffusion inside ThickGateOx, gates joined by a poly bar and strapped on Metal1, one diffusion net strapped on Metal1 below the fingers and the other on Metal2 across them, n-well around a pmos |
+| `MosArray` | sg13_hv_nmos or sg13_hv_pmos, finger width, length, fingers, straps | interdigitated fingers sharing diffusion inside ThickGateOx, gates joined by a poly bar strapped on Metal1, one diffusion net strapped on Metal1 below the fingers and the other on Metal2 across them (or both on Metal1 when tied), n-well and thick oxide 0.62 um around a pmos as the kit's pmosHV PCell draws them |
+| `CentroidPair` | device, finger width, length, fingers per unit, units of A and of B, dummies, line or grid, shared source or shared gate and source | units of an even finger count in a common-centroid order, dummy fingers at both ends of every row with every terminal on the source net, drains on a Metal2 track per device, gates on Metal2 tracks, sources on a Metal1 strap; a grid's second row is drawn upside down and its tracks are joined on Metal3 |
+| `Mirror` | device, finger width, length, fingers per unit, reference and output units, dummies, line or grid | a `CentroidPair` sharing gate and source, the reference diode-connected inside every unit |
+| `ResString` | segment width and length, segments, series or parallel | straight rppd bodies side by side under one SalBlock, pSD and EXTBlock, contacted GatPoly heads joined on Metal1 |
+| `CapArray` | unit width and length, rows, columns | cap_cmim units on one Metal5 bottom plate, top plates joined on TopMetal1, both plates brought down to Metal1 through their own via stacks |
+| `VaractorArray` | finger width, length, fingers, rows | rows of sg13_hv_pmos fingers with source and drain tied on Metal1, in an n-well of their own that an n-well ring on the same net encloses |
 | `SubstrateRing` | inner box, width, net | closed p+ Activ loop with contacts at minimum pitch and a Metal1 loop |
 | `NwellRing` | inner box, width, net | closed n+ Activ loop with contacts and a Metal1 loop, inside an n-well that covers all it encloses |
 
 A finger must hold one contact, so it is at least 300 nm wide (Cnt.a + 2 Cnt.c). The shortest
-gates are 450 nm for sg13_hv_nmos (Gat.a3) and 400 nm for sg13_hv_pmos (Gat.a4). Widths and
-lengths are multiples of 10 nm, so that every centred contact stays on the 5 nm grid.
+gates are 450 nm for sg13_hv_nmos (Gat.a3) and 400 nm for sg13_hv_pmos (Gat.a4). MOS widths and
+lengths are multiples of 10 nm, so that every centred contact stays on the 5 nm grid. An rppd
+segment is at least 0.5 um wide and long (Rppd.a, Rppd.e). A cap_cmim unit is at least 1.14 um on
+a side (MIM.a) and 1.3 um2 in area (MIM.f), so 1.14 um by 1.15 um is the least unit on the 10 nm
+step. A line of a `CentroidPair` needs at most one odd unit count and a grid needs two even ones,
+because no common-centroid order exists otherwise. Where the counts differ, the row ends are
+shared by the devices in proportion to their units.
 
 The cases in `tests/cases/primitives.toml` are drawn inside their rings (a substrate ring for an
-nmos, an n-well ring for a pmos) and carry the ports below, labelled on metal in the top cell.
+nmos and for the passives, an n-well ring for a pmos; the varactor carries its own) and carry the
+ports below, labelled on metal in the top cell.
 
-| Port | Layer | Net |
-|---|---|---|
-| D | Metal2, or Metal1 with `straps = "drain_metal1"` | drain |
-| G | Metal1 | gate |
-| S | Metal1, or Metal2 with `straps = "drain_metal1"` | source |
-| B | Metal1 ring | substrate or n-well |
+| Primitive | Ports, in subcircuit order |
+|---|---|
+| `MosArray` | D G S B |
+| `CentroidPair`, shared source | DA GA DB GB S B |
+| `CentroidPair`, shared gate and source | DA DB G S B |
+| `Mirror` | IN OUT S B |
+| `ResString` | PLUS MINUS B |
+| `CapArray` | PLUS (top plate) MINUS (bottom plate) B |
+| `VaractorArray` | G W (well, source and drain) |
 
 ## Guard-ring rule
 
@@ -69,28 +88,103 @@ closed loop too, which fails wherever two neighbouring contacts sit further apar
 generator's 340 nm pitch. Each test is a flood from outside the layout over a grid made of every
 shape edge.
 
+## PCell twins and parity
+
+Every primitive must extract to the same device as the kit's SG13_dev PCell of the same size.
+`flows/pcell_twins.py` places a twin of every MOS, rppd, cap_cmim and varactor case (nmosHV,
+pmosHV, rppd with its segments, cmim units, pmosHV with source, drain and well tied) and adds the
+wiring, bulk tie and labels that checking and extraction need, drawn in the same way as the
+primitive's. The twins are cells of `signoff/primitives.toml`, so they pass DRC and LVS against
+the primitive's own subcircuit, and signoff extracts both.
+
+The parity bench (`benches/parity.sp`, written from the case file by `benches/parity_deck.py`)
+instantiates each primitive beside its twin, and `benches/parity.py` prints the absolute
+difference of each pair at every corner of the parity rows.
+
+| Figure | Bias and method |
+|---|---|
+| `id_pct` | drain current at Vgs = 1.65 V, Vds = 3.3 V and at Vgs = 3.3 V, Vds = 0.1 V (magnitudes for pmos) |
+| `cgg_pct` | gate capacitance from the AC gate current at 1 MHz with drain, source and bulk at AC ground, at both points |
+| `res_pct` | 0.1 V from PLUS to MINUS with B grounded |
+| `cap_pct` | top plate driven at 1 MHz, current through a 0 V source on the bottom plate, so plate to substrate is left out |
+| `var_pct` | gate driven at 1 MHz, current taken through W, at V_GW = -1.5 V and -0.45 V |
+
+Bench netlists carry capacitance only, so the drain current and the resistance differ only where
+the extracted device sizes differ. `make parity-geometry` compares the extracted devices
+themselves: W, L, the finger count and m exactly and AS, AD, PS and PD within 1% finger by finger.
+Where source and drain are one net, as in the varactor, Magic gives the diffusion that no finger
+claims to one finger of its choice, so those fingers are compared by their totals of AS + AD and
+PS + PD over the net. A case that fails and is listed as `irolay:check:parity_geometry:CASE` on
+`signoff/pending` is printed as open; a listed case that passes fails the comparison.
+
+## Varactor C-V
+
+`tools/varactor_cv.py` runs `benches/varactor_cv.sp`, the varactor unit of the injector
+(sg13_hv_pmos, W 10 um, L 1 um, 4 fingers, source, drain and well tied) at every corner of
+`signoff/phase_injector.limits.toml`, and writes `src/design/phase_injector/varactor_cv.csv`:
+C = Im(I)/(omega V) of the gate at 0.9 GHz and 1.88 GHz for V_GW from -2.5 V to +0.5 V in 50 mV
+steps. The table is generated and is not edited by hand. At 1.88 GHz it agrees with the plan's
+table within 0.24% at every listed point at tt, ss and ff, and a charge-method transient at tt
+agrees within 0.4% at -2.3 V and -0.7 V. From -0.55 V upward the 0.9 GHz values lie up to 4.0%
+above the 1.88 GHz ones (11 of the 24 listed points miss 2%), and the charge method lies 3.9%
+above at -0.45 V. At tt and -0.45 V the unit shows about 770 ohm in series (the real part of
+1/Y, flat from 1 MHz to 1 GHz), and a series RC of that size lowers Im(Y)/omega by 3% at
+1.88 GHz. These points stand as expected failures in `tests/test_varactor_cv.py`, and the plan's
+statement that its table holds within 2% at 0.9 GHz does not.
+
 ## Results
 
-From `signoff run signoff/primitives.toml` on the cases above (run of 2026-12-19): DRC, LVS,
-extraction and the LEF checks pass on all six cells, and the fault `ring_removed` is caught by the
-ring rule. The parity rows wait for the parity bench and stand on `signoff/pending`.
+From `signoff run signoff/primitives.toml` on the cases above (`.ci/run` on a clean clone, 2026-12-19): DRC, LVS,
+extraction and the LEF checks pass on all 21 primitive cells and 15 twins, the parity rows hold
+at tt, ss_rwcs_cwcs and ff_rbcs_cbcs, and the fault `ring_removed` is caught by the ring rule; the
+run ends in SIGNOFF PASS.
 
-| Cell | Device | Area (um2) |
+| Parity figure | Worst | Pair, corner | Limit |
+|---|---|---|---|
+| `id_pct` | 0 % | every pair | 1 % |
+| `cgg_pct` | 0.166 % | pmos_hv_large, ss_rwcs_cwcs | 2 % |
+| `res_pct` | 0 % | every pair | 1 % |
+| `cap_pct` | 0.353 % | cmim_min, ff_rbcs_cbcs | 1 % |
+| `var_pct` | 0.432 % | var_min at -0.45 V, ss_rwcs_cwcs | 2 % |
+
+The extracted-geometry comparison agrees on 14 of 15 pairs. var_large's W net has 1.35% less
+perimeter than its twin's, with equal Activ, and stands on `signoff/pending`.
+
+| Cell | Devices | Area (um2) |
 |---|---|---|
 | nmos_hv_min | sg13_hv_nmos w=0.3u l=0.45u ng=1 | 8.44 |
 | nmos_hv_mid | sg13_hv_nmos w=8u l=0.45u ng=4 | 24.24 |
 | nmos_hv_large | sg13_hv_nmos w=32u l=0.5u ng=16 | 72.55 |
-| pmos_hv_min | sg13_hv_pmos w=0.3u l=0.4u ng=1 | 11.06 |
-| pmos_hv_mid | sg13_hv_pmos w=8u l=0.4u ng=4 | 28.58 |
-| pmos_hv_large | sg13_hv_pmos w=32u l=0.4u ng=16 | 73.19 |
+| pmos_hv_min | sg13_hv_pmos w=0.3u l=0.4u ng=1 | 14.63 |
+| pmos_hv_mid | sg13_hv_pmos w=8u l=0.4u ng=4 | 31.88 |
+| pmos_hv_large | sg13_hv_pmos w=32u l=0.4u ng=16 | 76.50 |
+| pair_min | sg13_hv_nmos 0.3u/0.45u, A 2 and B 4 fingers, order BAB | 26.92 |
+| pair_mid | sg13_hv_pmos 2u/1u, 8 and 8 fingers, ABBABAAB, one dummy at each end | 156.89 |
+| pair_large | sg13_hv_nmos 3u/1u, 24 and 24 fingers, grid ABABAB over BABABA, two dummies | 420.66 |
+| mirror_min | sg13_hv_nmos 0.3u/0.45u, 1 : 2, BAB | 27.29 |
+| mirror_mid | sg13_hv_pmos 2u/1u, 2 : 4, BABBAB | 109.54 |
+| mirror_large | sg13_hv_pmos 4u/2u, 2 : 8, grid BBBAB over BABBB | 462.57 |
+| rppd_min | one rppd w=0.5u l=0.5u | 8.21 |
+| rppd_mid | two rppd w=1u l=20u in parallel | 93.48 |
+| rppd_large | eight rppd w=1u l=5u in series | 90.79 |
+| cmim_min | cap_cmim w=1.14u l=1.15u | 32.04 |
+| cmim_mid | cap_cmim w=7u l=7u m=4 | 389.91 |
+| cmim_large | cap_cmim w=9.35u l=9.35u m=25 | 3143.8 |
+| var_min | sg13_hv_pmos w=0.3u l=0.4u ng=1, tied | 13.21 |
+| var_mid | sg13_hv_pmos w=10u l=1u ng=4, tied | 49.53 |
+| var_large | 7 x sg13_hv_pmos w=20u l=1u ng=8, tied | 402.35 |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `src/` | the crate and the `irolay` binary |
+| `src/design/phase_injector/` | the varactor unit's C-V table (generated) |
+| `benches/` | the parity bench and its deck generator, the varactor C-V deck |
 | `benches/study/` | ngspice decks of the design studies in `doc/design_review.rst` |
-| `flows/` | KLayout Python (PCell twins) |
+| `measure/` | Python measurement code: parity figures, extracted-geometry comparison |
+| `tools/` | generators of committed files |
+| `flows/` | KLayout Python (PCell twins, one module per kind in `flows/twins/`) |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review table |
 | `tests/cases/` | inputs the project writes |
