@@ -1,57 +1,34 @@
 import pya
 
-from .common import LIBRARY, fail, microns, place, positive_integers
-
-# layout rules in nanometres
-MIM_A = 1140
-MIM_B = 600
-MIM_C = 600
-MIM_E = 600
-MIM_F = 1_300_000
-TM1_A = 1640
-TM1_B = 1640
-STEP = 10
+from .common import LIBRARY, PIN, ceil_to, fail, label, layer, microns, place, positive_integers, rules
 
 # the primitive's space from the bottom plate to the top plate's via stack, kept here so that
 # both couple their plates alike outside the MIM
 ROUTE_CLEARANCE = 3000
 TIE_CLEARANCE = 1000
 
-METAL1 = (8, 0)
-METAL5 = (67, 0)
-TOPMETAL1 = (126, 0)
-PIN = 2
-TEXT = 25
-
 
 def check(case):
     name = case["name"]
     positive_integers(case, ("unit_width", "unit_length", "rows", "columns"))
+    rule = rules()
+    step = 2 * rule["GRID"]
     for key in ("unit_width", "unit_length"):
         value = case[key]
-        if value < MIM_A:
-            fail(f"case {name}: {key} = {value} nm is below {MIM_A} nm, the least MIM width (MIM.a)")
-        if value % STEP:
-            fail(f"case {name}: {key} = {value} nm is not a multiple of {STEP} nm")
+        if value < rule["MIM_a"]:
+            fail(f"case {name}: {key} = {value} nm is below {rule['MIM_a']} nm, the least MIM width (MIM.a)")
+        if value % step:
+            fail(f"case {name}: {key} = {value} nm is not a multiple of {step} nm")
     area = case["unit_width"] * case["unit_length"]
-    if area < MIM_F:
-        fail(f"case {name}: a unit of {area / 1e6:g} um2 is below {MIM_F / 1e6:g} um2 (MIM.f)")
-
-
-def ceil_to(value, step):
-    return -(-value // step) * step
+    if area < rule["MIM_f"]:
+        fail(f"case {name}: a unit of {area / 1e6:g} um2 is below {rule['MIM_f'] / 1e6:g} um2 (MIM.f)")
 
 
 def widened(low, high):
-    short = TM1_A - (high - low)
+    short = rules()["TM1_a"] - (high - low)
     if short <= 0:
         return low, high
     return low - short // 2, high + short - short // 2
-
-
-def label(layout, top, name, box):
-    top.shapes(layout.layer(METAL1[0], PIN)).insert(box)
-    top.shapes(layout.layer(METAL1[0], TEXT)).insert(pya.Text(name, pya.Trans(box.center().x, box.center().y)))
 
 
 def draw(layout, top, case):
@@ -60,8 +37,10 @@ def draw(layout, top, case):
     w, l = case["unit_width"], case["unit_length"]
     rows, columns = case["rows"], case["columns"]
     parameters = {"w": microns(w), "l": microns(l)}
-    metal5 = layout.layer(*METAL5)
-    topmetal1 = layout.layer(*TOPMETAL1)
+    rule = rules()
+    step = 2 * rule["GRID"]
+    metal5 = layer(layout, "Metal5")
+    topmetal1 = layer(layout, "TopMetal1")
 
     # units at the primitive's pitch
     unit = place(layout, top, "cmim", parameters)
@@ -70,8 +49,8 @@ def draw(layout, top, case):
         fail(f"case {case['name']}: the kit's cmim of {parameters} has no TopMetal1")
     x0, x1 = widened(drawn.left, drawn.right)
     y0, y1 = widened(drawn.bottom, drawn.top)
-    pitch_x = w + ceil_to(max(MIM_B, TM1_B - 2 * x0, MIM_E - x0), STEP)
-    pitch_y = l + ceil_to(max(MIM_B, TM1_B - 2 * y0, MIM_E - y0), STEP)
+    pitch_x = w + ceil_to(max(rule["MIM_b"], rule["TM1_b"] - 2 * x0, rule["MIM_e"] - x0), step)
+    pitch_y = l + ceil_to(max(rule["MIM_b"], rule["TM1_b"] - 2 * y0, rule["MIM_e"] - y0), step)
 
     def plate(r, c):
         return pya.Box(c * pitch_x + x0, r * pitch_y + y0, c * pitch_x + x1, r * pitch_y + y1)
@@ -84,11 +63,12 @@ def draw(layout, top, case):
                 top.shapes(topmetal1).insert(plate(r, c))
 
     # bottom plates joined
-    sheet = pya.Box(-MIM_C, -MIM_C, (columns - 1) * pitch_x + w + MIM_C, (rows - 1) * pitch_y + l + MIM_C)
+    margin = rule["MIM_c"]
+    sheet = pya.Box(-margin, -margin, (columns - 1) * pitch_x + w + margin, (rows - 1) * pitch_y + l + margin)
     top.shapes(metal5).insert(sheet)
 
     # top plate straps, along every row and up the last column
-    half = TM1_A // 2
+    half = rule["TM1_a"] // 2
     for r in range(rows):
         for c in range(columns - 1):
             y = plate(r, c).center().y
@@ -120,10 +100,10 @@ def draw(layout, top, case):
     top.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(tie_x, sheet.bottom - tie_box.bottom)))
 
     # ports on metal1 in the top cell
-    metal1 = layout.layer(*METAL1)
+    metal1 = layer(layout, "Metal1")
     label(layout, top, "PLUS", plus.bbox_per_layer(metal1).moved(plus_x, y))
     label(layout, top, "MINUS", minus.bbox_per_layer(metal1).moved(minus_x, y))
-    tie_pin = tie.bbox_per_layer(layout.layer(METAL1[0], PIN))
+    tie_pin = tie.bbox_per_layer(layer(layout, "Metal1", PIN))
     label(layout, top, "B", tie_pin.moved(tie_x, sheet.bottom - tie_box.bottom))
 
     return f"cmim {parameters} x {rows * columns} at {pitch_x} x {pitch_y} nm"

@@ -1,7 +1,17 @@
-import re
-from pathlib import Path
-
-from .common import fail, microns, place, positive_integers
+from .common import (
+    PIN,
+    TEXT,
+    ceil_to,
+    fail,
+    find_layer,
+    fit,
+    layer,
+    microns,
+    place,
+    positive_integers,
+    ring_centres,
+    rules,
+)
 
 PCELLS = {
     "sg13_hv_nmos": "nmosHV",
@@ -14,24 +24,6 @@ STRAPS = {
     "drain_metal1": ("D", "S"),
 }
 
-TECH = Path(__file__).resolve().parents[2] / "src" / "tech" / "sg13g2.rs"
-PIN = 2
-TEXT = 25
-
-
-def read_tech():
-    # rule values and layer numbers live once, in the crate's technology file
-    try:
-        text = TECH.read_text()
-    except OSError as error:
-        fail(f"cannot read rule values from {TECH.name}: {error.strerror}")
-    rules = {
-        name: int(value.replace("_", ""))
-        for name, value in re.findall(r"pub const (\w+): (?:Nm|i128) = ([0-9_]+);", text)
-    }
-    layers = {name: int(number) for name, number in re.findall(r"Layer::(\w+) => (\d+),", text)}
-    return rules, layers
-
 
 def check(case):
     if case.get("device") not in PCELLS:
@@ -39,10 +31,6 @@ def check(case):
     positive_integers(case, ("finger_width", "length", "fingers"))
     if case.get("straps") not in STRAPS:
         fail(f"case {case['name']}: straps must be source_metal1 or drain_metal1, got {case.get('straps')!r}")
-
-
-def ceil_to(value, step):
-    return -(-value // step) * step
 
 
 def contact_row(rules, low, high, across, enclosure):
@@ -54,45 +42,43 @@ def contact_row(rules, low, high, across, enclosure):
 
 
 class Drawing:
-    def __init__(self, layout, top, rules, layers):
+    def __init__(self, layout, top):
         self.layout = layout
         self.top = top
-        self.rules = rules
-        self.layers = layers
+        self.rules = rules()
 
-    def box(self, layer, x0, y0, x1, y1, purpose=0):
+    def box(self, name, x0, y0, x1, y1, purpose=0):
         import pya
 
-        index = self.layout.layer(self.layers[layer], purpose)
-        self.top.shapes(index).insert(pya.Box(x0, y0, x1, y1))
+        self.top.shapes(layer(self.layout, name, purpose)).insert(pya.Box(x0, y0, x1, y1))
 
     def contact(self, x, y):
         side = self.rules["Cnt_a"]
         self.box("Cont", x, y, x + side, y + side)
 
-    def pin(self, name, layer, x0, y0, x1, y1):
+    def pin(self, name, on, x0, y0, x1, y1):
         import pya
 
-        self.box(layer, x0, y0, x1, y1, PIN)
-        index = self.layout.layer(self.layers[layer], TEXT)
-        self.top.shapes(index).insert(pya.Text(name, pya.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+        self.box(on, x0, y0, x1, y1, PIN)
+        text = pya.Text(name, pya.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        self.top.shapes(layer(self.layout, on, TEXT)).insert(text)
 
 
-def pcell_shapes(layout, pcell, layers, layer):
-    index = layout.find_layer(layers[layer], 0)
+def pcell_shapes(layout, pcell, name):
+    index = find_layer(layout, name)
     if index is None:
         return []
     boxes = (shape.bbox() for shape in pcell.shapes(index).each())
     return sorted((box.left, box.bottom, box.right, box.top) for box in boxes)
 
 
-def read_device(layout, pcell, layers, case):
+def read_device(layout, pcell, case):
     # the wiring follows the PCell's own gates and diffusion stripes
     fingers = case["fingers"]
-    gates = pcell_shapes(layout, pcell, layers, "GatPoly")
-    stripes = pcell_shapes(layout, pcell, layers, "Metal1")
-    contacts = pcell_shapes(layout, pcell, layers, "Cont")
-    activ = pcell_shapes(layout, pcell, layers, "Activ")
+    gates = pcell_shapes(layout, pcell, "GatPoly")
+    stripes = pcell_shapes(layout, pcell, "Metal1")
+    contacts = pcell_shapes(layout, pcell, "Cont")
+    activ = pcell_shapes(layout, pcell, "Activ")
     if len(gates) != fingers or any(gate[2] - gate[0] != case["length"] for gate in gates):
         fail(f"case {case['name']}: the PCell drew {len(gates)} gates, not {fingers} of length {case['length']}")
     if len(stripes) != fingers + 1 or not contacts or not activ:
@@ -173,16 +159,8 @@ def draw_ring(drawing, case, enclosed):
     rules = drawing.rules
     width = rules["Cnt_a"] + 2 * rules["Cnt_c"]
     clearance = max(rules["TGO_b"], rules["M1_e"])
-    contact_pitch = rules["Cnt_a"] + rules["Cnt_b"]
-
-    # inner edge grown to whole contact pitches, as the primitive's ring
-    def fit(low, high):
-        extra = ceil_to(high - low + width, contact_pitch) - (high - low + width)
-        before = extra // (2 * rules["GRID"]) * rules["GRID"]
-        return low - before, high + extra - before
-
-    x0, x1 = fit(enclosed[0] - clearance, enclosed[2] + clearance)
-    y0, y1 = fit(enclosed[1] - clearance, enclosed[3] + clearance)
+    x0, x1 = fit(enclosed[0] - clearance, enclosed[2] + clearance, width)
+    y0, y1 = fit(enclosed[1] - clearance, enclosed[3] + clearance, width)
 
     def sides(by):
         inner = (x0 + by, y0 + by, x1 - by, y1 - by)
@@ -200,16 +178,8 @@ def draw_ring(drawing, case, enclosed):
 
     # contacts on the centre line
     half = width // 2
-    centre = (x0 - half, y0 - half, x1 + half, y1 + half)
     side = rules["Cnt_a"]
-    points = []
-    for k in range((centre[2] - centre[0]) // contact_pitch + 1):
-        x = centre[0] + k * contact_pitch
-        points += [(x, centre[1]), (x, centre[3])]
-    for k in range(1, (centre[3] - centre[1]) // contact_pitch):
-        y = centre[1] + k * contact_pitch
-        points += [(centre[0], y), (centre[2], y)]
-    for x, y in points:
+    for x, y in ring_centres(x0 - half, y0 - half, x1 + half, y1 + half):
         drawing.contact(x - side // 2, y - side // 2)
 
     # p+ tie in the substrate, or n+ tie in a well around both
@@ -231,12 +201,11 @@ def draw(layout, top, case):
     }
     pcell = place(layout, top, PCELLS[case["device"]], parameters)
 
-    rules, layers = read_tech()
-    drawing = Drawing(layout, top, rules, layers)
-    pins = draw_wiring(drawing, case, read_device(layout, pcell, layers, case))
+    drawing = Drawing(layout, top)
+    pins = draw_wiring(drawing, case, read_device(layout, pcell, case))
 
     # ring clears every drawn shape but the n-well
-    well = layout.find_layer(layers["NWell"], 0)
+    well = find_layer(layout, "NWell")
     box = None
     for index in layout.layer_indexes():
         if index == well:
@@ -249,6 +218,6 @@ def draw(layout, top, case):
     pins["B"] = ("Metal1", bulk)
 
     for name in ("D", "G", "S", "B"):
-        layer, rect = pins[name]
-        drawing.pin(name, layer, *rect)
+        on, rect = pins[name]
+        drawing.pin(name, on, *rect)
     return f"{PCELLS[case['device']]} {parameters}, straps {pins['S'][0]} S, {pins['D'][0]} D"

@@ -1,13 +1,6 @@
-from .common import fail, microns, place, positive_integers
+from .common import PIN, fail, label, layer, microns, place, positive_integers, ring_sides, rules
 
 CONNECTIONS = {"series": "Serial", "parallel": "Parallel"}
-
-# sizes in nm
-GRID = 5
-MIN_WIDTH = 500
-MIN_LENGTH = 500
-MAX_SIZE = 1_000_000
-MAX_SEGMENTS = 101
 
 # The PCell draws its SalBlock 0.2 um past each body, so bodies closer than 0.82 um break
 # Sal.b. Its default pitch of 2 um is too small above a width of 1.18 um, so the pitch
@@ -16,18 +9,6 @@ SEGMENT_GAP = 1000
 
 # The tie's pSD stays 0.47 um from the PCell's pSD and EXTBlock, beyond pSD.b and EXTB.c.
 TIE_CLEARANCE = 500
-TIE_WIDTH = 300
-CONTACT = 160
-CONTACT_PITCH = 340
-CONTACT_ENCLOSURE = 70
-PSD_ENCLOSURE = 30
-
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
 
 
 def check(case):
@@ -36,21 +17,23 @@ def check(case):
     connection = case.get("connection", "series")
     if connection not in CONNECTIONS:
         fail(f"case {name}: connection must be series or parallel, got {connection!r}")
-    for key, least in (("width", MIN_WIDTH), ("length", MIN_LENGTH)):
+    rule = rules()
+    limits = (("width", rule["Rppd_a"], rule["RPPD_MAX_WIDTH"]), ("length", rule["Rppd_e"], rule["RPPD_MAX_LENGTH"]))
+    for key, least, most in limits:
         value = case[key]
         if value < least:
             fail(f"case {name}: {key} {value} nm is below the kit's rppd minimum of {least} nm")
-        if value > MAX_SIZE:
-            fail(f"case {name}: {key} {value} nm is above the kit's rppd maximum of {MAX_SIZE} nm")
-        if value % GRID:
-            fail(f"case {name}: {key} {value} nm is off the {GRID} nm grid")
-    if case["segments"] > MAX_SEGMENTS:
-        fail(f"case {name}: segments must lie from 1 to {MAX_SEGMENTS}, got {case['segments']}")
+        if value > most:
+            fail(f"case {name}: {key} {value} nm is above the kit's rppd maximum of {most} nm")
+        if value % rule["GRID"]:
+            fail(f"case {name}: {key} {value} nm is off the {rule['GRID']} nm grid")
+    if case["segments"] > rule["RPPD_MAX_SEGMENTS"]:
+        fail(f"case {name}: segments must lie from 1 to {rule['RPPD_MAX_SEGMENTS']}, got {case['segments']}")
 
 
 def string_ends(layout, device, case):
     """Pin boxes of the PCell at the two free ends of the string, as (PLUS, MINUS)."""
-    boxes = list(device.shapes(layout.layer(*METAL1_PIN)).each())
+    boxes = list(device.shapes(layer(layout, "Metal1", PIN)).each())
     segments = case["segments"]
     if len(boxes) != 2 * segments:
         fail(f"case {case['name']}: the rppd PCell gave {len(boxes)} pin boxes for {segments} segments")
@@ -64,49 +47,41 @@ def string_ends(layout, device, case):
     return first_low, last_high
 
 
-def label(layout, top, name, box):
-    import pya
-
-    top.shapes(layout.layer(*METAL1_PIN)).insert(box)
-    top.shapes(layout.layer(*METAL1_TEXT)).insert(pya.Text(name, pya.Trans(box.center().x, box.center().y)))
-
-
 def contacts_along(low, high):
-    count = (high - low - CONTACT) // CONTACT_PITCH + 1
-    start = low + (high - low - (count - 1) * CONTACT_PITCH - CONTACT) // 2 // GRID * GRID
-    return [start + k * CONTACT_PITCH for k in range(count)]
+    rule = rules()
+    size, pitch = rule["Cnt_a"], rule["Cnt_a"] + rule["Cnt_b"]
+    count = (high - low - size) // pitch + 1
+    start = low + (high - low - (count - 1) * pitch - size) // 2 // rule["GRID"] * rule["GRID"]
+    return [start + k * pitch for k in range(count)]
 
 
 def substrate_tie(layout, top, around):
     """Closed p+ ring with contacts at pitch and Metal1 over it. Returns the lower side."""
     import pya
 
+    rule = rules()
+    size, pitch, enclosure = rule["Cnt_a"], rule["Cnt_a"] + rule["Cnt_b"], rule["Cnt_c"]
+    width = size + 2 * enclosure
     inner = around.enlarged(TIE_CLEARANCE, TIE_CLEARANCE)
-    outer = inner.enlarged(TIE_WIDTH, TIE_WIDTH)
-    sides = [
-        pya.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        pya.Box(outer.left, inner.top, outer.right, outer.top),
-        pya.Box(outer.left, inner.bottom, inner.left, inner.top),
-        pya.Box(inner.right, inner.bottom, outer.right, inner.top),
-    ]
+    outer = inner.enlarged(width, width)
+    sides = ring_sides(inner, outer)
     for side in sides:
-        top.shapes(layout.layer(*ACTIV)).insert(side)
-        top.shapes(layout.layer(*METAL1)).insert(side)
-    psd = pya.Region(outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)) - pya.Region(
-        inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE)
-    )
-    top.shapes(layout.layer(*PSD)).insert(psd)
+        top.shapes(layer(layout, "Activ")).insert(side)
+        top.shapes(layer(layout, "Metal1")).insert(side)
+    implant = rule["pSD_c1"]
+    psd = pya.Region(outer.enlarged(implant, implant)) - pya.Region(inner.enlarged(-implant, -implant))
+    top.shapes(layer(layout, "PSD")).insert(psd)
 
     # rows span the full width, and columns keep a contact space from them
-    offset = (TIE_WIDTH - CONTACT) // 2
-    cont = top.shapes(layout.layer(*CONT))
+    offset = (width - size) // 2
+    cont = top.shapes(layer(layout, "Cont"))
     for side in sides[:2]:
-        for x in contacts_along(side.left + CONTACT_ENCLOSURE, side.right - CONTACT_ENCLOSURE):
-            cont.insert(pya.Box(x, side.bottom + offset, x + CONTACT, side.bottom + offset + CONTACT))
-    reach = CONTACT_PITCH - CONTACT - CONTACT_ENCLOSURE
+        for x in contacts_along(side.left + enclosure, side.right - enclosure):
+            cont.insert(pya.Box(x, side.bottom + offset, x + size, side.bottom + offset + size))
+    reach = pitch - size - enclosure
     for side in sides[2:]:
         for y in contacts_along(side.bottom + reach, side.top - reach):
-            cont.insert(pya.Box(side.left + offset, y, side.left + offset + CONTACT, y + CONTACT))
+            cont.insert(pya.Box(side.left + offset, y, side.left + offset + size, y + size))
     return sides[0]
 
 
