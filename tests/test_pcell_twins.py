@@ -1,41 +1,13 @@
-import os
-import shutil
-import subprocess
-import tomllib
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-FLOW = ROOT / "flows" / "pcell_twins.py"
-CASES = ROOT / "tests" / "cases" / "primitives.toml"
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
+from conftest import ACTIV, CASES, GATPOLY, PIN, TEXT, case_table, read_twin, run_flow
+
 METALS = {8: "Metal1", 10: "Metal2"}
-PIN = 2
-TEXT = 25
-
-KLAYOUT = shutil.which("klayout")
-PDK_ROOT = os.environ.get("PDK_ROOT")
-
-def run_flow(cases, out):
-    assert KLAYOUT and PDK_ROOT, "klayout on PATH and PDK_ROOT are needed"
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
-    command = [KLAYOUT, "-zz", "-r", str(FLOW), "-rd", f"cases={cases}", "-rd", f"out={out}"]
-    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
 
 
-def mos_cases():
-    with open(CASES, "rb") as handle:
-        return tomllib.load(handle).get("mos_array", [])
-
-
-def gates(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
+def gates(twins, case):
+    layout, top = read_twin(twins, case)
     activ = kdb.Region(top.begin_shapes_rec(layout.layer(*ACTIV)))
     gatpoly = kdb.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
     gate = (gatpoly & activ).merged()
@@ -50,9 +22,9 @@ def twins(tmp_path_factory):
     return out
 
 
-@pytest.mark.parametrize("case", mos_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("mos_array"), ids=lambda case: case["name"])
 def test_twin_gates(twins, case):
-    layout, top, gate, gatpoly = gates(twins / f"twin_{case['name']}.gds")
+    layout, top, gate, gatpoly = gates(twins, case)
 
     assert top.name == f"twin_{case['name']}"
     assert len(layout.top_cells()) == 1
@@ -75,18 +47,18 @@ def labels(layout, top):
     return found
 
 
-@pytest.mark.parametrize("case", mos_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("mos_array"), ids=lambda case: case["name"])
 def test_twin_gates_joined(twins, case):
-    layout, top, gate, gatpoly = gates(twins / f"twin_{case['name']}.gds")
+    layout, top, gate, gatpoly = gates(twins, case)
 
     # the PCell's separate gate stripes and the bar merge into one poly shape
     assert gatpoly.merged().count() == 1
     assert gate.count() == case["fingers"]
 
 
-@pytest.mark.parametrize("case", mos_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("mos_array"), ids=lambda case: case["name"])
 def test_twin_labels(twins, case):
-    layout, top, _, _ = gates(twins / f"twin_{case['name']}.gds")
+    layout, top, _, _ = gates(twins, case)
     found = labels(layout, top)
 
     assert sorted(found) == ["B", "D", "G", "S"]

@@ -1,39 +1,7 @@
-import os
-import shutil
-import subprocess
-import tomllib
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-FLOW = ROOT / "flows" / "pcell_twins.py"
-CASES = ROOT / "tests" / "cases" / "primitives.toml"
-MIM = (36, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-
-KLAYOUT = shutil.which("klayout")
-PDK_ROOT = os.environ.get("PDK_ROOT")
-
-
-def run_flow(cases, out):
-    assert KLAYOUT and PDK_ROOT, "klayout on PATH and PDK_ROOT are needed"
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
-    # the kit's PCell library writes a module to the temp folder and deletes it on loading, so
-    # KLayout runs started together collide there; each run gets its own
-    scratch = Path(out).parent / f"{Path(out).name}_tmp"
-    scratch.mkdir(parents=True, exist_ok=True)
-    environment["TMPDIR"] = str(scratch)
-    command = [KLAYOUT, "-zz", "-r", str(FLOW), "-rd", f"cases={cases}", "-rd", f"out={out}"]
-    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
-
-
-def cap_cases():
-    with open(CASES, "rb") as handle:
-        return tomllib.load(handle).get("cap_array", [])
+from conftest import METAL1, METAL1_TEXT, MIM, case_table, read_twin, run_flow
 
 
 def case_text(cases):
@@ -62,21 +30,19 @@ def twins(tmp_path_factory):
     # the cap tables alone, so that no other kind's twin takes part
     folder = tmp_path_factory.mktemp("cmim")
     cases = folder / "cases.toml"
-    cases.write_text(case_text(cap_cases()))
+    cases.write_text(case_text(case_table("cap_array")))
     result = run_flow(cases, folder / "out")
     assert result.returncode == 0, result.stderr
     return folder / "out"
 
 
 def test_cases_are_listed():
-    assert [case["name"] for case in cap_cases()] == ["cmim_min", "cmim_mid", "cmim_large"]
+    assert [case["name"] for case in case_table("cap_array")] == ["cmim_min", "cmim_mid", "cmim_large"]
 
 
-@pytest.mark.parametrize("case", cap_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("cap_array"), ids=lambda case: case["name"])
 def test_twin_mim_area(twins, case):
-    layout = kdb.Layout()
-    layout.read(str(twins / f"twin_{case['name']}.gds"))
-    top = layout.top_cell()
+    layout, top = read_twin(twins, case)
     assert top.name == f"twin_{case['name']}"
     assert len(layout.top_cells()) == 1
 
@@ -89,11 +55,9 @@ def test_twin_mim_area(twins, case):
     assert mims.area() == case["unit_width"] * case["unit_length"] * units
 
 
-@pytest.mark.parametrize("case", cap_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("cap_array"), ids=lambda case: case["name"])
 def test_twin_ports_on_metal1(twins, case):
-    layout = kdb.Layout()
-    layout.read(str(twins / f"twin_{case['name']}.gds"))
-    top = layout.top_cell()
+    layout, top = read_twin(twins, case)
     metal1 = kdb.Region(top.begin_shapes_rec(layout.layer(*METAL1)))
     texts = {shape.text.string: shape.text for shape in top.shapes(layout.layer(*METAL1_TEXT)).each()}
     assert sorted(texts) == ["B", "MINUS", "PLUS"]

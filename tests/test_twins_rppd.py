@@ -1,39 +1,7 @@
-import os
-import shutil
-import subprocess
-import tomllib
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-FLOW = ROOT / "flows" / "pcell_twins.py"
-CASES = ROOT / "tests" / "cases" / "primitives.toml"
-
-GATPOLY = (5, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-
-KLAYOUT = shutil.which("klayout")
-PDK_ROOT = os.environ.get("PDK_ROOT")
-
-
-def run_flow(cases, out):
-    assert KLAYOUT and PDK_ROOT, "klayout on PATH and PDK_ROOT are needed"
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
-    command = [KLAYOUT, "-zz", "-r", str(FLOW), "-rd", f"cases={cases}", "-rd", f"out={out}"]
-    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
-
-
-def res_cases():
-    with open(CASES, "rb") as handle:
-        return tomllib.load(handle).get("res_string", [])
+from conftest import EXTBLOCK, GATPOLY, METAL1, METAL1_TEXT, POLYRES, PSD, SALBLOCK, case_table, read_twin, run_flow
 
 
 def write_cases(path, cases):
@@ -54,23 +22,21 @@ def region(top, layout, layer):
 def twins(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rppd")
     cases = folder / "rppd.toml"
-    write_cases(cases, res_cases())
+    write_cases(cases, case_table("res_string"))
     result = run_flow(cases, folder / "out")
     assert result.returncode == 0, result.stderr
     return folder / "out"
 
 
 def test_cases_cover_both_connections():
-    cases = res_cases()
+    cases = case_table("res_string")
     assert len(cases) >= 3
     assert {case.get("connection", "series") for case in cases} == {"series", "parallel"}
 
 
-@pytest.mark.parametrize("case", res_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("res_string"), ids=lambda case: case["name"])
 def test_twin_bodies(twins, case):
-    layout = kdb.Layout()
-    layout.read(str(twins / f"twin_{case['name']}.gds"))
-    top = layout.top_cell()
+    layout, top = read_twin(twins, case)
     assert top.name == f"twin_{case['name']}"
     assert len(layout.top_cells()) == 1
 
@@ -85,11 +51,9 @@ def test_twin_bodies(twins, case):
         assert (box.width(), box.height()) == (case["width"], case["length"])
 
 
-@pytest.mark.parametrize("case", res_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("res_string"), ids=lambda case: case["name"])
 def test_twin_labels(twins, case):
-    layout = kdb.Layout()
-    layout.read(str(twins / f"twin_{case['name']}.gds"))
-    top = layout.top_cell()
+    layout, top = read_twin(twins, case)
     metal = region(top, layout, METAL1)
     labels = {}
     for shape in top.shapes(layout.layer(*METAL1_TEXT)).each():

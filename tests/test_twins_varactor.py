@@ -1,37 +1,7 @@
-import os
-import shutil
-import subprocess
-import tomllib
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-FLOW = ROOT / "flows" / "pcell_twins.py"
-CASES = ROOT / "tests" / "cases" / "primitives.toml"
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-NWELL = (31, 0)
-
-KLAYOUT = shutil.which("klayout")
-PDK_ROOT = os.environ.get("PDK_ROOT")
-
-
-def run_flow(cases, out):
-    assert KLAYOUT and PDK_ROOT, "klayout on PATH and PDK_ROOT are needed"
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
-    command = [KLAYOUT, "-zz", "-r", str(FLOW), "-rd", f"cases={cases}", "-rd", f"out={out}"]
-    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
-
-
-def varactor_cases():
-    with open(CASES, "rb") as handle:
-        return tomllib.load(handle).get("varactor_array", [])
+from conftest import ACTIV, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, case_table, read_twin, run_flow
 
 
 def table(case):
@@ -49,22 +19,20 @@ def region(layout, top, layer):
 def twins(tmp_path_factory):
     folder = tmp_path_factory.mktemp("varactor")
     cases = folder / "varactor.toml"
-    cases.write_text("\n".join(table(case) for case in varactor_cases()))
+    cases.write_text("\n".join(table(case) for case in case_table("varactor_array")))
     result = run_flow(cases, folder / "out")
     assert result.returncode == 0, result.stderr
     return folder / "out"
 
 
 def test_cases_are_listed():
-    names = [case["name"] for case in varactor_cases()]
+    names = [case["name"] for case in case_table("varactor_array")]
     assert names == ["var_min", "var_mid", "var_large"]
 
 
-@pytest.mark.parametrize("case", varactor_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", case_table("varactor_array"), ids=lambda case: case["name"])
 def test_twin_gates_and_pins(twins, case):
-    layout = kdb.Layout()
-    layout.read(str(twins / f"twin_{case['name']}.gds"))
-    top = layout.top_cell()
+    layout, top = read_twin(twins, case)
     assert top.name == f"twin_{case['name']}"
     assert len(layout.top_cells()) == 1
 
