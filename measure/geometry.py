@@ -1,9 +1,10 @@
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
+
+from .cases import read_entries
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 PASSIVES = ("rppd", "cap_cmim")
@@ -248,24 +249,7 @@ def compare_devices(primitive, twin):
 
 
 def read_cases(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle)
-    except OSError as error:
-        raise GeometryError(f"cannot read case file {path}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise GeometryError(f"cannot parse case file {path}: {error}") from error
-    names = []
-    for table in TABLES:
-        for entry in tables.get(table, []):
-            name = entry.get("name") if isinstance(entry, dict) else None
-            if not isinstance(name, str) or not name:
-                raise GeometryError(f"{table} in {path} has an entry without a name")
-            names.append(name)
-    if not names:
-        raise GeometryError(f"case file {path} has no case with a kit PCell twin")
-    return names
+    return [entry["name"] for _, entry in read_entries(path, TABLES, GeometryError)]
 
 
 def read_pending(path):

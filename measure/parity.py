@@ -1,9 +1,10 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+
+from .cases import read_entries
 
 # figure, port whose current is read, analysis and bias points, for each case table
 QUANTITIES = {
@@ -110,28 +111,7 @@ def read_runs(folder):
 
 
 def read_cases(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle)
-    except OSError as error:
-        raise ParityError(f"cannot read case file {path}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise ParityError(f"cannot parse case file {path}: {error}") from error
-
-    cases = []
-    for table in QUANTITIES:
-        entries = tables.get(table, [])
-        if not isinstance(entries, list):
-            raise ParityError(f"{table} in {path} is not an array of tables")
-        for entry in entries:
-            name = entry.get("name") if isinstance(entry, dict) else None
-            if not isinstance(name, str) or not name:
-                raise ParityError(f"{table} in {path} has an entry without a name")
-            cases.append((table, entry))
-    if not cases:
-        raise ParityError(f"case file {path} has no case with a kit PCell twin")
-    return cases
+    return read_entries(path, QUANTITIES, ParityError)
 
 
 def quantity(figure, plot, port, cell):

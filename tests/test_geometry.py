@@ -140,6 +140,17 @@ def test_missing_case_file_fails(netlists):
     assert "absent.toml" in result.stderr
 
 
+def test_case_table_that_is_no_array_fails(netlists):
+    cases = netlists / "single.toml"
+    cases.write_text('[mos_array]\nname = "probe"\n')
+
+    result = run(netlists, cases)
+
+    assert result.returncode != 0
+    assert "mos_array in" in result.stderr
+    assert "is not an array of tables" in result.stderr
+
+
 def test_tied_fingers_compare_by_net_totals():
     # the unclaimed diffusion sits on X0 in one netlist and on X2 in the other
     result = run(NETLISTS)
