@@ -291,4 +291,49 @@ fingers = 1
         assert!(build_text("kit = \"ihp-sg13g2\"\n").is_err());
         assert!(build_text(&format!("{}{}", GOOD, GOOD.replace("kit = \"ihp-sg13g2\"", ""))).is_err());
     }
+
+    #[test]
+    fn every_table_names_its_bad_case() {
+        let cases = [
+            ("[[res_string]]\nname = \"r\"\nwidth = 495\nlength = 500\nsegments = 1\n", "r.width = 495 nm"),
+            (
+                "[[res_string]]\nname = \"r\"\nwidth = 500\nlength = 500\nsegments = 1\nconnection = \"star\"\n",
+                "r.connection = star",
+            ),
+            (
+                "[[cap_array]]\nname = \"c\"\nunit_width = 7000\nunit_length = 7000\nrows = 0\ncolumns = 1\n",
+                "c.rows = 0",
+            ),
+            (
+                "[[varactor_array]]\nname = \"v\"\nfinger_width = 2500\nlength = 1000\nfingers = 4\nrows = 0\n",
+                "v.rows = 0",
+            ),
+            (
+                "[[centroid_pair]]\nname = \"p\"\ndevice = \"sg13_hv_nmos\"\nfinger_width = 300\nlength = 450\n\
+                 unit_fingers = 2\nunits_a = 2\nunits_b = 2\ndummies = 1\npattern = \"ring\"\n",
+                "p.pattern = ring",
+            ),
+            (
+                "[[mirror]]\nname = \"m\"\ndevice = \"sg13_lv_nmos\"\nfinger_width = 300\nlength = 450\n\
+                 unit_fingers = 2\nreference_units = 1\noutput_units = 2\ndummies = 1\n",
+                "m.device = sg13_lv_nmos",
+            ),
+        ];
+        for (table, expected) in cases {
+            let text = format!("kit = \"ihp-sg13g2\"\n{}", table);
+            let error = build_text(&text).unwrap_err().to_string();
+            assert!(error.starts_with(expected), "{}", error);
+        }
+    }
+
+    #[test]
+    fn only_kinds_with_a_kit_pcell_have_twins() {
+        let text = "kit = \"ihp-sg13g2\"\n\
+                    [[mirror]]\nname = \"m\"\ndevice = \"sg13_hv_nmos\"\nfinger_width = 300\nlength = 450\n\
+                    unit_fingers = 2\nreference_units = 1\noutput_units = 2\ndummies = 1\n\
+                    [[varactor_array]]\nname = \"v\"\nfinger_width = 2500\nlength = 1000\nfingers = 4\nrows = 1\n";
+        let built = build_text(text).unwrap();
+        let twins: Vec<_> = built.iter().map(|one| (one.block.cell.name.as_str(), one.twin)).collect();
+        assert_eq!(twins, [("m", false), ("v", true)]);
+    }
 }
