@@ -141,6 +141,17 @@ def apart_percent(value, reference):
     return abs(value - reference) / abs(reference) * 100
 
 
+def beyond_tolerance(label, name, key, mine, other):
+    """The message for two areas or perimeters more than the tolerance apart, else None."""
+    apart = apart_percent(mine, other)
+    if apart <= TOLERANCE_PERCENT:
+        return None
+    return (
+        f"{label}: {name} {show(key, mine)} against {show(key, other)} in the twin, "
+        f"{apart:.2f} % apart (at most {TOLERANCE_PERCENT} %)"
+    )
+
+
 def compare_fingers(primitive, twin):
     # Magic writes one device per finger, so fingers are counted per model and length
     def fingers(devices):
@@ -184,15 +195,9 @@ def compare_tied(ours, theirs):
             continue
         if mine[key][0] != other[key][0]:
             failures.append(f"{label}: {mine[key][0]} against {other[key][0]} in the twin")
-        for name, unit, index in (("as + ad", "p", 1), ("ps + pd", "u", 2)):
-            apart = apart_percent(mine[key][index], other[key][index])
-            if apart > TOLERANCE_PERCENT:
-                failures.append(
-                    f"{label}: {name} {(mine[key][index] / SCALES[unit]).normalize():f}{unit} against "
-                    f"{(other[key][index] / SCALES[unit]).normalize():f}{unit} in the twin, "
-                    f"{apart:.2f} % apart (at most {TOLERANCE_PERCENT} %)"
-                )
-    return failures
+        for name, shown, index in (("as + ad", "as", 1), ("ps + pd", "ps", 2)):
+            failures.append(beyond_tolerance(label, name, shown, mine[key][index], other[key][index]))
+    return [failure for failure in failures if failure]
 
 
 def compare_mos(primitive, twin):
@@ -214,13 +219,8 @@ def compare_mos(primitive, twin):
             if mine[key] != other[key]:
                 failures.append(f"{label}: {key} {show(key, mine[key])} against {show(key, other[key])} in the twin")
         for key in close:
-            apart = apart_percent(mine[key], other[key])
-            if apart > TOLERANCE_PERCENT:
-                failures.append(
-                    f"{label}: {key} {show(key, mine[key])} against {show(key, other[key])} in the twin, "
-                    f"{apart:.2f} % apart (at most {TOLERANCE_PERCENT} %)"
-                )
-    return failures
+            failures.append(beyond_tolerance(label, key, key, mine[key], other[key]))
+    return [failure for failure in failures if failure]
 
 
 def compare_passives(primitive, twin):
