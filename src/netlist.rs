@@ -1,6 +1,7 @@
 use std::fmt;
 
 use crate::geom::Nm;
+use crate::Error;
 
 /// Kit devices that a primitive can place.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -86,5 +87,116 @@ impl Subckt {
             }
             self.devices.push(device);
         }
+    }
+
+    /// Copies the devices of `part` as the group `group`: device names and the part's own
+    /// internal nets take the prefix `group_`, and every port of the part is joined to the net
+    /// that `net_map` gives it. A port left out, a net map entry that names no port and a
+    /// device name already taken are refused.
+    pub fn place(&mut self, part: &Subckt, group: &str, net_map: &[(&str, &str)]) -> Result<(), Error> {
+        for port in &part.ports {
+            let joined = net_map.iter().filter(|(from, _)| from == port).count();
+            if joined != 1 {
+                return Err(Error::Input(format!(
+                    "{}: port {} of {} is joined {} times, not once",
+                    group, port, part.name, joined
+                )));
+            }
+        }
+        if let Some((from, _)) = net_map.iter().find(|(from, _)| !part.ports.iter().any(|port| port == from)) {
+            return Err(Error::Input(format!("{}: {} is not a port of {}", group, from, part.name)));
+        }
+
+        let mut placed = Vec::with_capacity(part.devices.len());
+        for device in &part.devices {
+            let mut device = device.clone();
+            device.name = format!("{}_{}", group, device.name);
+            let taken = |name: &str| {
+                self.devices.iter().chain(&placed).any(|other: &Device| other.name.eq_ignore_ascii_case(name))
+            };
+            if taken(&device.name) {
+                return Err(Error::Input(format!("{}: device {} is already placed", group, device.name)));
+            }
+            for terminal in &mut device.terminals {
+                *terminal = match net_map.iter().find(|(from, _)| from == terminal) {
+                    Some((_, to)) => to.to_string(),
+                    None => format!("{}_{}", group, terminal),
+                };
+            }
+            placed.push(device);
+        }
+        self.devices.extend(placed);
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn string(segments: usize) -> Subckt {
+        let mut subckt = Subckt::new("string", &["PLUS", "MINUS", "B"]);
+        for i in 0..segments {
+            let node = |k: usize| match k {
+                0 => "PLUS".to_string(),
+                k if k == segments => "MINUS".to_string(),
+                k => format!("N{}", k),
+            };
+            subckt.devices.push(Device {
+                name: format!("R{}", i + 1),
+                kind: DeviceKind::Rppd,
+                terminals: vec![node(i), node(i + 1), "B".to_string()],
+                width: 500,
+                length: 5000,
+                fingers: 1,
+                multiplier: 1,
+            });
+        }
+        subckt
+    }
+
+    fn terminals(subckt: &Subckt) -> Vec<String> {
+        subckt.devices.iter().map(|device| format!("{} {}", device.name, device.terminals.join(" "))).collect()
+    }
+
+    #[test]
+    fn placed_groups_keep_their_internal_nets_apart() {
+        let mut top = Subckt::new("top", &["A", "C", "VSS"]);
+        top.place(&string(3), "upper", &[("PLUS", "A"), ("MINUS", "mid"), ("B", "VSS")]).unwrap();
+        top.place(&string(2), "lower", &[("PLUS", "mid"), ("MINUS", "C"), ("B", "VSS")]).unwrap();
+        assert_eq!(
+            terminals(&top),
+            [
+                "upper_R1 A upper_N1 VSS",
+                "upper_R2 upper_N1 upper_N2 VSS",
+                "upper_R3 upper_N2 mid VSS",
+                "lower_R1 mid lower_N1 VSS",
+                "lower_R2 lower_N1 C VSS",
+            ]
+        );
+    }
+
+    #[test]
+    fn place_refuses_a_loose_or_unknown_port() {
+        let mut top = Subckt::new("top", &["A", "C", "VSS"]);
+        let error = top.place(&string(2), "upper", &[("PLUS", "A"), ("MINUS", "C")]).unwrap_err();
+        assert_eq!(error.to_string(), "upper: port B of string is joined 0 times, not once");
+        let twice = [("PLUS", "A"), ("PLUS", "C"), ("MINUS", "C"), ("B", "VSS")];
+        let error = top.place(&string(2), "upper", &twice).unwrap_err();
+        assert_eq!(error.to_string(), "upper: port PLUS of string is joined 2 times, not once");
+        let error =
+            top.place(&string(2), "upper", &[("PLUS", "A"), ("MINUS", "C"), ("B", "VSS"), ("G", "A")]).unwrap_err();
+        assert_eq!(error.to_string(), "upper: G is not a port of string");
+        assert!(top.devices.is_empty());
+    }
+
+    #[test]
+    fn place_refuses_a_group_placed_twice() {
+        let mut top = Subckt::new("top", &["A", "C", "VSS"]);
+        let nets = [("PLUS", "A"), ("MINUS", "C"), ("B", "VSS")];
+        top.place(&string(2), "upper", &nets).unwrap();
+        let error = top.place(&string(1), "UPPER", &nets).unwrap_err();
+        assert_eq!(error.to_string(), "UPPER: device UPPER_R1 is already placed");
+        assert_eq!(top.devices.len(), 2);
     }
 }
