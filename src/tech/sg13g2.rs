@@ -195,6 +195,15 @@ pub const RPPD_MAX_WIDTH: Nm = 1_000_000;
 pub const RPPD_MAX_LENGTH: Nm = 1_000_000;
 pub const RPPD_MAX_SEGMENTS: u32 = 101;
 
+/// rppd model of the kit at res_typ: sheet resistance (rsh_rppd) in ohm per square, and end
+/// resistance times width (rzspec) in ohm metres, which the model puts at each end of a body.
+/// The body's effective width is the drawn width plus weff's offset in the rppd subcircuit and
+/// xw of the res_rppd model card, 6 nm each.
+pub const RPPD_SHEET_RESISTANCE: f64 = 260.0;
+pub const RPPD_END_RESISTANCE: f64 = 35e-6;
+pub const RPPD_WEFF_OFFSET: Nm = 6;
+pub const RPPD_XW: Nm = 6;
+
 // mim capacitor and its routes
 pub const V1_b: Nm = 220;
 pub const Vn_a: Nm = 190;
