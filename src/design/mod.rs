@@ -1,1 +1,2 @@
 pub mod passives;
+pub mod phase_injector;
