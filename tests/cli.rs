@@ -64,3 +64,28 @@ fn unknown_block_and_bad_usage_fail() {
     assert!(!irolay(&["build", "primitives"]).status.success());
     assert_eq!(irolay(&[]).status.code(), Some(2));
 }
+
+#[test]
+fn phase_injector_writes_its_subcircuit() {
+    let out = out_folder("phase_injector");
+    let output = irolay(&["build", "phase_injector", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let spice = std::fs::read_to_string(out.join("spice/phase_injector.spice")).unwrap();
+    assert!(spice.contains("\n.subckt phase_injector VDD VSS RFIN INJ CTL\n"), "{}", spice);
+    assert!(spice.ends_with(".ends phase_injector\n"), "{}", spice);
+    assert!(spice.contains("Xdetector_MB vx g1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 m=1\n"), "{}", spice);
+    assert!(spice.contains("Xvaractor_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", spice);
+    assert!(!out.join("gds").exists() && !out.join("lef").exists());
+}
+
+#[test]
+fn phase_injector_refuses_a_case_file() {
+    let out = out_folder("phase_injector_cases");
+    let output =
+        irolay(&["build", "phase_injector", "--cases", "tests/cases/primitives.toml", "--out", out.to_str().unwrap()]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains("--cases belongs to build primitives only"), "{}", stderr);
+    assert!(!out.exists());
+    assert!(!irolay(&["build", "phase_injector"]).status.success());
+}

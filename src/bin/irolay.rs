@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use irolay::design::phase_injector::Injector;
 use irolay::export::{gds, lef, spice};
 use irolay::rules::rings;
 use irolay::Error;
@@ -10,37 +11,63 @@ const USAGE: &str = "usage:
       writes DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/lef/CELL.lef for every case,
       and DIR/spice/twin_CELL.spice for every case that has a kit PCell twin
       (default case file: tests/cases/primitives.toml)
+  irolay build phase_injector --out DIR
+      writes DIR/spice/phase_injector.spice, the injector's subcircuit of kit devices
   irolay check-rings FILE.gds ...
       the guard-ring rule on each written GDS";
 
 fn build(arguments: &[String]) -> Result<(), Error> {
-    let mut cases = PathBuf::from("tests/cases/primitives.toml");
+    let mut cases = None;
     let mut out = None;
     let mut name = None;
     let mut rest = arguments.iter();
     while let Some(argument) = rest.next() {
         match argument.as_str() {
             "--out" => out = rest.next().map(PathBuf::from),
-            "--cases" => cases = rest.next().map(PathBuf::from).unwrap_or_default(),
+            "--cases" => cases = Some(rest.next().map(PathBuf::from).unwrap_or_default()),
             other if name.is_none() && !other.starts_with('-') => name = Some(other.to_string()),
             other => return Err(Error::Input(format!("unknown argument {}\n{}", other, USAGE))),
         }
     }
     let out = out.ok_or_else(|| Error::Input(format!("--out is missing\n{}", USAGE)))?;
-    match name.as_deref() {
-        Some("primitives") => {}
-        Some(other) => return Err(Error::Input(format!("no block is named {}; irolay builds: primitives", other))),
-        None => return Err(Error::Input(format!("name what to build\n{}", USAGE))),
+    match (name.as_deref(), cases) {
+        (Some("primitives"), cases) => {
+            primitives(&cases.unwrap_or_else(|| PathBuf::from("tests/cases/primitives.toml")), &out)
+        }
+        (Some("phase_injector"), None) => phase_injector(&out),
+        (Some("phase_injector"), Some(_)) => {
+            Err(Error::Input(format!("--cases belongs to build primitives only\n{}", USAGE)))
+        }
+        (Some(other), _) => {
+            Err(Error::Input(format!("no block is named {}; irolay builds: primitives, phase_injector", other)))
+        }
+        (None, _) => Err(Error::Input(format!("name what to build\n{}", USAGE))),
     }
+}
 
-    let blocks = irolay::cases::build_file(&cases)?;
+fn write(path: PathBuf, text: String) -> Result<(), Error> {
+    std::fs::write(&path, text).map_err(|error| Error::Input(format!("cannot write {}: {}", path.display(), error)))
+}
+
+fn make_folder(folder: PathBuf) -> Result<(), Error> {
+    std::fs::create_dir_all(&folder)
+        .map_err(|error| Error::Input(format!("cannot make {}: {}", folder.display(), error)))
+}
+
+fn phase_injector(out: &Path) -> Result<(), Error> {
+    let subckt = Injector::reference()?.subckt()?;
+    make_folder(out.join("spice"))?;
+    let path = out.join("spice").join(format!("{}.spice", subckt.name));
+    write(path.clone(), spice::write(&subckt))?;
+    println!("irolay: {} with {} devices written to {}", subckt.name, subckt.devices.len(), path.display());
+    Ok(())
+}
+
+fn primitives(cases: &Path, out: &Path) -> Result<(), Error> {
+    let blocks = irolay::cases::build_file(cases)?;
     for folder in ["gds", "spice", "lef"] {
-        std::fs::create_dir_all(out.join(folder))
-            .map_err(|error| Error::Input(format!("cannot make {}: {}", out.join(folder).display(), error)))?;
+        make_folder(out.join(folder))?;
     }
-    let write = |path: PathBuf, text: String| {
-        std::fs::write(&path, text).map_err(|error| Error::Input(format!("cannot write {}: {}", path.display(), error)))
-    };
     for built in &blocks {
         let block = &built.block;
         let name = &block.cell.name;
