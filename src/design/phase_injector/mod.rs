@@ -1,6 +1,6 @@
-mod sizing;
+mod values;
 
-pub use sizing::{Capacitor, Fingers, Resistor, Sizing, Units, Varactor};
+pub use values::{Capacitor, Fingers, Resistor, Units, Values, Varactor};
 
 use crate::design::passives;
 use crate::netlist::{DeviceKind, Subckt};
@@ -13,8 +13,7 @@ pub const NAME: &str = "phase_injector";
 pub const PORTS: [&str; 5] = ["VDD", "VSS", "RFIN", "INJ", "CTL"];
 
 /// Nets between groups. Every other net belongs to one group and carries its prefix.
-pub const NETS: [&str; 15] =
-    ["vx", "m", "g1", "vb", "n2", "gl", "vbp", "tail", "vref", "d1", "g2", "g3", "nz", "vc", "vcl"];
+pub const NETS: [&str; 13] = ["vx", "m", "g1", "vb", "n2", "gl", "vbp", "tail", "vref", "d1", "g2", "g3", "nz"];
 
 /// The envelope-driven phase injector as the primitives that make it up.
 #[derive(Clone, Debug, PartialEq)]
@@ -42,10 +41,6 @@ pub struct Injector {
     pub feedback: ResString,
     pub feedback_cap: Option<CapArray>,
     pub ground_res: ResString,
-    pub clamp_top: ResString,
-    pub clamp_bottom: ResString,
-    pub clamp_reference: MosArray,
-    pub clamp: MosArray,
     pub varactor: VaractorArray,
     pub bypass: CapArray,
 }
@@ -117,44 +112,40 @@ fn mirrored(input: &'static str, output: &'static str, source: &'static str, bul
 }
 
 impl Injector {
-    pub fn new(sizing: &Sizing) -> Result<Injector, Error> {
+    pub fn new(values: &Values) -> Result<Injector, Error> {
         use DeviceKind::{HvNmos, HvPmos};
         Ok(Injector {
-            input_cap: capacitor("input_cap", sizing.input_cap)?,
-            isolation: resistor("isolation", sizing.isolation)?,
-            reference: resistor("reference", sizing.reference)?,
-            detector: centroid("detector", HvPmos, sizing.detector)?,
-            filter_cap: capacitor("filter_cap", sizing.filter_cap)?,
-            filter_res: resistor("filter_res", sizing.filter_res)?,
-            limit: centroid("limit", HvNmos, sizing.limit)?,
-            limit_feed: fingers("limit_feed", HvPmos, sizing.limit_feed)?,
-            bias_res: resistor("bias_res", sizing.bias_res)?,
-            bias: mirror("bias", HvPmos, sizing.bias)?,
-            divider_top: resistor("divider_top", sizing.divider_top)?,
-            divider_bottom: resistor("divider_bottom", sizing.divider_bottom)?,
-            pair: centroid("pair", HvPmos, sizing.pair)?,
-            load: mirror("load", HvNmos, sizing.load)?,
-            pull_down: fingers("pull_down", HvNmos, sizing.pull_down)?,
-            pull_up: fingers("pull_up", HvPmos, sizing.pull_up)?,
-            coupling: capacitor("coupling", sizing.coupling)?,
-            pull_up_bias: resistor("pull_up_bias", sizing.pull_up_bias)?,
-            miller: capacitor("miller", sizing.miller)?,
-            zero: resistor("zero", sizing.zero)?,
-            feedback: resistor("feedback", sizing.feedback)?,
-            feedback_cap: sizing.feedback_cap.map(|value| capacitor("feedback_cap", value)).transpose()?,
-            ground_res: resistor("ground_res", sizing.ground_res)?,
-            clamp_top: resistor("clamp_top", sizing.clamp_top)?,
-            clamp_bottom: resistor("clamp_bottom", sizing.clamp_bottom)?,
-            clamp_reference: fingers("clamp_reference", HvNmos, sizing.clamp_reference)?,
-            clamp: fingers("clamp", HvNmos, sizing.clamp)?,
-            varactor: varactor("varactor", sizing.varactor)?,
-            bypass: capacitor("bypass", sizing.bypass)?,
+            input_cap: capacitor("input_cap", values.input_cap)?,
+            isolation: resistor("isolation", values.isolation)?,
+            reference: resistor("reference", values.reference)?,
+            detector: centroid("detector", HvPmos, values.detector)?,
+            filter_cap: capacitor("filter_cap", values.filter_cap)?,
+            filter_res: resistor("filter_res", values.filter_res)?,
+            limit: centroid("limit", HvNmos, values.limit)?,
+            limit_feed: fingers("limit_feed", HvPmos, values.limit_feed)?,
+            bias_res: resistor("bias_res", values.bias_res)?,
+            bias: mirror("bias", HvPmos, values.bias)?,
+            divider_top: resistor("divider_top", values.divider_top)?,
+            divider_bottom: resistor("divider_bottom", values.divider_bottom)?,
+            pair: centroid("pair", HvPmos, values.pair)?,
+            load: mirror("load", HvNmos, values.load)?,
+            pull_down: fingers("pull_down", HvNmos, values.pull_down)?,
+            pull_up: fingers("pull_up", HvPmos, values.pull_up)?,
+            coupling: capacitor("coupling", values.coupling)?,
+            pull_up_bias: resistor("pull_up_bias", values.pull_up_bias)?,
+            miller: capacitor("miller", values.miller)?,
+            zero: resistor("zero", values.zero)?,
+            feedback: resistor("feedback", values.feedback)?,
+            feedback_cap: values.feedback_cap.map(|value| capacitor("feedback_cap", value)).transpose()?,
+            ground_res: resistor("ground_res", values.ground_res)?,
+            varactor: varactor("varactor", values.varactor)?,
+            bypass: capacitor("bypass", values.bypass)?,
         })
     }
 
     /// The present design point.
     pub fn reference() -> Result<Injector, Error> {
-        Injector::new(&Sizing::reference())
+        Injector::new(&Values::reference())
     }
 
     /// Every group's subcircuit with the block nets of its ports, in netlist order.
@@ -165,8 +156,8 @@ impl Injector {
             ("reference", self.reference.build("reference").subckt, two("vb", "VSS")),
             ("detector", self.detector.build("detector").subckt, pair(["vb", "vb"], ["vx", "g1"], "VDD", "VDD")),
             ("filter_cap", self.filter_cap.build("filter_cap").subckt, two("vx", "VSS")),
-            ("filter_res", self.filter_res.build("filter_res").subckt, two("vx", "n2")),
-            ("limit", self.limit.build("limit").subckt, pair(["n2", "gl"], ["gl", "gl"], "m", "VSS")),
+            ("filter_res", self.filter_res.build("filter_res").subckt, two("n2", "m")),
+            ("limit", self.limit.build("limit").subckt, pair(["vx", "gl"], ["gl", "gl"], "n2", "VSS")),
             ("limit_feed", self.limit_feed.build("limit_feed").subckt, mos("gl", "vbp", "VDD", "VDD")),
             ("bias_res", self.bias_res.build("bias_res").subckt, two("vbp", "VSS")),
             ("bias", self.bias.build("bias").subckt, mirrored("vbp", "tail", "VDD", "VDD")),
@@ -187,10 +178,6 @@ impl Injector {
         }
         groups.extend([
             ("ground_res", self.ground_res.build("ground_res").subckt, two("m", "VSS")),
-            ("clamp_top", self.clamp_top.build("clamp_top").subckt, two("VDD", "vc")),
-            ("clamp_bottom", self.clamp_bottom.build("clamp_bottom").subckt, two("vcl", "VSS")),
-            ("clamp_reference", self.clamp_reference.build("clamp_reference").subckt, mos("vc", "vc", "vcl", "VSS")),
-            ("clamp", self.clamp.build("clamp").subckt, mos("gl", "vc", "CTL", "VSS")),
             ("varactor", self.varactor.build("varactor").subckt, vec![("G", "INJ"), ("W", "CTL")]),
             ("bypass", self.bypass.build("bypass").subckt, two("CTL", "VSS")),
         ]);

@@ -7,14 +7,14 @@ use crate::netlist::Device;
 
 /// Nets of every group: the chain ends and bulk of a resistor string, the plates of a
 /// capacitor, d g s b of each MOS that is not a dummy.
-const GROUPS: [(&str, &[&str]); 28] = [
+const GROUPS: [(&str, &[&str]); 24] = [
     ("input_cap", &["RFIN g1"]),
     ("isolation", &["vb g1 VSS"]),
     ("reference", &["vb VSS VSS"]),
     ("detector", &["vb vb VDD VDD", "vx g1 VDD VDD"]),
     ("filter_cap", &["vx VSS"]),
-    ("filter_res", &["vx n2 VSS"]),
-    ("limit", &["n2 gl m VSS", "gl gl m VSS"]),
+    ("filter_res", &["n2 m VSS"]),
+    ("limit", &["vx gl n2 VSS", "gl gl n2 VSS"]),
     ("limit_feed", &["gl vbp VDD VDD"]),
     ("bias_res", &["vbp VSS VSS"]),
     ("bias", &["vbp vbp VDD VDD", "tail vbp VDD VDD"]),
@@ -30,10 +30,6 @@ const GROUPS: [(&str, &[&str]); 28] = [
     ("zero", &["nz CTL VSS"]),
     ("feedback", &["CTL m VSS"]),
     ("ground_res", &["m VSS VSS"]),
-    ("clamp_top", &["VDD vc VSS"]),
-    ("clamp_bottom", &["vcl VSS VSS"]),
-    ("clamp_reference", &["vc vc vcl VSS"]),
-    ("clamp", &["gl vc CTL VSS"]),
     ("varactor", &["CTL INJ CTL CTL"]),
     ("bypass", &["CTL VSS"]),
 ];
@@ -122,7 +118,7 @@ fn every_group_has_its_nets() {
 
 #[test]
 fn the_feedback_capacitor_joins_when_given() {
-    let mut sizing = Sizing::reference();
+    let mut sizing = Values::reference();
     sizing.feedback_cap = Some(Capacitor { farads: 40e-15 });
     let subckt = Injector::new(&sizing).unwrap().subckt().unwrap();
     let found = by_group(&subckt);
@@ -179,19 +175,17 @@ fn reference_sizes_are_the_design_point() {
     let expected = [
         ("detector_MA", (40_000, 500, 8)),
         ("detector_MB", (40_000, 500, 8)),
-        ("limit_MA", (48_000, 500, 48)),
-        ("limit_MB", (2000, 500, 2)),
+        ("limit_MA", (40_000, 1000, 40)),
+        ("limit_MB", (4000, 1000, 4)),
         ("limit_feed_M1", (4000, 500, 1)),
         ("bias_MA", (8000, 500, 2)),
-        ("bias_MB", (80_000, 500, 20)),
-        ("pair_MA", (20_000, 500, 4)),
-        ("pair_MB", (20_000, 500, 4)),
+        ("bias_MB", (128_000, 500, 32)),
+        ("pair_MA", (40_000, 500, 8)),
+        ("pair_MB", (40_000, 500, 8)),
         ("load_MA", (10_000, 1000, 4)),
         ("load_MB", (10_000, 1000, 4)),
         ("pull_down_M1", (120_000, 500, 12)),
-        ("pull_up_M1", (240_000, 500, 60)),
-        ("clamp_reference_M1", (2000, 500, 1)),
-        ("clamp_M1", (2000, 500, 1)),
+        ("pull_up_M1", (160_000, 500, 40)),
     ];
     for (name, size) in expected {
         assert_eq!(sizes.get(name), Some(&size), "{}", name);
@@ -205,26 +199,24 @@ fn reference_sizes_are_the_design_point() {
     let resistors = [
         (&injector.isolation, 50e3),
         (&injector.reference, 270e3),
-        (&injector.filter_res, 3e3),
+        (&injector.filter_res, 1.5e3),
         (&injector.bias_res, 118e3),
         (&injector.divider_top, 230e3),
         (&injector.divider_bottom, 100e3),
         (&injector.pull_up_bias, 25e3),
-        (&injector.zero, 300.0),
+        (&injector.zero, 4e3),
         (&injector.feedback, 10e3),
         (&injector.ground_res, 6.25e3),
-        (&injector.clamp_top, 110e3),
-        (&injector.clamp_bottom, 130e3),
     ];
     for (string, ohms) in resistors {
         assert!((string_resistance(string) / ohms - 1.0).abs() <= RESISTOR_TOLERANCE, "{}", ohms);
     }
-    assert_eq!((injector.filter_res.width(), injector.zero.width(), injector.reference.width()), (1000, 2000, 500));
+    assert_eq!((injector.filter_res.width(), injector.zero.width(), injector.reference.width()), (1000, 500, 500));
     let capacitors = [
         (&injector.input_cap, 0.5e-12),
-        (&injector.filter_cap, 50e-15),
+        (&injector.filter_cap, 20e-15),
         (&injector.coupling, 1.5e-12),
-        (&injector.miller, 80e-15),
+        (&injector.miller, 150e-15),
         (&injector.bypass, 1.42e-12),
     ];
     for (array, farads) in capacitors {
@@ -233,7 +225,7 @@ fn reference_sizes_are_the_design_point() {
     assert!(injector.feedback_cap.is_none());
 }
 
-type Change = fn(&mut Sizing);
+type Change = fn(&mut Values);
 
 #[test]
 fn illegal_values_name_the_group_and_parameter() {
@@ -247,12 +239,12 @@ fn illegal_values_name_the_group_and_parameter() {
         (|s| s.pull_down.fingers = 0, "pull_down.fingers = 0"),
     ];
     for (change, expected) in cases {
-        let mut sizing = Sizing::reference();
+        let mut sizing = Values::reference();
         change(&mut sizing);
         let text = Injector::new(&sizing).unwrap_err().to_string();
         assert!(text.starts_with(expected), "{}", text);
     }
-    let mut sizing = Sizing::reference();
+    let mut sizing = Values::reference();
     sizing.zero.ohms = 60.0;
     assert!(Injector::new(&sizing).unwrap_err().to_string().contains("Rppd.e"));
 }

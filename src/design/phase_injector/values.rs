@@ -44,7 +44,7 @@ pub struct Varactor {
 
 /// Values of every device of the injector, one field per group.
 #[derive(Clone, Debug, PartialEq)]
-pub struct Sizing {
+pub struct Values {
     pub input_cap: Capacitor,
     pub isolation: Resistor,
     pub reference: Resistor,
@@ -68,10 +68,6 @@ pub struct Sizing {
     pub feedback: Resistor,
     pub feedback_cap: Option<Capacitor>,
     pub ground_res: Resistor,
-    pub clamp_top: Resistor,
-    pub clamp_bottom: Resistor,
-    pub clamp_reference: Fingers,
-    pub clamp: Fingers,
     pub varactor: Varactor,
     pub bypass: Capacitor,
 }
@@ -86,43 +82,39 @@ fn farads(farads: f64) -> Capacitor {
     Capacitor { farads }
 }
 
-impl Sizing {
+impl Values {
     /// The present design point.
     ///
-    /// A centroid unit needs an even finger count. The bias mirror therefore takes units of two
-    /// 4 um fingers, 1 : 10 of them, which keeps the fingers of the pull-up it also biases. The
-    /// limiter units of 2 um are two 1 um fingers, and the load, whose one unit per side would
-    /// leave both counts odd in a row, is two units of two 2.5 um fingers per side. The
-    /// pull-down takes 12 fingers of 10 um, the kit's widest hv finger.
-    pub fn reference() -> Sizing {
-        Sizing {
+    /// A centroid unit needs an even finger count and a row cannot centre two odd counts, so
+    /// the bias mirror takes units of two 4 um fingers, 1 : 16 of them, which keeps the
+    /// fingers of the pull-up it also biases. The limiter's units are two 1 um fingers, 20 : 2
+    /// of them, and the load is two units of two 2.5 um fingers per side. The pull-down takes
+    /// 12 fingers of 10 um, the kit's widest hv finger.
+    pub fn reference() -> Values {
+        Values {
             input_cap: farads(0.5e-12),
             isolation: ohms(50e3),
             reference: ohms(270e3),
             detector: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
-            filter_cap: farads(50e-15),
-            filter_res: Resistor { ohms: 3e3, width: 1000 },
-            limit: Units { finger_width: 1000, length: 500, unit_fingers: 2, units: [24, 1], dummies: 1 },
+            filter_cap: farads(20e-15),
+            filter_res: Resistor { ohms: 1.5e3, width: 1000 },
+            limit: Units { finger_width: 1000, length: 1000, unit_fingers: 2, units: [20, 2], dummies: 1 },
             limit_feed: Fingers { finger_width: 4000, length: 500, fingers: 1 },
             bias_res: ohms(118e3),
-            bias: Units { finger_width: 4000, length: 500, unit_fingers: 2, units: [1, 10], dummies: 1 },
+            bias: Units { finger_width: 4000, length: 500, unit_fingers: 2, units: [1, 16], dummies: 1 },
             divider_top: ohms(230e3),
             divider_bottom: ohms(100e3),
-            pair: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [2, 2], dummies: 1 },
+            pair: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
             load: Units { finger_width: 2500, length: 1000, unit_fingers: 2, units: [2, 2], dummies: 1 },
             pull_down: Fingers { finger_width: 10_000, length: 500, fingers: 12 },
-            pull_up: Fingers { finger_width: 4000, length: 500, fingers: 60 },
+            pull_up: Fingers { finger_width: 4000, length: 500, fingers: 40 },
             coupling: farads(1.5e-12),
             pull_up_bias: ohms(25e3),
-            miller: farads(80e-15),
-            zero: Resistor { ohms: 300.0, width: 2000 },
+            miller: farads(150e-15),
+            zero: ohms(4e3),
             feedback: ohms(10e3),
             feedback_cap: None,
             ground_res: ohms(6.25e3),
-            clamp_top: ohms(110e3),
-            clamp_bottom: ohms(130e3),
-            clamp_reference: Fingers { finger_width: 2000, length: 500, fingers: 1 },
-            clamp: Fingers { finger_width: 2000, length: 500, fingers: 1 },
             varactor: Varactor { finger_width: 2500, length: 1000, fingers: 4, rows: 6 },
             bypass: farads(1.42e-12),
         }
