@@ -1,4 +1,5 @@
 pub mod cases;
+pub mod design;
 pub mod export;
 pub mod geom;
 pub mod layout;
