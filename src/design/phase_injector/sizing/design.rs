@@ -461,6 +461,8 @@ pub fn predict(
     let cv_max_envelope = design.units as f64 * cv.capacitance(corner, conditions.carriers_ghz[0], window.quiescent)?;
     let well_kit = devices.well(corner)?.capacitance(design.well_area_um2, design.well_perimeter_um, vy_q)?;
     let (estimate_low, estimate_high) = well_estimate(cv_max_envelope)?;
+    out.add(Section::Well, "well_area_um2", "varactor well area", "um2", design.well_area_um2);
+    out.add(Section::Well, "well_perimeter_um", "varactor well perimeter", "um", design.well_perimeter_um);
     out.add(
         Section::Well,
         "well_kit_ff",

@@ -748,6 +748,8 @@ pub fn single_pole_delay(pole: f64) -> Result<f64, Error> {
 
 #[cfg(test)]
 mod tests {
+    use super::super::device_table::tests::small_table;
+    use super::super::{DeviceTable, MosKind};
     use super::*;
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
@@ -799,6 +801,14 @@ mod tests {
     }
 
     #[test]
+    fn phase_target_just_short_of_and_past_ninety_degrees() {
+        let start = phase_deg(1.88e9, 50.0, 2e-12).unwrap();
+
+        assert!(change_for_phase(1.88e9, 50.0, 2e-12, 90.0 - start - 1e-6).is_ok());
+        assert!(change_for_phase(1.88e9, 50.0, 2e-12, 90.0 - start + 1e-6).is_err());
+    }
+
+    #[test]
     fn units_by_hand() {
         // 40 fF at -1 V, 20 fF from -0.5 V, Cbyp 5 x 40 fF per unit in series
         let table = cv(&[(-2.0, 40.0), (-1.0, 40.0), (-0.5, 20.0), (0.0, 20.0)]);
@@ -829,6 +839,19 @@ mod tests {
 
         assert_eq!((short.units, at.units, past.units), (12, 12, 13));
         assert!(past.needed_change > 12.0 * past.change_per_unit);
+    }
+
+    #[test]
+    fn unit_count_at_and_just_below_the_largest_count() {
+        let table = cv(&[(-2.0, 40.0), (-1.0, 40.0), (-0.5, 20.0), (0.0, 20.0)]);
+        let varactor = Varactor { table: &table, corner: "tt", carrier_ghz: 1.88 };
+        let needed = units_for_phase(varactor, window(), target(3.0)).unwrap().units;
+
+        let at = PhaseTarget { max_units: needed, ..target(3.0) };
+        let below = PhaseTarget { max_units: needed - 1, ..target(3.0) };
+
+        assert_eq!(units_for_phase(varactor, window(), at).unwrap().units, needed);
+        assert!(units_for_phase(varactor, window(), below).is_err());
     }
 
     #[test]
@@ -965,6 +988,55 @@ mod tests {
         // a far second pole leaves the first
         assert!(close(two_pole_bandwidth(100e6, 1e12).unwrap(), 100e6, 1e-6));
         assert_eq!(two_pole_bandwidth(50e6, 80e6).unwrap(), two_pole_bandwidth(80e6, 50e6).unwrap());
+    }
+
+    fn small_nmos() -> Mos {
+        let table = DeviceTable::parse(&small_table(), "devices.csv").unwrap();
+        table.mos("tt", MosKind::HvNmos, 0.5).unwrap()
+    }
+
+    #[test]
+    fn device_current_inverts_the_table() {
+        let nmos = small_nmos();
+
+        // 10 um at 0.5 um: 1 uA per square at 0.7 V is 20 uA, 10 uA per square at 1.0 V is 200 uA
+        assert!(close(device_current(&nmos, 10.0, 0.7).unwrap(), 20e-6, 1e-9));
+        assert!(close(device_current(&nmos, 10.0, 1.0).unwrap(), 200e-6, 1e-9));
+        // halfway in voltage is halfway in log current
+        assert!(close(device_current(&nmos, 10.0, 0.85).unwrap(), 20e-6 * 10f64.sqrt(), 1e-9));
+        // 0.1 V below the first point at gm/Id 20: e^-2
+        assert!(close(device_current(&nmos, 10.0, 0.6).unwrap(), 20e-6 * (-2.0f64).exp(), 1e-9));
+        // above the last point: square law with an overdrive of 2 / (gm/Id) = 0.2 V, so 0.1 V more is 2.25 times
+        assert!(close(device_current(&nmos, 10.0, 1.1).unwrap(), 200e-6 * 2.25, 1e-9));
+    }
+
+    #[test]
+    fn detector_current_by_hand() {
+        let nmos = small_nmos();
+
+        // no swing: the quiescent current and no fundamental
+        let (average, fundamental) = detector_current(&nmos, 10.0, 20e-6, 0.0, 1.0).unwrap();
+        assert!(close(average, 20e-6, 1e-9) && fundamental.abs() < 1e-15);
+
+        // a small swing between table points: fundamental gm a, the table's slope there being
+        // ln(10) / 0.3 V per volt
+        let middle = 20e-6 * 10f64.sqrt();
+        let (_, fundamental) = detector_current(&nmos, 10.0, middle, 1e-4, 1.0).unwrap();
+        assert!(close(fundamental, 10f64.ln() / 0.3 * middle * 1e-4, 1e-3), "{}", fundamental);
+
+        // a limit below the quiescent current holds every instant
+        let (average, _) = detector_current(&nmos, 10.0, 20e-6, 0.05, 5e-6).unwrap();
+        assert!(close(average, 5e-6, 1e-12));
+        assert!(detector_current(&nmos, 10.0, 20e-6, -0.1, 1.0).is_err());
+    }
+
+    #[test]
+    fn square_law_peak_by_hand() {
+        let nmos = small_nmos();
+
+        // kp 100 uA/V2 over 20 squares: 40 uA is an overdrive of 0.2 V, and 0.1 V more gives 90 uA
+        assert!(close(square_law_peak(&nmos, 10.0, 40e-6, 0.1).unwrap(), 90e-6, 1e-9));
+        assert!(square_law_peak(&nmos, 10.0, 40e-6, -0.1).is_err());
     }
 
     // quiescent point

@@ -62,7 +62,7 @@ fn format_value(value: f64) -> String {
         "not reached".to_string()
     } else if value == 0.0 {
         "0".to_string()
-    } else if magnitude >= 1000.0 {
+    } else if magnitude >= 1000.0 || value.fract() == 0.0 {
         format!("{:.0}", value)
     } else if magnitude >= 100.0 {
         format!("{:.1}", value)
