@@ -1,3 +1,4 @@
+pub mod sizing;
 mod values;
 
 pub use values::{Capacitor, Fingers, Resistor, Units, Values, Varactor};
