@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use irolay::design::phase_injector::sizing::{read_simulated, size};
 use irolay::design::phase_injector::Injector;
 use irolay::export::{gds, lef, spice};
 use irolay::rules::rings;
@@ -11,13 +12,17 @@ const USAGE: &str = "usage:
       writes DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/lef/CELL.lef for every case,
       and DIR/spice/twin_CELL.spice for every case that has a kit PCell twin
       (default case file: tests/cases/primitives.toml)
-  irolay build phase_injector --out DIR
-      writes DIR/spice/phase_injector.spice, the injector's subcircuit of kit devices
+  irolay build phase_injector [--simulated FILE] --out DIR
+      writes DIR/spice/phase_injector.spice, the injector's subcircuit of kit devices,
+      DIR/sizing/phase_injector.md, the sizing report (with the simulated figures of
+      FILE, a name,corner,value table, beside the predictions), and
+      DIR/sizing/amplitudes.txt, the input range the benches carry
   irolay check-rings FILE.gds ...
       the guard-ring rule on each written GDS";
 
 fn build(arguments: &[String]) -> Result<(), Error> {
     let mut cases = None;
+    let mut simulated = None;
     let mut out = None;
     let mut name = None;
     let mut rest = arguments.iter();
@@ -25,16 +30,20 @@ fn build(arguments: &[String]) -> Result<(), Error> {
         match argument.as_str() {
             "--out" => out = rest.next().map(PathBuf::from),
             "--cases" => cases = Some(rest.next().map(PathBuf::from).unwrap_or_default()),
+            "--simulated" => simulated = Some(rest.next().map(PathBuf::from).unwrap_or_default()),
             other if name.is_none() && !other.starts_with('-') => name = Some(other.to_string()),
             other => return Err(Error::Input(format!("unknown argument {}\n{}", other, USAGE))),
         }
     }
     let out = out.ok_or_else(|| Error::Input(format!("--out is missing\n{}", USAGE)))?;
+    if simulated.is_some() && name.as_deref() != Some("phase_injector") {
+        return Err(Error::Input(format!("--simulated belongs to build phase_injector only\n{}", USAGE)));
+    }
     match (name.as_deref(), cases) {
         (Some("primitives"), cases) => {
             primitives(&cases.unwrap_or_else(|| PathBuf::from("tests/cases/primitives.toml")), &out)
         }
-        (Some("phase_injector"), None) => phase_injector(&out),
+        (Some("phase_injector"), None) => phase_injector(&out, simulated.as_deref()),
         (Some("phase_injector"), Some(_)) => {
             Err(Error::Input(format!("--cases belongs to build primitives only\n{}", USAGE)))
         }
@@ -54,12 +63,19 @@ fn make_folder(folder: PathBuf) -> Result<(), Error> {
         .map_err(|error| Error::Input(format!("cannot make {}: {}", folder.display(), error)))
 }
 
-fn phase_injector(out: &Path) -> Result<(), Error> {
+fn phase_injector(out: &Path, simulated: Option<&Path>) -> Result<(), Error> {
     let subckt = Injector::reference()?.subckt()?;
     make_folder(out.join("spice"))?;
     let path = out.join("spice").join(format!("{}.spice", subckt.name));
     write(path.clone(), spice::write(&subckt))?;
     println!("irolay: {} with {} devices written to {}", subckt.name, subckt.devices.len(), path.display());
+
+    let simulated = simulated.map(read_simulated).transpose()?;
+    let sized = size(simulated.as_ref())?;
+    make_folder(out.join("sizing"))?;
+    write(out.join("sizing").join("phase_injector.md"), sized.report)?;
+    write(out.join("sizing").join("amplitudes.txt"), format!("a_hi = {:.2}\na_lo = {:.6}\n", sized.a_hi, sized.a_lo))?;
+    println!("irolay: sizing report and input range (A_hi {:.2} V) written to {}", sized.a_hi, out.join("sizing").display());
     Ok(())
 }
 

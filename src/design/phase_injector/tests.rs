@@ -217,7 +217,7 @@ fn reference_sizes_are_the_design_point() {
         (&injector.filter_cap, 20e-15),
         (&injector.coupling, 1.5e-12),
         (&injector.miller, 150e-15),
-        (&injector.bypass, 1.42e-12),
+        (&injector.bypass, 1.62e-12),
     ];
     for (array, farads) in capacitors {
         assert!((array.capacitance() * 1e-15 / farads - 1.0).abs() <= CAPACITOR_TOLERANCE, "{}", farads);

@@ -116,7 +116,7 @@ impl Values {
             feedback_cap: None,
             ground_res: ohms(6.25e3),
             varactor: Varactor { finger_width: 2500, length: 1000, fingers: 4, rows: 6 },
-            bypass: farads(1.42e-12),
+            bypass: farads(1.62e-12),
         }
     }
 }

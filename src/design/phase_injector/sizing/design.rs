@@ -43,11 +43,11 @@ impl Conditions {
         }
     }
 
-    fn a_lo(&self) -> f64 {
+    pub fn a_lo(&self) -> f64 {
         self.a_hi / 10f64.powf(self.range_db / 20.0)
     }
 
-    fn a_overdrive(&self) -> f64 {
+    pub fn a_overdrive(&self) -> f64 {
         self.a_hi * 10f64.powf(self.overdrive_db / 20.0)
     }
 }
@@ -101,13 +101,6 @@ pub struct Design {
     pub rv1: f64,
     pub rv2: f64,
 
-    // clamp
-    pub rc1: f64,
-    pub rc2: f64,
-    pub w_mcd: f64,
-    pub w_mc: f64,
-    pub l_clamp: f64,
-
     // varactor and bypass
     pub units: u32,
     pub cbyp: f64,
@@ -119,9 +112,8 @@ pub struct Design {
 }
 
 impl Design {
-    /// The reference design point. Cin, Riso, the load mirror, the clamp divider and the clamp
-    /// devices are not in the reference table; they hold the values of the schematic stand-in.
-    /// The well outline and the primitive areas are left for the caller.
+    /// A hand-entered design point for the tests of the formulas; the block's own point comes
+    /// from `from_injector`.
     pub fn reference() -> Design {
         Design {
             cin: 0.5e-12,
@@ -155,11 +147,6 @@ impl Design {
             rq: 6.25e3,
             rv1: 230e3,
             rv2: 100e3,
-            rc1: 110e3,
-            rc2: 130e3,
-            w_mcd: 2.0,
-            w_mc: 2.0,
-            l_clamp: 0.5,
             units: 6,
             cbyp: 1.42e-12,
             well_area_um2: 0.0,
@@ -250,20 +237,6 @@ fn diode_current(mos: &Mos, w_um: f64, vdd: f64, resistance: f64) -> Result<f64,
     Err(Error::Input(format!("the diode current through {} ohm does not settle", resistance)))
 }
 
-/// The clamp divider: V(vcl) and its current, Mcd's bulk on VSS.
-fn clamp_level(mcd: &Mos, design: &Design, vdd: f64, rc1: f64, rc2: f64) -> Result<(f64, f64), Error> {
-    let mut current = vdd / (rc1 + rc2);
-    for _ in 0..200 {
-        let vcl = current * rc2;
-        let next = (vdd - vcl - mcd.vgs(current, design.w_mcd, vcl)?) / rc1;
-        if (next - current).abs() < 1e-13 {
-            return Ok((next * rc2, next));
-        }
-        current = 0.5 * (current + next);
-    }
-    Err(Error::Input("the clamp divider does not settle".to_string()))
-}
-
 /// The pair's source-to-bulk bias: the tail sits one V_SG above V_ref, the bulk on VDD.
 fn pair_bias(pair: &Mos, design: &Design, current: f64, vdd: f64, v_ref: f64) -> Result<f64, Error> {
     let mut vsb = 0.0;
@@ -308,7 +281,6 @@ pub fn predict(
     let output_n = nmos(design.l_output)?;
     let load = nmos(design.l_load)?;
     let limiter = nmos(design.l_limit)?;
-    let clamp = nmos(design.l_clamp)?;
 
     // bias currents
     let i_ref = diode_current(&detector, design.w_mb, vdd, r(design.rref))?;
@@ -325,7 +297,8 @@ pub fn predict(
     let ideal_m1 = i_ref * design.w_m1 / design.w_mb;
     let ideal_lr = per_um * design.w_mlp;
     let vy_ideal = quiescent_output(v_ref, rt, rq, &[ideal_m1, ideal_lr])?;
-    let gl = v_ref + limiter.vgs(ideal_lr, design.w_mlr, v_ref)?;
+    let n2 = v_ref + (ideal_m1 + ideal_lr) * rf;
+    let gl = n2 + limiter.vgs(ideal_lr, design.w_mlr, n2)?;
     let i_m1 = modulated(&detector, ideal_m1, design.w_m1, vsd_b, vdd - v_ref - ideal_m1 * rf)?;
     let i_lr = modulated(&mirror, ideal_lr, design.w_mlp, vsd_r, vdd - gl)?;
     let i_m3 = modulated(&output_p, per_um * design.w_m3, design.w_m3, vsd_r, vdd - vy_ideal)?;
@@ -333,7 +306,6 @@ pub fn predict(
     let i_tail = modulated(&mirror, per_um * design.w_tail, design.w_tail, vsd_r, tail_vsd)?;
     let i_limit = design.limit_ratio * i_lr;
     let w_ml = design.limit_ratio * design.w_mlr;
-    let (v_clamp, i_clamp) = clamp_level(&clamp, design, vdd, r(design.rc1), r(design.rc2))?;
 
     // quiescent point
     let vy_q = quiescent_output(v_ref, rt, rq, &[i_m1, i_lr])?;
@@ -346,7 +318,6 @@ pub fn predict(
     out.add(Section::Bias, "i_limit_ua", "Ml limit, N I_lr", "uA", i_limit * 1e6);
     out.add(Section::Bias, "v_ref_v", "V_ref", "V", v_ref);
     out.add(Section::Bias, "vy_q_v", "vy_q", "V", vy_q);
-    out.add(Section::Bias, "v_clamp_v", "clamp level, V(vcl)", "V", v_clamp);
 
     // detector transfer and the window
     let cg1 = detector.cgg(i_m1, design.w_m1, 0.0)?;
@@ -359,19 +330,21 @@ pub fn predict(
     let (vy_lower, _, _) = level(conditions.a_hi / 10f64.sqrt())?;
     let (vy_hi, average_hi, fundamental_hi) = level(conditions.a_hi)?;
     let (vy_detector_od, _, _) = level(conditions.a_overdrive())?;
-    let vy_od = vy_detector_od.max(v_clamp);
+    let vy_od = vy_detector_od;
     let window = Window {
         quiescent: conditions.v_inj - vy_q,
         lower: conditions.v_inj - vy_lower,
         upper: conditions.v_inj - vy_hi,
         clamp: conditions.v_inj - vy_od,
     };
+    out.add(Section::Window, "i_hi_ua", "detector current at A_hi", "uA", average_hi * 1e6);
+    out.add(Section::Window, "limit_margin", "Ml's limit over the detector current at A_hi", "", i_limit / average_hi);
     out.add(Section::Window, "coupling", "RFIN to g1, Cin / (Cin + Cgg,M1)", "", coupling);
     out.add(Section::Window, "vgw_q_v", "V_GW, no input", "V", window.quiescent);
     out.add(Section::Window, "vgw_lo_v", "V_GW at A_lo", "V", conditions.v_inj - vy_lo);
     out.add(Section::Window, "vgw_lower_v", "V_GW at A_hi / sqrt(10)", "V", window.lower);
     out.add(Section::Window, "vgw_hi_v", "V_GW at A_hi", "V", window.upper);
-    out.add(Section::Window, "vy_od_detector_v", "vy under overdrive, Ml's limit alone", "V", vy_detector_od);
+    out.add(Section::Window, "vy_od_detector_v", "vy under overdrive, held by Ml's limit", "V", vy_detector_od);
     out.add(Section::Window, "vgw_od_v", "V_GW under overdrive", "V", window.clamp);
 
     // phase and units at the upper carrier
@@ -448,7 +421,7 @@ pub fn predict(
         + load.drain_junction(design.w_load)?;
 
     // detector node capacitances and Ml's resistance at its limit
-    let ml_vsb = v_ref;
+    let ml_vsb = n2;
     let r_ml = 1.0 / limiter.gm(i_limit, w_ml, ml_vsb)?;
     let cgg_ml = limiter.cgg(i_limit, w_ml, ml_vsb)?;
     let cdb_m1 = detector.drain_junction(design.w_m1)?;
@@ -592,7 +565,6 @@ pub fn predict(
             ("tail".to_string(), i_tail),
             ("M3".to_string(), i_m3),
             ("Rv1 and Rv2".to_string(), vdd / (r(design.rv1) + r(design.rv2))),
-            ("clamp divider".to_string(), i_clamp),
         ]
     };
     out.add(Section::Supply, "idd_q_ma", "no input", "mA", supply(&branches(i_m1))? * 1e3);
@@ -616,15 +588,6 @@ pub fn predict(
     // slow nodes
     let tau_g3 = r(design.rb3) * (cac + cg3);
     let step_g2 = output_n.vgs(positive("M2 current at A_hi", i_m2_hi)?, design.w_m2, 0.0)? - vgs2;
-    let cg_mc = clamp.cgg(i_clamp, design.w_mc, v_clamp)?;
-    let cg_mcd = clamp.cgg(i_clamp, design.w_mcd, v_clamp)?;
-    let r_vc = {
-        let lower = r(design.rc2) + 1.0 / clamp.gm(i_clamp, design.w_mcd, v_clamp)?;
-        let upper = r(design.rc1);
-        upper * lower / (upper + lower)
-    };
-    let tau_vc = r_vc * (cg_mc + cg_mcd);
-    let step_vc = swing * cg_mc / (cg_mc + cg_mcd);
     out.add(Section::Settling, "tau_g3_ns", "M3 gate, Rb3 (Cac + Cg,M3)", "ns", tau_g3 * 1e9);
     out.add(Section::Settling, "step_g3_mv", "M3 gate step, no input to A_hi", "mV", step_g2 * follow * 1e3);
     out.add(
@@ -633,14 +596,6 @@ pub fn predict(
         "M3 gate within the drift bound",
         "ns",
         settling_time(tau_g3, step_g2 * follow, conditions.drift_bound)? * 1e9,
-    );
-    out.add(Section::Settling, "tau_vc_ns", "clamp node vc", "ns", tau_vc * 1e9);
-    out.add(
-        Section::Settling,
-        "settle_vc_ns",
-        "clamp node within the drift bound",
-        "ns",
-        settling_time(tau_vc, step_vc, conditions.drift_bound)? * 1e9,
     );
     let tau_g1 = r(design.riso) * (cin + cg1);
     out.add(Section::Settling, "tau_g1_ns", "detector gate, Riso (Cin + Cgg,M1)", "ns", tau_g1 * 1e9);

@@ -330,7 +330,8 @@ pub fn two_pole_bandwidth(f1: f64, f2: f64) -> Result<f64, Error> {
 }
 
 /// Average and fundamental amplitude of the detector current when the gate swings by
-/// `amplitude` around the quiescent V_SG, every instant bounded by `limit` (Ml's).
+/// `amplitude` around the quiescent V_SG. Ml bounds the average only: CF and M1's drain hold the
+/// carrier's peaks, so vx rises and M1 leaves saturation once the average reaches `limit`.
 pub fn detector_current(mos: &Mos, w_um: f64, quiescent: f64, amplitude: f64, limit: f64) -> Result<(f64, f64), Error> {
     let quiescent = positive("quiescent current", quiescent)?;
     let amplitude = non_negative("amplitude", amplitude)?;
@@ -340,11 +341,11 @@ pub fn detector_current(mos: &Mos, w_um: f64, quiescent: f64, amplitude: f64, li
     let (mut average, mut fundamental) = (0.0, 0.0);
     for k in 0..points {
         let theta = 2.0 * PI * (k as f64 + 0.5) / points as f64;
-        let current = device_current(mos, w_um, vsg + amplitude * theta.sin())?.min(limit);
+        let current = device_current(mos, w_um, vsg + amplitude * theta.sin())?;
         average += current / points as f64;
         fundamental += 2.0 * current * theta.sin() / points as f64;
     }
-    Ok((average, fundamental))
+    Ok((average.min(limit), fundamental))
 }
 
 /// Drain current at a gate voltage, inverted from the table; exponential below its first
@@ -1024,9 +1025,12 @@ mod tests {
         let (_, fundamental) = detector_current(&nmos, 10.0, middle, 1e-4, 1.0).unwrap();
         assert!(close(fundamental, 10f64.ln() / 0.3 * middle * 1e-4, 1e-3), "{}", fundamental);
 
-        // a limit below the quiescent current holds every instant
-        let (average, _) = detector_current(&nmos, 10.0, 20e-6, 0.05, 5e-6).unwrap();
-        assert!(close(average, 5e-6, 1e-12));
+        // the limit bounds the average, not the carrier's peaks: a limit just above the
+        // unbounded average leaves it alone, one just below holds it
+        let (free, _) = detector_current(&nmos, 10.0, 20e-6, 0.2, 1.0).unwrap();
+        let (above, _) = detector_current(&nmos, 10.0, 20e-6, 0.2, free * 1.001).unwrap();
+        let (below, _) = detector_current(&nmos, 10.0, 20e-6, 0.2, free * 0.999).unwrap();
+        assert!(close(above, free, 1e-15) && close(below, free * 0.999, 1e-15));
         assert!(detector_current(&nmos, 10.0, 20e-6, -0.1, 1.0).is_err());
     }
 

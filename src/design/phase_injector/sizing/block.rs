@@ -1,0 +1,269 @@
+use super::design::{predict, Conditions, Design, Predictions, Primitive, REPORT_CORNERS};
+use super::report::{report, Attempt, Simulated};
+use super::{CvTable, DeviceTable};
+use crate::design::passives::string_resistance;
+use crate::design::phase_injector::{Injector, Values};
+use crate::prim::{in_ring, Block, RingKind};
+use crate::tech::sg13g2::Layer;
+use crate::Error;
+
+const NM_PER_UM: f64 = 1000.0;
+
+/// The committed characterisations the sizing reads.
+const DEVICES: &str = include_str!("../devices.csv");
+const VARACTOR_CV: &str = include_str!("../varactor_cv.csv");
+
+/// Ml must pass this many times the detector current at A_hi, so that vx stores no charge at
+/// the top of the input range and the rising edge stays fast.
+pub const LIMIT_MARGIN: f64 = 1.3;
+
+/// Grid of the chosen A_hi in volts.
+pub const AMPLITUDE_STEP: f64 = 0.01;
+
+/// Every corner of the specification; A_hi must hold the limit margin at each.
+pub const SPECIFICATION_CORNERS: [&str; 7] =
+    ["tt", "ss_rwcs_cwcs", "ss_rbcs_cbcs", "ff_rwcs_cwcs", "ff_rbcs_cbcs", "sf", "fs"];
+
+/// The design attempts of the schematic study, in the order they were made. Each names the
+/// change and the figures it gave; the decks are in benches/study.
+pub fn attempts() -> Vec<Attempt> {
+    let attempt = |change: &str, figures: &[(&str, &str)]| Attempt {
+        change: change.to_string(),
+        figures: figures.iter().map(|(name, value)| (name.to_string(), value.to_string())).collect(),
+    };
+    vec![
+        attempt(
+            "14 units and Cbyp 3.3 pF for 3 degrees, tail 120 uA, M3 300 uA, Cc 280 fF, RF 2 kohm \
+             with CF 200 fF, clamp pinching Ml's gate (injector_first.lib defaults, A_hi 0.6 V)",
+            &[
+                ("quiescent vy, seven corners", "2.356 V to 2.371 V"),
+                ("supply, seven corners", "0.45 mA to 0.72 mA"),
+                ("step delay at 0.9 GHz", "fall 4.9 ns to 6.9 ns, rise 5.9 ns to 11.0 ns"),
+                ("closed-loop bandwidth from m", "62 MHz to 86 MHz, peaking 1.22 to 1.30"),
+            ],
+        ),
+        attempt(
+            "tail 200 uA, M3 600 uA, M2 120 um, Cc 150 fF, Cac 1.5 pF, CT 80 fF, RF 500 ohm with CF \
+             100 fF, still 14 units",
+            &[
+                ("loop crossover at ss_rwcs_cwcs", "67 MHz, phase margin 45 deg"),
+                ("step delay at ss_rwcs_cwcs, A 0.5 V", "4.52 ns falling, 4.66 ns rising"),
+                ("the same with 8 units", "4.08 ns, 4.12 ns"),
+            ],
+        ),
+        attempt(
+            "6 units and Cbyp 1.42 pF, tail 300 uA, pair 40 um, M3 400 uA, Cc 80 fF, no CT, RF \
+             3 kohm with CF 50 fF",
+            &[
+                ("step delay at ss_rwcs_cwcs, A 0.5 V", "2.39 ns falling, 2.51 ns rising"),
+                ("the same with 8 units", "2.52 ns, 2.70 ns"),
+                ("supply at A 0.5 V", "0.78 mA"),
+            ],
+        ),
+        attempt(
+            "RF between Ml and m, RF 1.5 kohm with CF 20 fF, clamp still pinching Ml's gate",
+            &[("vy under a 1.6 V overdrive", "1.72 V to 2.19 V, drifting 9 mV to 275 mV in 10 ns")],
+        ),
+        attempt(
+            "clamp and its divider removed, the clamp set by Ml's limit (Ml : Mlr 12 : 1 at l 1 um), \
+             Cc 150 fF with Rz 4 kohm, A_hi 0.45 V (injector.lib defaults)",
+            &[
+                ("vy under a 1.6 V overdrive", "1.288 V to 1.397 V, drift under 0.6 mV"),
+                ("loop phase margin, seven corners", "42 deg to 45 deg (21 deg with Cc 80 fF)"),
+                ("step delay at 0.9 GHz, rising crossing", "1.83 ns to 2.39 ns"),
+                ("supply under the overdrive", "1.03 mA at ff_rbcs_cbcs"),
+            ],
+        ),
+        attempt(
+            "the block as built from primitives (exact rppd heads, dummies): Ml : Mlr 12 : 1 gave \
+             vy 1.11 V to 1.26 V under the overdrive, so the ratio became 20 : 2",
+            &[
+                ("vy under a 1.6 V overdrive", "1.282 V to 1.411 V"),
+                ("step delay at 0.9 GHz, rising crossing", "1.89 ns to 2.48 ns (ss_rwcs_cwcs rising)"),
+                ("step delay at 1.88 GHz, rising crossing", "1.76 ns to 2.29 ns"),
+            ],
+        ),
+    ]
+}
+
+fn area_um2(block: &Block) -> Result<f64, Error> {
+    let bbox = block.cell.bbox().ok_or_else(|| Error::Input(format!("cell {} is empty", block.cell.name)))?;
+    Ok(bbox.width() as f64 * bbox.height() as f64 / (NM_PER_UM * NM_PER_UM))
+}
+
+fn ringed(block: Block, kind: RingKind) -> Result<Primitive, Error> {
+    let name = block.cell.name.clone();
+    let ring = in_ring(block, kind, "B")?;
+    Ok(Primitive { name, area_um2: area_um2(&ring)? })
+}
+
+fn um(nm: i64) -> f64 {
+    nm as f64 / NM_PER_UM
+}
+
+/// The design point of the block's own values, with the areas of its primitives each in its
+/// own ring and the varactor's n-well outline.
+pub fn design_of(values: &Values, injector: &Injector) -> Result<Design, Error> {
+    use RingKind::{Nwell, Substrate};
+    let unit = |units: &super::super::Units, member: usize| {
+        um(units.finger_width) * units.unit_fingers as f64 * units.units[member] as f64
+    };
+    let fingers = |fingers: &super::super::Fingers| um(fingers.finger_width) * fingers.fingers as f64;
+
+    let mut parts = vec![
+        ringed(injector.detector.build("detector"), Nwell)?,
+        ringed(injector.limit.build("limit"), Substrate)?,
+        ringed(injector.limit_feed.build("limit_feed"), Nwell)?,
+        ringed(injector.bias.build("bias"), Nwell)?,
+        ringed(injector.pair.build("pair"), Nwell)?,
+        ringed(injector.load.build("load"), Substrate)?,
+        ringed(injector.pull_down.build("pull_down"), Substrate)?,
+        ringed(injector.pull_up.build("pull_up"), Nwell)?,
+    ];
+    for (name, string) in [
+        ("isolation", &injector.isolation),
+        ("reference", &injector.reference),
+        ("filter_res", &injector.filter_res),
+        ("bias_res", &injector.bias_res),
+        ("divider_top", &injector.divider_top),
+        ("divider_bottom", &injector.divider_bottom),
+        ("pull_up_bias", &injector.pull_up_bias),
+        ("zero", &injector.zero),
+        ("feedback", &injector.feedback),
+        ("ground_res", &injector.ground_res),
+    ] {
+        parts.push(ringed(string.build(name), Substrate)?);
+    }
+    for (name, array) in [
+        ("input_cap", &injector.input_cap),
+        ("filter_cap", &injector.filter_cap),
+        ("coupling", &injector.coupling),
+        ("miller", &injector.miller),
+        ("bypass", &injector.bypass),
+    ] {
+        parts.push(ringed(array.build(name), Substrate)?);
+    }
+    let varactor = injector.varactor.build("varactor");
+    let well = varactor
+        .cell
+        .bbox_of(&[Layer::NWell])
+        .ok_or_else(|| Error::Input("the varactor array draws no n-well".to_string()))?;
+    parts.push(Primitive { name: "varactor".to_string(), area_um2: area_um2(&varactor)? });
+
+    let farads = |array: &crate::prim::CapArray| array.capacitance() * 1e-15;
+    Ok(Design {
+        cin: farads(&injector.input_cap),
+        riso: string_resistance(&injector.isolation),
+        w_m1: unit(&values.detector, 1),
+        w_mb: unit(&values.detector, 0),
+        l_detector: um(values.detector.length),
+        rref: string_resistance(&injector.reference),
+        cf: farads(&injector.filter_cap),
+        rf: string_resistance(&injector.filter_res),
+        limit_ratio: values.limit.units[0] as f64 / values.limit.units[1] as f64,
+        w_mlr: unit(&values.limit, 1),
+        l_limit: um(values.limit.length),
+        rbias: string_resistance(&injector.bias_res),
+        w_mr: unit(&values.bias, 0),
+        w_mlp: fingers(&values.limit_feed),
+        w_tail: unit(&values.bias, 1),
+        l_mirror: um(values.bias.length),
+        w_pair: unit(&values.pair, 0),
+        l_pair: um(values.pair.length),
+        w_load: unit(&values.load, 0),
+        l_load: um(values.load.length),
+        w_m2: fingers(&values.pull_down),
+        w_m3: fingers(&values.pull_up),
+        l_output: um(values.pull_down.length),
+        cac: farads(&injector.coupling),
+        rb3: string_resistance(&injector.pull_up_bias),
+        cc: farads(&injector.miller),
+        rz: string_resistance(&injector.zero),
+        rt: string_resistance(&injector.feedback),
+        rq: string_resistance(&injector.ground_res),
+        rv1: string_resistance(&injector.divider_top),
+        rv2: string_resistance(&injector.divider_bottom),
+        units: values.varactor.rows,
+        cbyp: farads(&injector.bypass),
+        well_area_um2: um(well.width()) * um(well.height()),
+        well_perimeter_um: 2.0 * (um(well.width()) + um(well.height())),
+        primitives: parts,
+        overhead: 1.5,
+    })
+}
+
+/// The highest A_hi on the amplitude grid at which Ml passes at least LIMIT_MARGIN times the
+/// detector current at every corner of the specification.
+pub fn choose_a_hi(design: &Design, devices: &DeviceTable, cv: &CvTable) -> Result<f64, Error> {
+    let holds = |a_hi: f64| -> Result<bool, Error> {
+        let conditions = Conditions { a_hi, ..Conditions::reference() };
+        for corner in SPECIFICATION_CORNERS {
+            let predictions = predict(design, &conditions, devices, cv, corner).map_err(|error| error.within(corner))?;
+            let margin = predictions
+                .get("limit_margin")
+                .ok_or_else(|| Error::Input("the predictions hold no limit margin".to_string()))?;
+            if margin < LIMIT_MARGIN {
+                return Ok(false);
+            }
+        }
+        Ok(true)
+    };
+    // the margin falls as the amplitude rises, so bisect on the grid
+    let (mut low, mut high) = (10u32, 150u32);
+    let grid = |step: u32| step as f64 * AMPLITUDE_STEP;
+    if !holds(grid(low))? {
+        return Err(Error::Input(format!(
+            "A_hi = {:.2} V already leaves Ml's limit under {} times the detector current",
+            grid(low),
+            LIMIT_MARGIN
+        )));
+    }
+    if holds(grid(high))? {
+        return Ok(grid(high));
+    }
+    while high - low > 1 {
+        let middle = (low + high) / 2;
+        if holds(grid(middle))? {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(grid(low))
+}
+
+/// The sized block: its input range and the report.
+pub struct Sized {
+    pub a_hi: f64,
+    pub a_lo: f64,
+    pub predictions: Vec<Predictions>,
+    pub report: String,
+}
+
+/// Sizes the block from its own values and writes the report, with simulated figures beside the
+/// predictions where they are given.
+pub fn size(simulated: Option<&Simulated>) -> Result<Sized, Error> {
+    let devices = DeviceTable::parse(DEVICES, "devices.csv")?;
+    let cv = CvTable::parse(VARACTOR_CV, "varactor_cv.csv")?;
+    let values = Values::reference();
+    let injector = Injector::new(&values)?;
+    let design = design_of(&values, &injector)?;
+    let a_hi = choose_a_hi(&design, &devices, &cv)?;
+    let conditions = Conditions { a_hi, ..Conditions::reference() };
+    let predictions = REPORT_CORNERS
+        .iter()
+        .map(|corner| predict(&design, &conditions, &devices, &cv, corner).map_err(|error| error.within(corner)))
+        .collect::<Result<Vec<_>, Error>>()?;
+    let mut text = format!(
+        "# Phase injector sizing\n\nGenerated by `irolay build phase_injector` from the block's own values, \
+         src/design/phase_injector/devices.csv and src/design/phase_injector/varactor_cv.csv.\n\n\
+         A_hi = {:.2} V and A_lo = {:.4} V (20.5 dB apart), the highest A_hi on a {} V grid at which \
+         Ml passes {} times the detector current at every corner.\n\n",
+        a_hi,
+        conditions.a_lo(),
+        AMPLITUDE_STEP,
+        LIMIT_MARGIN
+    );
+    text.push_str(&report(&predictions, simulated, &attempts())?);
+    Ok(Sized { a_hi, a_lo: conditions.a_lo(), predictions, report: text })
+}
