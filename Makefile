@@ -6,7 +6,7 @@ CASES := tests/cases/primitives.toml
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup crate primitives twins check-rings varactor-cv device-table sizing-report unit signoff parity-geometry test clean
+.PHONY: all setup crate primitives twins check-rings varactor-cv device-table injector unit signoff parity-geometry test clean
 
 all: setup primitives twins signoff
 
@@ -34,8 +34,8 @@ varactor-cv:
 device-table:
 	$(PYTHON_EXE) tools/device_table.py
 
-sizing-report:
-	$(CARGO) run --release --locked --example sizing_report -- build/sizing/report.md
+injector: crate
+	$(IROLAY) build phase_injector --out build
 
 unit: setup
 	$(CARGO) test --release --locked

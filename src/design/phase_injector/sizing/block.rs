@@ -267,3 +267,49 @@ pub fn size(simulated: Option<&Simulated>) -> Result<Sized, Error> {
     text.push_str(&report(&predictions, simulated, &attempts())?);
     Ok(Sized { a_hi, a_lo: conditions.a_lo(), predictions, report: text })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tables() -> (DeviceTable, CvTable) {
+        (DeviceTable::parse(DEVICES, "devices.csv").unwrap(), CvTable::parse(VARACTOR_CV, "varactor_cv.csv").unwrap())
+    }
+
+    fn margins(design: &Design, a_hi: f64) -> Vec<f64> {
+        let (devices, cv) = tables();
+        let conditions = Conditions { a_hi, ..Conditions::reference() };
+        SPECIFICATION_CORNERS
+            .iter()
+            .map(|corner| predict(design, &conditions, &devices, &cv, corner).unwrap().get("limit_margin").unwrap())
+            .collect()
+    }
+
+    #[test]
+    fn a_hi_is_the_last_grid_step_that_keeps_the_margin() {
+        let values = Values::reference();
+        let design = design_of(&values, &Injector::new(&values).unwrap()).unwrap();
+        let (devices, cv) = tables();
+        let a_hi = choose_a_hi(&design, &devices, &cv).unwrap();
+        assert!(margins(&design, a_hi).iter().all(|margin| *margin >= LIMIT_MARGIN));
+        assert!(margins(&design, a_hi + AMPLITUDE_STEP).iter().any(|margin| *margin < LIMIT_MARGIN));
+    }
+
+    #[test]
+    fn the_benches_carry_the_sized_input_range() {
+        let sized = size(None).unwrap();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("benches");
+        for deck in ["supply.sp", "cv.sp", "quiescent.sp", "stress.sp"] {
+            let text = std::fs::read_to_string(root.join(deck)).unwrap();
+            let value = |name: &str| -> f64 {
+                let line = text
+                    .lines()
+                    .find(|line| line.trim_start().starts_with(&format!(".param {} ", name)))
+                    .unwrap_or_else(|| panic!("{} has no .param {}", deck, name));
+                line.split('=').nth(1).unwrap().trim().parse().unwrap()
+            };
+            assert!((value("a_hi") - sized.a_hi).abs() < 1e-9, "{}: a_hi", deck);
+            assert!((value("a_lo") / sized.a_lo - 1.0).abs() < 1e-4, "{}: a_lo", deck);
+        }
+    }
+}
