@@ -1,13 +1,15 @@
 Design review
 =============
 
-The cases below were found in two design reviews of the plan of the phase injector, before any of
+The cases below were found in the design reviews of the plan of the phase injector, before any of
 the injector was built. Each row holds a case that was shown to fail, the fix taken into the plan
 and the test or run that covers it in the project. Rows 1 to 10 come from the first review, rows
-11 and 12 from the second, whose cases were tried with the study decks named in the last column.
-The injector, its benches and its sizing code are not built yet, so no row is covered by a run of
-the injector today; the column says which test or run will cover it and what stands in the
-meantime. Findings made while the primitives were built follow in a table of their own.
+11 and 12 from the second, whose cases were tried with the study decks named in the last column,
+rows 13 to 17 from the third and rows 18 to 21 from the review of the transimpedance shaper. The
+injector's schematic, its sizing code and the supply, cv, quiescent and stress benches are built;
+the envelope, step and transfer benches, the layout and the extracted runs are not, and the
+column says so where a row waits for them. Findings made while the primitives were built follow in
+a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +29,12 @@ meantime. Findings made while the primitives were built follow in a table of the
        common-source detector and inverting shaper), so V_GW runs from about -2 V to -0.45 V.
        The clamp stays between 1.0 V and 1.4 V at every corner, and the sizing code reads a C-V
        table characterised at every corner.
-     - In part: the C-V table of the varactor unit at all seven corners and both carriers
-       (``make varactor-cv``, generated into ``src/design/phase_injector/varactor_cv.csv``) and
-       its test against the plan's table at tt, ss and ff (``tests/test_varactor_cv.py``). Not
-       covered yet: the cv bench and the unit test of the sizing code against the table.
+     - The cv bench (``benches/cv.sp``) at all seven corners and both carriers on the schematic,
+       in ``signoff run signoff/phase_injector.toml``; the C-V table of the varactor unit
+       (``make varactor-cv``) and its test against the plan's table
+       (``tests/test_varactor_cv.py``); the sizing code's readers and unit counts against the
+       committed table at tt, ss and ff (``cargo test``, ``sizing::cv_table`` and
+       ``sizing::formulas``).
    * - 2
      - At ff_rbcs_cbcs the envelope bandwidth reaches 82 to 88 MHz, no tone of a grid that stops
        at 83 MHz falls below -3 dB, and the post script voids envelope_bw on a design with
@@ -45,15 +49,17 @@ meantime. Findings made while the primitives were built follow in a table of the
        of 1.06.
      - high
      - C is taken from the INJ pin current through a 0 V source between the pin and the load.
-     - Not covered yet: the 100 fF calibration case with the 2 pF load present.
+     - ``tests/test_cv.py``: an ideal 100 fF capacitor with the 2 pF load present reads its
+       value within 1%.
    * - 4
      - With no capacitor from vy to VSS the varactor sits in series with the small capacitance of
        vy: 8.3 fF at INJ against 195 fF with vy held. An ideal source on CTL hides it.
      - medium
      - Cbyp of at least five times CV,max at vy, carried through the pole, slew, delay, supply
        and area budgets. The cv bench holds CTL through an ideal bias tee.
-     - Not covered yet: the cv bench through the bias tee and the calibration case whose far end
-       floats behind a small capacitance.
+     - The cv bench holds CTL through an ideal bias tee; ``tests/test_cv.py`` reads the series
+       value of a capacitor whose far end floats behind a small capacitance. The block carries
+       Cbyp at 5.1 to 6.7 times CV,max at the report corners (sizing report).
    * - 5
      - Summing 0.69/(2 pi f) gives 1.83 ns for poles at 150 MHz and 100 MHz where the exact delay
        is 2.21 ns. At ss_rwcs_cwcs a rectified carrier stepped at the unlucky zero crossing
@@ -88,7 +94,9 @@ meantime. Findings made while the primitives were built follow in a table of the
      - medium
      - The ratio is taken end to end, C(no input) over C(overdrive), and the clamp stays within
        1.0 V to 1.4 V.
-     - Not covered yet: a unit test with a C-V curve that turns back up at its end.
+     - ``tests/test_cv.py``: a curve that turns back up at its end lowers the end-to-end ratio.
+       The limiter holds vy between 1.28 V and 1.41 V under the overdrive on the schematic
+       (cv bench).
    * - 9
      - With a 1 V quiescent drop across RF, four times RF pushes the detector into triode, its
        drain resistance shunts RF and the output pole rises; a toy circuit kept 66 MHz, so
@@ -105,7 +113,8 @@ meantime. Findings made while the primitives were built follow in a table of the
      - low
      - The well sits on vy behind Cbyp, where it is small. The hand analysis adds it, and the
        second extraction or the project's own estimator can include it.
-     - Not covered yet: a line of the sizing report and the second extraction.
+     - The sizing report's well section (the kit's isolation-box junction and the review's
+       estimate side by side). Not covered yet: the second extraction.
    * - 11
      - The vy step kicks the driver gate bias. With 11 varactor units (sg13_hv_pmos w=9.5u l=1u
        ng=8 each, 45.0 fF at -2.0 V and 17.7 fF at -0.45 V V_GW, tt), 2 pF on INJ and a 10 kohm
@@ -141,13 +150,108 @@ meantime. Findings made while the primitives were built follow in a table of the
        source impedance, then sizes CV, Cbyp and the shaper from it and settles delay against
        supply before layout. A smaller bypass ratio is no way out without an RF ripple check,
        because it puts a third of the RF swing on vy and enlarges the kick of row 11.
-     - Study: ``ngspice -b benches/study/varactor_phase.sp`` (ideal elements, tt). Not covered
-       yet in the sizing code; the case stands in the reason of ``irolay:design:sizing`` on the
-       pending list.
+     - Study: ``ngspice -b benches/study/varactor_phase.sp`` (ideal elements, tt). The sizing
+       code derives the change of C for 3 degrees first and counts units over the top 10 dB
+       (``cargo test``, ``sizing::formulas``); the sizing report prints the units needed and the
+       degrees that the chosen 6 units buy, and its attempts show why the count was lowered.
 
 The first review also found the area budget to close (about 5,000 um2 to 8,000 um2 against
 30,000 um2 with the bypass) and could not show a supply failure without device sizes; row 12 now
 shows one.
+
+Third review and the transimpedance shaper
+------------------------------------------
+
+Rows 13 to 17 come from the third review of the plan, made by hand and with short runs of the kit's
+models and invented shaper sizes. Rows 18 to 21 come from the review of the closed-loop shaper,
+made with the feasibility probe's deck and the detector's RC filter added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 13
+     - The supply budget counted only the falling edge of vy. Pulling the 3.65 pF on vy up by
+       0.4 V in 1.4 ns from 1 V below VDD takes 1.8 mA standing in a 550 ohm pull-up, 1.96 mA in
+       a diode-connected PMOS or 2.1 mA through a current source.
+     - high
+     - A class-AB output stage inside the loop: M2 pulls down from the first stage, M3 pulls up
+       through an AC-coupled gate. Both edges are budgeted at ss_rwcs_cwcs.
+     - Supply bench (``benches/supply.sp``) at every corner, three states and both carriers. The
+       slew of both edges is in the sizing report. Not covered yet: the step bench on both
+       edges.
+   * - 14
+     - An inverter-like shaper trimmed to 2.31 V at tt sat at 2.96 V at ss, 2.68 V at sf, 1.56 V
+       at fs and 0.29 V at ff, because its mirror tracked only the PMOS and resistor corners.
+     - high
+     - The loop sets vy_q = V_ref (1 + RT/Rq) - RT I_m by ratios of rppd, with V_ref from an rppd
+       divider and the currents into m from rppd references.
+     - Quiescent bench (``benches/quiescent.sp``) at every corner, V_GW held in -1.6 V to
+       -1.2 V by a goal, and its 30 mismatch samples at tt; the sizing report's quiescent
+       point and its sigma beside them.
+   * - 15
+     - With 12 units, a clamp at V_GW = 0 V, Cbyp 2.7 pF in series and 15 fF of INJ wiring, the
+       port ratio at ss_rbcs_cbcs was 2.00, and 1.94 once the overdrive pulled vy to 0.86 V.
+     - high
+     - The clamp holds V_GW between -0.45 V and -0.2 V at every corner and under the overdrive,
+       and the port ratio is budgeted at ss_rbcs_cbcs.
+     - cv bench at every corner and both carriers; the sizing report's port ratio at
+       ss_rbcs_cbcs. Not covered yet: the extracted INJ capacitance.
+   * - 16
+     - With a soft diode clamp, vx at 2.0 V drew 8.1 mA at tt and vy fell to 0.86 V, below the
+       clamp window.
+     - medium
+     - Ml bounds the detector current, and its limit, a ratio of Mlr's current, is the clamp.
+       The supply bench adds the overdrive state.
+     - Supply bench (overdrive state) and cv bench at every corner.
+   * - 17
+     - Counting 28 fF a unit from V_GW = -1.5 V gave 12 units and 2.81 degrees; from -1.3 V to
+       -0.5 V a unit gives 26.8 fF.
+     - low
+     - Units are counted over the top 10 dB of the input range inside the window.
+     - ``cargo test`` (``sizing::formulas``, the unit count just past an integer number of
+       units); the sizing report's phase section. Not covered yet: the driver bench.
+   * - 18
+     - With RF = 5 kohm (pole near 110 MHz) RF four times longer broke the bandwidth row at
+       ss_rwcs_cwcs (36 MHz) but not at ff_rbcs_cbcs (53 MHz), and the rising step delay at
+       ss_rwcs_cwcs went from 2.96 ns to 3.54 ns. The pole formula left out M1's drain
+       capacitance.
+     - high
+     - The detector pole is sized for carrier rejection within the delay budget, with M1's drain
+       counted. Binding rows come first, faults next, stretch rows last, and a smaller varactor
+       is the lever when delay and supply cannot close.
+     - The sizing report's detector pole, lumped and by open-circuit time constants, and the
+       bandwidth with RF four times longer, and its attempts, which lowered the units to 6. Not
+       covered yet: the step and envelope benches and the rf_length_x4 entry.
+   * - 19
+     - Twelve driven states at 400 ns of settling plus 3.4 us of windows came to 57 CPU minutes
+       per extraction at 30 s per simulated microsecond.
+     - high
+     - The slow nodes settle within about 150 ns, each bench drives only the states it needs and
+       starts from the operating point, and the drift of vy over every window is held by a goal.
+     - Drift goals of the supply, cv, quiescent and stress benches (2 mV) in
+       ``signoff/phase_injector.toml``; the sizing report's settling section. Not covered yet:
+       the run times of the extracted benches.
+   * - 20
+     - At the overdrive g1 swung from 1.12 V to 4.21 V at ff_rbcs_cbcs, 4.2 V from Riso's
+       substrate terminal, and vx reached 3.44 V.
+     - medium
+     - The stress bench holds MOS terminal pairs and MIM plates at 3.6 V and prints rppd bodies
+       beside them.
+     - Stress bench (``benches/stress.py``) at every corner with its goal;
+       ``tests/test_stress.py`` with the largest pair first and last.
+   * - 21
+     - The diode reference of Ml returns 9 uA to 12 uA into m, so the formula without it gave
+       2.50 V at tt where the probe gave 2.40 V.
+     - medium
+     - The formula counts every quiescent current into m (M1's and the feed of Mlr).
+     - ``cargo test`` (the sizing code's quiescent point against the hand formula); quiescent
+       bench at every corner beside the sizing report.
 
 Findings while building the primitives
 --------------------------------------
