@@ -10,11 +10,13 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: setup primitives twins signoff
 
-setup: $(VENV)/bin/pytest
+setup: $(VENV)/.installed
 
-$(VENV)/bin/pytest:
+# renewed when this file changes, so a venv made before a package was added gets it
+$(VENV)/.installed: Makefile
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest spicelib
+	touch $@
 
 crate:
 	$(CARGO) build --release --locked
