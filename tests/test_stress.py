@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy
 import pytest
@@ -65,6 +66,14 @@ def test_a_garbled_netlist_fails_before_simulating(tmp_path, name):
     assert done.returncode == 1
     assert says in done.stderr
     assert not (tmp_path / "run").exists()
+
+
+def test_a_failed_simulation_fails(tmp_path):
+    environment = kit_environment(tmp_path / "kit")
+    Path(environment["SIGNOFF_HEADER"]).write_text("* no models\n.param vdd=3.3\n")
+    done = run_stress(CASES / "stress_first.spice", tmp_path, environment)
+    assert done.returncode == 1
+    assert "ngspice failed" in done.stderr
 
 
 def test_a_missing_variable_fails(tmp_path):
