@@ -6,9 +6,9 @@ CASES := tests/cases/primitives.toml
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup crate primitives twins check-rings varactor-cv device-table injector unit signoff parity-geometry test clean
+.PHONY: all setup crate primitives twins check-rings varactor-cv device-table injector sizing-report unit signoff parity-geometry test clean
 
-all: setup primitives twins signoff
+all: setup primitives twins injector signoff
 
 setup: $(VENV)/.installed
 
@@ -39,19 +39,26 @@ device-table:
 injector: crate
 	$(IROLAY) build phase_injector --out build
 
+# reads the benches' logs of the last signoff run on the injector
+sizing-report: crate
+	$(PYTHON_EXE) tools/simulated.py --spec build/signoff/phase_injector/spec --out build/sizing/simulated.csv
+	$(IROLAY) build phase_injector --simulated build/sizing/simulated.csv --out build
+
 unit: setup
 	$(CARGO) test --release --locked
 	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests
 
-signoff: primitives twins
-	signoff run signoff/primitives.toml
+# both configurations run whole, and either failing fails the target
+signoff: primitives twins injector
+	status=0; signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/phase_injector.toml || status=1; exit $$status
 
 # reads the netlists that the last signoff run extracted
 parity-geometry: setup
 	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m measure.geometry --cases $(CASES) --netlists build/signoff/primitives/netlists
 
 test: unit check-rings signoff
-	$(MAKE) parity-geometry
+	$(MAKE) parity-geometry sizing-report
 
 clean:
 	rm -rf build target

@@ -1,5 +1,5 @@
 phase injector quiescent shaper output with no input
-.param a_hi = 0.5
+.param a_hi = 0.44
 .param a_lo = {a_hi/10**(20.5/20)}
 
 * no carrier drives rfin, so the lower one sets the time step and the whole periods of the window

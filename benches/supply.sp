@@ -1,5 +1,5 @@
 phase injector supply current at both carriers
-.param a_hi = 0.5
+.param a_hi = 0.44
 .param a_lo = {a_hi/10**(20.5/20)}
 .param a_od = {a_hi*10**(10/20)}
 .param fc = 0.9e9

@@ -214,7 +214,7 @@ fn reference_sizes_are_the_design_point() {
     assert_eq!((injector.filter_res.width(), injector.zero.width(), injector.reference.width()), (1000, 500, 500));
     let capacitors = [
         (&injector.input_cap, 0.5e-12),
-        (&injector.filter_cap, 20e-15),
+        (&injector.filter_cap, 50e-15),
         (&injector.coupling, 1.5e-12),
         (&injector.miller, 150e-15),
         (&injector.bypass, 1.62e-12),

@@ -96,7 +96,7 @@ impl Values {
             isolation: ohms(50e3),
             reference: ohms(270e3),
             detector: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
-            filter_cap: farads(20e-15),
+            filter_cap: farads(50e-15),
             filter_res: Resistor { ohms: 1.5e3, width: 1000 },
             limit: Units { finger_width: 1000, length: 1000, unit_fingers: 2, units: [20, 2], dummies: 1 },
             limit_feed: Fingers { finger_width: 4000, length: 500, fingers: 1 },

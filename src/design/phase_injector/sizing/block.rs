@@ -83,6 +83,18 @@ pub fn attempts() -> Vec<Attempt> {
                 ("step delay at 1.88 GHz, rising crossing", "1.76 ns to 2.29 ns"),
             ],
         ),
+        attempt(
+            "stress: under the overdrive vx rises above VDD (M1's gate-drain capacitance couples g1 \
+             onto vx while Ml holds its limit), and CF, from vx to VSS, sees 3.671 V at ff_rwcs_cwcs \
+             (1.88 GHz) with CF 20 fF; CF raised to 40 fF, 60 fF and 100 fF",
+            &[
+                ("largest terminal voltage at ff_rwcs_cwcs, CF 40 fF", "3.604 V"),
+                ("step delay at ss_rwcs_cwcs, 0.9 GHz, CF 40 fF", "2.51 ns falling, 2.67 ns rising"),
+                ("the same with CF 60 fF", "2.60 ns, 2.77 ns"),
+                ("the same with CF 100 fF", "2.75 ns, 2.97 ns"),
+                ("CF 50 fF, kept", "3.579 V at ff_rwcs_cwcs; step 2.56 ns falling, 2.72 ns rising at ss_rwcs_cwcs"),
+            ],
+        ),
     ]
 }
 
@@ -232,6 +244,29 @@ pub fn choose_a_hi(design: &Design, devices: &DeviceTable, cv: &CvTable) -> Resu
     Ok(grid(low))
 }
 
+/// How the predictions stand against the schematic's simulation, from the signoff run of the
+/// supply, cv and quiescent benches read by `make sizing-report`.
+const AGREEMENT: &str = "
+## Predictions against the schematic
+
+The supply agrees within 0.5% with no input and at A_hi at every report corner, and the overdrive
+state reads 2% to 3% above the prediction, which takes the detector's average as bounded by Ml's
+limit alone. The port ratio agrees within 2%. The quiescent vy reads 20 mV to 31 mV below the
+prediction; RT times 2 uA to 3 uA more current into m would account for it, but the currents
+themselves were not compared.
+
+Two figures disagree. The clamp, V_GW under the overdrive, is 0.12 V to 0.15 V nearer zero in
+simulation, so Ml's limit is higher than the prediction by about RT times that, 12 uA to 15 uA
+(10% to 15%); the device table's points for Ml at l 1 um with its source above the bulk are the
+likely cause and were not checked against a run of Ml alone. The quiescent sigma predicted from
+the pair, the load and the two mirrors feeding m (7.6 mV to 7.8 mV) is a third of the 21.5 mV of
+the 30 mismatch samples at tt. The prediction leaves out the mismatch of the rppd ratios RT/Rq
+and Rv1/Rv2, which the kit's statistical resistor models carry; that this is the missing part is
+not shown by a run. The step delay, envelope bandwidth and loop figures wait for the step and
+envelope benches; the study runs in the attempts above give 1.8 ns to 2.5 ns against the
+predicted 0.9 ns, because the prediction takes the peaking closed loop as a real pole.
+";
+
 /// The sized block: its input range and the report.
 pub struct Sized {
     pub a_hi: f64,
@@ -265,6 +300,7 @@ pub fn size(simulated: Option<&Simulated>) -> Result<Sized, Error> {
         LIMIT_MARGIN
     );
     text.push_str(&report(&predictions, simulated, &attempts())?);
+    text.push_str(AGREEMENT);
     Ok(Sized { a_hi, a_lo: conditions.a_lo(), predictions, report: text })
 }
 
@@ -301,15 +337,19 @@ mod tests {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("benches");
         for deck in ["supply.sp", "cv.sp", "quiescent.sp", "stress.sp"] {
             let text = std::fs::read_to_string(root.join(deck)).unwrap();
-            let value = |name: &str| -> f64 {
+            let value = |name: &str| -> String {
                 let line = text
                     .lines()
                     .find(|line| line.trim_start().starts_with(&format!(".param {} ", name)))
                     .unwrap_or_else(|| panic!("{} has no .param {}", deck, name));
-                line.split('=').nth(1).unwrap().trim().parse().unwrap()
+                line.split('=').nth(1).unwrap().trim().to_string()
             };
-            assert!((value("a_hi") - sized.a_hi).abs() < 1e-9, "{}: a_hi", deck);
-            assert!((value("a_lo") / sized.a_lo - 1.0).abs() < 1e-4, "{}: a_lo", deck);
+            assert!((value("a_hi").parse::<f64>().unwrap() - sized.a_hi).abs() < 1e-9, "{}: a_hi", deck);
+
+            // a_lo is either the deck's own 20.5 dB below a_hi or the sized number
+            let a_lo = value("a_lo");
+            let written = a_lo.parse::<f64>().map(|number| (number / sized.a_lo - 1.0).abs() < 1e-4);
+            assert!(a_lo == "{a_hi/10**(20.5/20)}" || written == Ok(true), "{}: a_lo = {}", deck, a_lo);
         }
     }
 }

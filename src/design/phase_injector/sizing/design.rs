@@ -122,7 +122,7 @@ impl Design {
             w_mb: 40.0,
             l_detector: 0.5,
             rref: 270e3,
-            cf: 20e-15,
+            cf: 50e-15,
             rf: 1.5e3,
             limit_ratio: 10.0,
             w_mlr: 4.0,

@@ -1,0 +1,59 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("simulated", ROOT / "tools" / "simulated.py")
+simulated = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(simulated)
+
+
+def write_logs(root, corner, supply, ratios=(2.2, 2.3), vy_od=(1.35, 1.32), vy_mv=2364.0):
+    for bench, lines in (
+        ("supply", [f"idd_ma = {value}" for value in supply]),
+        ("cv", [f"ratio = {ratios[0]}", f"vy_od = {vy_od[0]}", f"ratio = {ratios[1]}", f"vy_od = {vy_od[1]}"]),
+        ("quiescent", [f"vy_mv = {vy_mv}", f"vgw_v = {1.0 - vy_mv / 1000.0}"]),
+    ):
+        folder = root / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("chatter line\n" + "\n".join(lines) + "\n")
+
+
+def rows(root):
+    return dict(simulated.corner_rows(root, "tt"))
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_the_worse_carrier_is_kept_in_either_order(tmp_path, order):
+    low, high = [0.80, 0.86, 0.91], [0.80, 0.87, 0.95]
+    write_logs(tmp_path, "tt", low + high if order == "first" else high + low)
+    found = rows(tmp_path)
+    assert (found["idd_q_ma"], found["idd_hi_ma"], found["idd_od_ma"]) == (0.80, 0.87, 0.95)
+
+
+def test_the_clamped_end_is_the_gate_to_well_voltage_nearer_zero(tmp_path):
+    write_logs(tmp_path, "tt", [0.8] * 6, vy_od=(1.35, 1.32))
+    found = rows(tmp_path)
+    assert found["vgw_od_v"] == pytest.approx(-0.32)
+    assert found["vy_q_v"] == pytest.approx(2.364)
+    assert (found["cv_ratio_0"], found["cv_ratio_1"]) == (2.2, 2.3)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(simulated.SimulatedError, match="missing"):
+        rows(tmp_path)
+
+
+def test_a_supply_state_short_fails(tmp_path):
+    write_logs(tmp_path, "tt", [0.8] * 5)
+    with pytest.raises(simulated.SimulatedError, match="5 values of idd_ma"):
+        rows(tmp_path)
+
+
+def test_a_garbled_value_fails(tmp_path):
+    write_logs(tmp_path, "tt", [0.8] * 6)
+    log = tmp_path / "cv" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("ratio = 2.2", "ratio = two"))
+    with pytest.raises(simulated.SimulatedError, match="holds no number"):
+        rows(tmp_path)
