@@ -14,10 +14,12 @@ def write_logs(root, corner, supply, ratios=(2.2, 2.3), vy_od=(1.35, 1.32), vy_m
         ("supply", [f"idd_ma = {value}" for value in supply]),
         ("cv", [f"ratio = {ratios[0]}", f"vy_od = {vy_od[0]}", f"ratio = {ratios[1]}", f"vy_od = {vy_od[1]}"]),
         ("quiescent", [f"vy_mv = {vy_mv}", f"vgw_v = {1.0 - vy_mv / 1000.0}"]),
+        ("stress", ["max_v = 3.4", "rppd_body_v = 3.9", "max_v = 3.5", "rppd_body_v = 4.0"]),
     ):
         folder = root / bench / corner
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text("chatter line\n" + "\n".join(lines) + "\n")
+        log = "command.log" if bench == "stress" else "post.log"
+        (folder / log).write_text("chatter line\n" + "\n".join(lines) + "\n")
 
 
 def rows(root):
@@ -38,6 +40,7 @@ def test_the_clamped_end_is_the_gate_to_well_voltage_nearer_zero(tmp_path):
     assert found["vgw_od_v"] == pytest.approx(-0.32)
     assert found["vy_q_v"] == pytest.approx(2.364)
     assert (found["cv_ratio_0"], found["cv_ratio_1"]) == (2.2, 2.3)
+    assert (found["max_v"], found["riso_body_v"]) == (3.5, 4.0)
 
 
 def test_a_missing_log_fails(tmp_path):

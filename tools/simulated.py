@@ -53,6 +53,11 @@ def corner_rows(spec, corner):
     rows.append(("cv_ratio_1", ratios[1]))
     rows.append(("vgw_od_v", max(1.0 - vy for vy in values(found, "vy_od", 2, log))))
 
+    log = spec / "stress" / corner / "command.log"
+    found = figures(log)
+    rows.append(("max_v", max(values(found, "max_v", 2, log))))
+    rows.append(("riso_body_v", max(values(found, "rppd_body_v", 2, log))))
+
     log = spec / "quiescent" / corner / "post.log"
     found = figures(log)
     rows.append(("vy_q_v", values(found, "vy_mv", 1, log)[0] / 1000.0))

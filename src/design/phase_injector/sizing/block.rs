@@ -262,8 +262,10 @@ likely cause and were not checked against a run of Ml alone. The quiescent sigma
 the pair, the load and the two mirrors feeding m (7.6 mV to 7.8 mV) is a third of the 21.5 mV of
 the 30 mismatch samples at tt. The prediction leaves out the mismatch of the rppd ratios RT/Rq
 and Rv1/Rv2, which the kit's statistical resistor models carry; that this is the missing part is
-not shown by a run. The step delay, envelope bandwidth and loop figures wait for the step and
-envelope benches; the study runs in the attempts above give 1.8 ns to 2.5 ns against the
+not shown by a run. The largest terminal voltage under the overdrive, across CF at vx, is
+predicted 0.11 V to 0.14 V low: the prediction lifts vx above VDD through M1's gate-drain overlap
+alone. The g1 swing, which sets Riso's body voltage, agrees within 0.4%. The step delay, envelope
+bandwidth and loop figures wait for the step and envelope benches; the study runs in the attempts above give 1.8 ns to 2.5 ns against the
 predicted 0.9 ns, because the prediction takes the peaking closed loop as a real pole.
 ";
 

@@ -172,6 +172,7 @@ pub enum Section {
     Ripple,
     Well,
     Settling,
+    Stress,
     Mismatch,
     Area,
 }
@@ -191,6 +192,7 @@ impl Section {
             Section::Ripple => "Carrier ripple on vy",
             Section::Well => "Varactor well capacitance",
             Section::Settling => "Settling of the slow nodes",
+            Section::Stress => "Device voltages under the overdrive",
             Section::Mismatch => "Quiescent mismatch",
             Section::Area => "Area",
         }
@@ -599,6 +601,22 @@ pub fn predict(
     );
     let tau_g1 = r(design.riso) * (cin + cg1);
     out.add(Section::Settling, "tau_g1_ns", "detector gate, Riso (Cin + Cgg,M1)", "ns", tau_g1 * 1e9);
+
+    // device voltages under the overdrive: g1 swings about Mb's gate, and while Ml holds its
+    // limit M1 sits in triode with vx near VDD, lifted further through M1's gate-drain overlap
+    // whenever g1 rises past VDD and M1 turns off
+    let g1_q = vdd - vsd_b;
+    let swing_g1 = coupling * conditions.a_overdrive();
+    let cgd_m1 = detector.gate_drain_overlap(design.w_m1)?;
+    let lift = swing_g1 * cgd_m1 / (cgd_m1 + cf + cdb_m1);
+    let vx_peak = vdd + lift;
+    let gate_drain = (g1_q + swing_g1 - (v_ref + i_m1 * rf)).max(vx_peak - (g1_q - swing_g1));
+    out.add(Section::Stress, "g1_high_v", "g1 at the top of the overdrive swing", "V", g1_q + swing_g1);
+    out.add(Section::Stress, "g1_low_v", "g1 at the bottom of the overdrive swing", "V", g1_q - swing_g1);
+    out.add(Section::Stress, "vx_peak_v", "vx peak, across CF and Ml's drain to bulk", "V", vx_peak);
+    out.add(Section::Stress, "m1_gate_drain_v", "M1 gate to drain", "V", gate_drain);
+    out.add(Section::Stress, "max_v", "largest MOS or MIM terminal pair", "V", vx_peak.max(gate_drain));
+    out.add(Section::Stress, "riso_body_v", "Riso's g1 end to its substrate terminal", "V", g1_q + swing_g1);
 
     // quiescent mismatch
     let matched = |mos: &Mos, current: f64, w: f64, vsb: f64| -> Result<Matched, Error> {

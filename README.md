@@ -11,16 +11,20 @@ Applications* (section 3.6.2, Phase (Capacitance) Injection).
 
 | Command | What it does |
 |---|---|
-| `make` | sets up the Python environment, builds the crate, writes every primitive case into `build/`, places the kit PCell twins and runs `signoff run signoff/primitives.toml` |
-| `make test` | cargo tests, pytest, the guard-ring rule on every written GDS, `signoff run signoff/primitives.toml` whole, then the extracted-geometry comparison of every primitive with its twin |
+| `make` | sets up the Python environment, builds the crate, writes every primitive case and the injector into `build/`, places the kit PCell twins and runs `signoff run` on `signoff/primitives.toml` and `signoff/phase_injector.toml` |
+| `make test` | cargo tests, pytest, the guard-ring rule on every written GDS, `signoff run` on both configurations whole, the extracted-geometry comparison of every primitive with its twin, then the injector's sizing report with the simulated figures beside the predictions |
+| `make injector` | writes the injector's subcircuit, its sizing report and its input range into `build/` |
+| `make sizing-report` | the sizing report again, with the figures of the last signoff run on the injector beside the predictions |
+| `make device-table` | runs the hv MOS unit devices at every corner and rewrites the device table the sizing reads |
 | `make check-rings` | the guard-ring rule alone, on a fresh build of the cases |
 | `make twins` | places the kit PCell twin of every MOS, rppd, cap_cmim and varactor case in `build/twins/` |
 | `make parity-geometry` | compares the devices that the last signoff run extracted from each primitive and its twin |
 | `make varactor-cv` | runs the varactor unit at every corner of the injector's specification and rewrites its C-V table |
 
-The binary takes two commands.
+The binary takes three commands.
 
     irolay build primitives [--cases tests/cases/primitives.toml] --out build
+    irolay build phase_injector [--simulated build/sizing/simulated.csv] --out build
     irolay check-rings build/gds/*.gds
 
 `irolay build primitives` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and
@@ -132,6 +136,45 @@ above at -0.45 V. At tt and -0.45 V the unit shows about 770 ohm in series (the 
 1.88 GHz. These points stand as expected failures in `tests/test_varactor_cv.py`, and the plan's
 statement that its table holds within 2% at 0.9 GHz does not.
 
+## Phase injector
+
+The injector is built from primitives by `irolay build phase_injector`, which writes
+`build/spice/phase_injector.spice` (kit devices only, ports VDD VSS RFIN INJ CTL, the probe nets
+vx, m, g1 and vb), `build/sizing/phase_injector.md` and `build/sizing/amplitudes.txt`. The layout
+is not drawn yet.
+
+RFIN is coupled by Cin onto g1, the gate of M1, a class-B sg13_hv_pmos detector biased from the
+diode Mb and Rref through Riso. M1's current charges CF at vx and passes Ml, an sg13_hv_nmos whose
+limit is 10 times the current of its diode-connected twin Mlr, and RF into the summing node m of a
+two-stage transimpedance shaper: a PMOS input pair with an NMOS mirror load, then the class-AB
+output stage M2 (driven directly) and M3 (through Cac onto its mirror bias), with Cc and Rz across
+M2 and RT from vy to m, Rq from m to VSS. The quiescent point is set by ratios, vy_q = V_ref (1 +
+RT/Rq) - RT I_m with V_ref from an rppd divider, and Ml's limit is the clamp under overdrive. The
+varactor is 6 units of sg13_hv_pmos (w 10 um, l 1 um, 4 fingers) in their own n-well, gate on INJ
+and well on vy (the port CTL), with Cbyp of 1.62 pF on vy.
+
+The sizing code (`src/design/phase_injector/sizing/`) reads the committed device table and the
+varactor's C-V table, derives every figure of the plan's hand analysis at tt, ss_rwcs_cwcs,
+ss_rbcs_cbcs and ff_rbcs_cbcs, chooses A_hi (0.44 V, the highest on a 10 mV grid at which Ml passes
+1.3 times the detector current at every corner; A_lo is 20.5 dB below) and records the design
+attempts. The unit count for 3 degrees is not reached inside the window at most report corners,
+and the 6 units buy about 0.3 degrees; the count was lowered from 14 because the step delay did
+not close (the attempts in the report). The benches carry the sized A_hi, which a cargo test
+holds.
+
+| Bench | Figures | Worst on the schematic (run below) |
+|---|---|---|
+| supply | `idd_ma` at no input, A_hi and the overdrive, both carriers | 1.041 mA at ff_rbcs_cbcs, overdrive |
+| cv | `ratio` = C(no input) / C(overdrive) at INJ through a bias tee on CTL, both carriers | 2.182 at ss_rbcs_cbcs |
+| quiescent | `vy_mv`, `vgw_v` | V_GW -1.373 V to -1.352 V; sigma 21.5 mV over 30 samples at tt |
+| stress | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it | 3.579 V at ff_rwcs_cwcs (CF plates); rppd bodies 4.0 V (Riso) |
+
+Every bench prints the drift of vy over each window, held within 2 mV by goals (worst -1.69 mV,
+cv bench at ss_rwcs_cwcs). Goals read only the figures of checks, so each bound figure comes from a
+stretch row of the project's configuration with the same bounds; the goals name
+`spec.ROW.schematic` while the block has no layout. The figures above come from `signoff run
+signoff/phase_injector.toml --only spec,goals -v` on 2026-12-20 at all seven corners.
+
 ## Results
 
 From `signoff run signoff/primitives.toml` on the cases above (`.ci/run` on a clean clone, 2026-12-19): DRC, LVS,
@@ -179,10 +222,10 @@ perimeter than its twin's, with equal Activ, and stands on `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `src/` | the crate and the `irolay` binary |
-| `src/design/phase_injector/` | the varactor unit's C-V table (generated) |
-| `benches/` | the parity bench and its deck generator, the varactor C-V deck |
+| `src/design/phase_injector/` | the injector's description, its sizing code, and the device and C-V tables (generated) |
+| `benches/` | the parity bench and its deck generator, the varactor C-V deck, the injector's supply, cv, quiescent and stress benches |
 | `benches/study/` | ngspice decks of the design studies in `doc/design_review.rst` |
-| `measure/` | Python measurement code: parity figures, extracted-geometry comparison |
+| `measure/` | Python measurement code: parity figures, extracted-geometry comparison, raw-file windows and drift, supply, C-V and stress figures |
 | `tools/` | generators of committed files |
 | `flows/` | KLayout Python (PCell twins, one module per kind in `flows/twins/`) |
 | `signoff/` | configuration, locked limits, pending list |
