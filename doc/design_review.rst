@@ -95,8 +95,8 @@ a table of their own.
      - The ratio is taken end to end, C(no input) over C(overdrive), and the clamp stays within
        1.0 V to 1.4 V.
      - ``tests/test_cv.py``: a curve that turns back up at its end lowers the end-to-end ratio.
-       The limiter holds vy between 1.28 V and 1.41 V under the overdrive on the schematic
-       (cv bench).
+       Ml's limit holds vy between 1.257 V and 1.403 V (V_GW -0.257 V to -0.403 V) under
+       the overdrive on the schematic (cv bench, seven corners, both carriers).
    * - 9
      - With a 1 V quiescent drop across RF, four times RF pushes the detector into triode, its
        drain resistance shunts RF and the output pole rises; a toy circuit kept 66 MHz, so

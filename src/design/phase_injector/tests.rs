@@ -211,7 +211,7 @@ fn reference_sizes_are_the_design_point() {
     for (string, ohms) in resistors {
         assert!((string_resistance(string) / ohms - 1.0).abs() <= RESISTOR_TOLERANCE, "{}", ohms);
     }
-    assert_eq!((injector.filter_res.width(), injector.zero.width(), injector.reference.width()), (1000, 500, 500));
+    assert_eq!((injector.filter_res.width(), injector.zero.width(), injector.reference.width()), (1000, 500, 1000));
     let capacitors = [
         (&injector.input_cap, 0.5e-12),
         (&injector.filter_cap, 50e-15),

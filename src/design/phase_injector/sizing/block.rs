@@ -95,6 +95,19 @@ pub fn attempts() -> Vec<Attempt> {
                 ("CF 50 fF, kept", "3.579 V at ff_rwcs_cwcs; step 2.56 ns falling, 2.72 ns rising at ss_rwcs_cwcs"),
             ],
         ),
+        attempt(
+            "quiescent sigma, 21.5 mV over 30 samples at tt: one group at a time made larger \
+             (pair and load at four times the area, divider, RT and Rq, Mlp, Mb and M1, Rref and \
+             Rbias at four times the width), then RT and Rq at w 2 um with Rref and Rbias at w 1 um",
+            &[
+                ("pair at four times the area", "18.5 mV"),
+                ("load, divider, Mlp, Mb and M1 at four times", "21.0 mV to 21.9 mV"),
+                ("RT and Rq at w 2 um", "14.3 mV"),
+                ("Rref and Rbias at w 2 um", "18.3 mV"),
+                ("RT, Rq at 2 um and Rref, Rbias at 1 um, kept", "12.7 mV; step 2.58 ns, 2.75 ns at ss_rwcs_cwcs"),
+                ("the same with the pair at four times the area", "10.2 mV; step 3.11 ns, 3.28 ns at ss_rwcs_cwcs"),
+            ],
+        ),
     ]
 }
 
@@ -259,10 +272,10 @@ Two figures disagree. The clamp, V_GW under the overdrive, is 0.12 V to 0.15 V n
 simulation, so Ml's limit is higher than the prediction by about RT times that, 12 uA to 15 uA
 (10% to 15%); the device table's points for Ml at l 1 um with its source above the bulk are the
 likely cause and were not checked against a run of Ml alone. The quiescent sigma predicted from
-the pair, the load and the two mirrors feeding m (7.6 mV to 7.8 mV) is a third of the 21.5 mV of
-the 30 mismatch samples at tt. The prediction leaves out the mismatch of the rppd ratios RT/Rq
-and Rv1/Rv2, which the kit's statistical resistor models carry; that this is the missing part is
-not shown by a run. The largest terminal voltage under the overdrive, across CF at vx, is
+the pair, the load and the two mirrors feeding m is well under the 12.7 mV of the 30 mismatch
+samples at tt. The prediction leaves out the mismatch of the rppd strings, which the kit's
+statistical resistor models carry; the attempts above show that it is a large part, because
+RT and Rq at four times the width alone took the sigma from 21.5 mV to 14.3 mV. The largest terminal voltage under the overdrive, across CF at vx, is
 predicted 0.11 V to 0.14 V low: the prediction lifts vx above VDD through M1's gate-drain overlap
 alone. The g1 swing, which sets Riso's body voltage, agrees within 0.4%. The step delay, envelope
 bandwidth and loop figures wait for the step and envelope benches; the study runs in the attempts above give 1.8 ns to 2.5 ns against the

@@ -165,15 +165,17 @@ holds.
 | Bench | Figures | Worst on the schematic (run below) |
 |---|---|---|
 | supply | `idd_ma` at no input, A_hi and the overdrive, both carriers | 1.041 mA at ff_rbcs_cbcs, overdrive |
-| cv | `ratio` = C(no input) / C(overdrive) at INJ through a bias tee on CTL, both carriers | 2.182 at ss_rbcs_cbcs |
-| quiescent | `vy_mv`, `vgw_v` | V_GW -1.373 V to -1.352 V; sigma 21.5 mV over 30 samples at tt |
-| stress | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it | 3.579 V at ff_rwcs_cwcs (CF plates); rppd bodies 4.0 V (Riso) |
+| cv | `ratio` = C(no input) / C(overdrive) at INJ through a bias tee on CTL, both carriers | 2.184 at ss_rbcs_cbcs |
+| quiescent | `vy_mv`, `vgw_v` | V_GW -1.372 V to -1.354 V; sigma 12.7 mV over 30 samples at tt (stretch limit 10 mV) |
+| stress | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it | 3.579 V at ff_rwcs_cwcs (CF plates, vx to VSS); rppd bodies up to 4.0 V (Riso) |
 
 Every bench prints the drift of vy over each window, held within 2 mV by goals (worst -1.69 mV,
 cv bench at ss_rwcs_cwcs). Goals read only the figures of checks, so each bound figure comes from a
 stretch row of the project's configuration with the same bounds; the goals name
 `spec.ROW.schematic` while the block has no layout. The figures above come from `signoff run
-signoff/phase_injector.toml --only spec,goals -v` on 2026-12-20 at all seven corners.
+signoff/phase_injector.toml -v` on 2026-12-20 at all seven corners, which ends in SIGNOFF
+OPEN: the rows that need a layout, an extraction or a bench not built yet stand on the pending
+list.
 
 ## Results
 
