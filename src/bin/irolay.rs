@@ -75,7 +75,11 @@ fn phase_injector(out: &Path, simulated: Option<&Path>) -> Result<(), Error> {
     make_folder(out.join("sizing"))?;
     write(out.join("sizing").join("phase_injector.md"), sized.report)?;
     write(out.join("sizing").join("amplitudes.txt"), format!("a_hi = {:.2}\na_lo = {:.6}\n", sized.a_hi, sized.a_lo))?;
-    println!("irolay: sizing report and input range (A_hi {:.2} V) written to {}", sized.a_hi, out.join("sizing").display());
+    println!(
+        "irolay: sizing report and input range (A_hi {:.2} V) written to {}",
+        sized.a_hi,
+        out.join("sizing").display()
+    );
     Ok(())
 }
 

@@ -223,7 +223,8 @@ pub fn choose_a_hi(design: &Design, devices: &DeviceTable, cv: &CvTable) -> Resu
     let holds = |a_hi: f64| -> Result<bool, Error> {
         let conditions = Conditions { a_hi, ..Conditions::reference() };
         for corner in SPECIFICATION_CORNERS {
-            let predictions = predict(design, &conditions, devices, cv, corner).map_err(|error| error.within(corner))?;
+            let predictions =
+                predict(design, &conditions, devices, cv, corner).map_err(|error| error.within(corner))?;
             let margin = predictions
                 .get("limit_margin")
                 .ok_or_else(|| Error::Input("the predictions hold no limit margin".to_string()))?;
@@ -365,6 +366,31 @@ mod tests {
             let a_lo = value("a_lo");
             let written = a_lo.parse::<f64>().map(|number| (number / sized.a_lo - 1.0).abs() < 1e-4);
             assert!(a_lo == "{a_hi/10**(20.5/20)}" || written == Ok(true), "{}: a_lo = {}", deck, a_lo);
+        }
+    }
+}
+
+#[cfg(test)]
+mod table_tests {
+    use super::super::{port_ratio, series, Varactor, Window};
+    use super::*;
+
+    // the plan's unit values at 1.88 GHz, V_GW -1.5 V and -0.4 V, against which the committed
+    // table was generated: tt 46.2 fF and 18.2 fF, ss 44.4 fF and 17.9 fF, ff 48.0 fF and 18.6 fF
+    #[test]
+    fn port_ratio_from_the_committed_table_matches_the_plan_at_tt_ss_and_ff() {
+        let cv = CvTable::parse(VARACTOR_CV, "varactor_cv.csv").unwrap();
+        let window = Window { quiescent: -1.5, lower: -1.0, upper: -0.6, clamp: -0.4 };
+        let (units, bypass, wiring) = (12u32, 2.7e-12, 15e-15);
+        let by_hand = |high: f64, low: f64| {
+            let at = |unit: f64| series(units as f64 * unit * 1e-15, bypass) + wiring;
+            at(high) / at(low)
+        };
+        for (corner, high, low) in [("tt", 46.2, 18.2), ("ss_rbcs_cbcs", 44.4, 17.9), ("ff_rbcs_cbcs", 48.0, 18.6)] {
+            let varactor = Varactor { table: &cv, corner, carrier_ghz: 1.88 };
+            let ratio = port_ratio(varactor, units, bypass, wiring, window).unwrap();
+            let expected = by_hand(high, low);
+            assert!((ratio / expected - 1.0).abs() < 0.01, "{}: {} against {}", corner, ratio, expected);
         }
     }
 }
