@@ -158,8 +158,9 @@ varactor's C-V table, derives every figure of the plan's hand analysis at tt, ss
 ss_rbcs_cbcs and ff_rbcs_cbcs, chooses A_hi (0.44 V, the highest on a 10 mV grid at which Ml passes
 1.3 times the detector current at every corner; A_lo is 20.5 dB below) and records the design
 attempts. The unit count for 3 degrees is not reached inside the window at most report corners,
-and the 6 units buy about 0.3 degrees; the count was lowered from 14 because the step delay did
-not close (the attempts in the report). The benches carry the sized A_hi, which a cargo test
+and the 6 units buy 0.23 to 0.55 degrees over the top 10 dB at the report corners, because the
+limit margin leaves V_GW at A_hi near -0.8 V, halfway along the inversion edge. The count was
+lowered from 14 because the step delay did not close (the attempts in the report). The benches carry the sized A_hi, which a cargo test
 holds.
 
 | Bench | Figures | Worst on the schematic (run below) |
