@@ -1,10 +1,13 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .waves import ENVELOPE, VY, carrier_hz, drift, mean, read_raw, windows
+from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, windows
 
 SUPPLY = "i(vsupply)"
 RUNS = ("supply_1.raw", "supply_2.raw")
+
+# no input, A_hi and the overdrive
+STATES = 3
 
 
 @dataclass
@@ -16,6 +19,7 @@ class State:
 
 
 def measure_run(path):
+    path = Path(path)
     waves = read_raw(path, "tran")
     carrier = carrier_hz(waves)
     period = 1 / carrier
@@ -25,8 +29,11 @@ def measure_run(path):
     drawn = -waves[SUPPLY].real
     vy = waves[VY].real
     envelope = waves[ENVELOPE].real
+    found = windows(waves, period)
+    if len(found) != STATES:
+        raise MeasureError(f"{path.name} holds {len(found)} windows, not the {STATES} states")
     states = []
-    for window in windows(waves, period):
+    for window in found:
         amplitude = mean(time, envelope, window.start, window.end)
         current = mean(time, drawn, window.start, window.end)
         states.append(State(carrier, amplitude, current * 1e3, drift(time, vy, window, period) * 1e3))

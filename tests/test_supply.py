@@ -70,3 +70,9 @@ def test_no_run_folder_fails():
     done = run_post("supply", None, environment)
     assert done.returncode == 1
     assert "name the run folder or set SIGNOFF_DIR" in done.stderr
+
+
+def test_a_state_missing_fails(tmp_path):
+    done = run_post("supply", run_deck("supply_two_windows.sp", tmp_path))
+    assert done.returncode == 1
+    assert "supply_1.raw holds 2 windows, not the 3 states" in done.stderr

@@ -5,7 +5,7 @@ mod device_table;
 mod formulas;
 mod report;
 
-pub use block::{attempts, choose_a_hi, design_of, size, Sized, LIMIT_MARGIN, SPECIFICATION_CORNERS};
+pub use block::{attempts, choose_a_hi, design_of, size, Sized, LIMIT_MARGIN};
 pub use cv_table::CvTable;
 pub use design::{predict, Conditions, Design, Figure, Predictions, Primitive, Section, REPORT_CORNERS};
 pub use device_table::{DeviceTable, Mos, MosKind, Passives, WellJunction};

@@ -20,10 +20,6 @@ pub const LIMIT_MARGIN: f64 = 1.3;
 /// Grid of the chosen A_hi in volts.
 pub const AMPLITUDE_STEP: f64 = 0.01;
 
-/// Every corner of the specification; A_hi must hold the limit margin at each.
-pub const SPECIFICATION_CORNERS: [&str; 7] =
-    ["tt", "ss_rwcs_cwcs", "ss_rbcs_cbcs", "ff_rwcs_cwcs", "ff_rbcs_cbcs", "sf", "fs"];
-
 /// The design attempts of the schematic study, in the order they were made. Each names the
 /// change and the figures it gave; the decks are in benches/study.
 pub fn attempts() -> Vec<Attempt> {
@@ -218,11 +214,11 @@ pub fn design_of(values: &Values, injector: &Injector) -> Result<Design, Error> 
 }
 
 /// The highest A_hi on the amplitude grid at which Ml passes at least LIMIT_MARGIN times the
-/// detector current at every corner of the specification.
+/// detector current at every corner of the specification, which the C-V table was generated at.
 pub fn choose_a_hi(design: &Design, devices: &DeviceTable, cv: &CvTable) -> Result<f64, Error> {
     let holds = |a_hi: f64| -> Result<bool, Error> {
         let conditions = Conditions { a_hi, ..Conditions::reference() };
-        for corner in SPECIFICATION_CORNERS {
+        for corner in cv.corners() {
             let predictions =
                 predict(design, &conditions, devices, cv, corner).map_err(|error| error.within(corner))?;
             let margin = predictions
@@ -331,8 +327,8 @@ mod tests {
     fn margins(design: &Design, a_hi: f64) -> Vec<f64> {
         let (devices, cv) = tables();
         let conditions = Conditions { a_hi, ..Conditions::reference() };
-        SPECIFICATION_CORNERS
-            .iter()
+        cv.corners()
+            .into_iter()
             .map(|corner| predict(design, &conditions, &devices, &cv, corner).unwrap().get("limit_margin").unwrap())
             .collect()
     }

@@ -111,52 +111,6 @@ pub struct Design {
     pub overhead: f64,
 }
 
-impl Design {
-    /// A hand-entered design point for the tests of the formulas; the block's own point comes
-    /// from `from_injector`.
-    pub fn reference() -> Design {
-        Design {
-            cin: 0.5e-12,
-            riso: 50e3,
-            w_m1: 40.0,
-            w_mb: 40.0,
-            l_detector: 0.5,
-            rref: 270e3,
-            cf: 50e-15,
-            rf: 1.5e3,
-            limit_ratio: 10.0,
-            w_mlr: 4.0,
-            l_limit: 1.0,
-            rbias: 118e3,
-            w_mr: 8.0,
-            w_mlp: 4.0,
-            w_tail: 128.0,
-            l_mirror: 0.5,
-            w_pair: 40.0,
-            l_pair: 0.5,
-            w_load: 10.0,
-            l_load: 1.0,
-            w_m2: 120.0,
-            w_m3: 160.0,
-            l_output: 0.5,
-            cac: 1.5e-12,
-            rb3: 25e3,
-            cc: 150e-15,
-            rz: 4e3,
-            rt: 10e3,
-            rq: 6.25e3,
-            rv1: 230e3,
-            rv2: 100e3,
-            units: 6,
-            cbyp: 1.62e-12,
-            well_area_um2: 0.0,
-            well_perimeter_um: 0.0,
-            primitives: Vec::new(),
-            overhead: 1.5,
-        }
-    }
-}
-
 /// The quantity a figure belongs to; one report table each.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Section {
@@ -670,7 +624,15 @@ pub fn predict(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::design::phase_injector::sizing::design_of;
+    use crate::design::phase_injector::{Injector, Values};
     use std::path::Path;
+
+    /// The block's own design point, the one the report sizes.
+    fn block() -> Design {
+        let values = Values::reference();
+        design_of(&values, &Injector::new(&values).unwrap()).unwrap()
+    }
 
     fn tables() -> (DeviceTable, CvTable) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("src/design/phase_injector");
@@ -680,7 +642,7 @@ mod tests {
     #[test]
     fn predicts_every_report_corner() {
         let (devices, cv) = tables();
-        let design = Design { well_area_um2: 700.0, well_perimeter_um: 120.0, ..Design::reference() };
+        let design = block();
         for corner in REPORT_CORNERS {
             let predictions = predict(&design, &Conditions::reference(), &devices, &cv, corner).unwrap();
             // only a target out of reach is left without a value
@@ -699,25 +661,26 @@ mod tests {
     #[test]
     fn quiescent_point_agrees_with_the_hand_formula() {
         let (devices, cv) = tables();
-        let design = Design::reference();
+        let design = block();
         let predictions = predict(&design, &Conditions::reference(), &devices, &cv, "tt").unwrap();
 
-        // vy_q = V_ref (1 + RT / Rq) - RT (I_M1 + I_lr) with the predicted currents
+        // vy_q = V_ref (1 + RT / Rq) - RT (I_M1 + I_lr) with the predicted currents, the strings
+        // at their typical values at tt
         let v_ref = predictions.get("v_ref_v").unwrap();
         let currents = (predictions.get("i_m1_ua").unwrap() + predictions.get("i_lr_ua").unwrap()) * 1e-6;
-        let vy_q = v_ref * 2.6 - 10e3 * currents;
+        let vy_q = v_ref * (1.0 + design.rt / design.rq) - design.rt * currents;
         assert!((predictions.get("vy_q_v").unwrap() - vy_q).abs() < 1e-9);
-        assert!((v_ref - 1.0).abs() < 1e-12);
+        assert!((v_ref - 3.3 * design.rv2 / (design.rv1 + design.rv2)).abs() < 1e-12);
+        assert!((v_ref - 1.0).abs() < 0.01);
     }
 
     #[test]
     fn a_corner_missing_from_a_table_fails() {
         let (devices, cv) = tables();
-        let text =
-            predict(&Design::reference(), &Conditions::reference(), &devices, &cv, "nokit").unwrap_err().to_string();
+        let text = predict(&block(), &Conditions::reference(), &devices, &cv, "nokit").unwrap_err().to_string();
         assert!(text.contains("no rows for corner nokit"), "{}", text);
 
-        let zero = Design { units: 0, ..Design::reference() };
+        let zero = Design { units: 0, ..block() };
         assert!(predict(&zero, &Conditions::reference(), &devices, &cv, "tt").is_err());
     }
 }
