@@ -5,7 +5,7 @@ phase injector transfer over the input range
 
 * the operating point with no input, then eleven amplitudes 2.05 dB apart from a_lo up to a_hi,
 * each settled before its window
-.param settle = 100n
+.param settle = 80n
 .param edge = 1n
 .param half = 0.5p
 .param window = {floor(40n*fc)/fc}
@@ -35,7 +35,7 @@ phase injector transfer over the input range
 .param t11 = {t10 + segment}
 .param t_stop = {t11 + 1n}
 .csparam t_stop = {t_stop}
-.csparam step_max = {1/(40*fc)}
+.csparam step_max = {1/(20*fc)}
 
 vsupply vdd 0 dc {vdd}
 xdut vdd 0 rfin inj ctl phase_injector
