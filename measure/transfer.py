@@ -37,6 +37,7 @@ class Run:
     fit: Fit
     range_db: float
     drifts_mv: list
+    ripple_mv: float
 
 
 def levels(amplitudes):
@@ -87,6 +88,18 @@ def range_db(amplitudes):
     return float(Decimal(repr(ratio)).quantize(Decimal("0.01"), rounding=ROUND_HALF_UP))
 
 
+def ripple(time, values, window, period):
+    """Largest distance of vy from its one-period running mean inside the window (V)."""
+    per_period = 64
+    grid = numpy.arange(window.start, window.end, period / per_period)
+    sampled = numpy.interp(grid, time, values)
+    running = numpy.convolve(sampled, numpy.ones(per_period) / per_period, mode="valid")
+    if len(running) < 2 * per_period:
+        raise MeasureError(f"a window of {(window.end - window.start) * 1e9:.3f} ns is too short to give a ripple")
+    middle = sampled[per_period // 2 : per_period // 2 + len(running)]
+    return float(numpy.max(numpy.abs(middle - running)))
+
+
 def measure_run(path):
     path = Path(path)
     waves = read_raw(path, "tran")
@@ -108,7 +121,8 @@ def measure_run(path):
         magnitudes = changes(means[0], means[1:], steps)
     except MeasureError as error:
         raise MeasureError(f"{path.name}: {error}") from None
-    return Run(carrier, means[0], steps, magnitudes, fit(steps, magnitudes), range_db(steps), drifts)
+    top = ripple(time, vy, found[-1], period) * 1e3
+    return Run(carrier, means[0], steps, magnitudes, fit(steps, magnitudes), range_db(steps), drifts, top)
 
 
 def measure(folder):
@@ -129,4 +143,6 @@ def report(runs):
         lines.append(f"dev_db = {run.fit.dev_db:.6g}")
         lines.append(f"range_db = {run.range_db:.2f}")
         lines.extend(f"drift_mv = {drift_mv:.6g}" for drift_mv in run.drifts_mv)
+        lines.append(f"carrier ripple on vy at {run.amplitudes_v[-1]:.5f} V: {run.ripple_mv:.4f} mV peak")
+        lines.append(f"ripple_mv = {run.ripple_mv:.6g}")
     return lines

@@ -124,6 +124,7 @@ pub enum Section {
     Slew,
     Supply,
     Ripple,
+    Transfer,
     Well,
     Settling,
     Stress,
@@ -144,6 +145,7 @@ impl Section {
             Section::Slew => "Slew",
             Section::Supply => "Supply",
             Section::Ripple => "Carrier ripple on vy",
+            Section::Transfer => "Transfer over the input range",
             Section::Well => "Varactor well capacitance",
             Section::Settling => "Settling of the slow nodes",
             Section::Stress => "Device voltages under the overdrive",
@@ -540,6 +542,20 @@ pub fn predict(
             ripple * 1e3,
         );
     }
+
+    // transfer over the bench's eleven levels, the detector's average through RT
+    let mut amplitudes = Vec::new();
+    let mut changes = Vec::new();
+    for k in 0..11 {
+        let amplitude = conditions.a_lo() * 10f64.powf(k as f64 * conditions.range_db / 10.0 / 20.0);
+        amplitudes.push(amplitude);
+        changes.push(level(amplitude)?.0 - vy_q);
+    }
+    let (exponent, deviation) = power_law_fit(&amplitudes, &changes)?;
+    out.add(Section::Transfer, "transfer_exponent", "power-law exponent of vy's change", "", exponent);
+    out.add(Section::Transfer, "transfer_dev_db", "largest residual", "dB", deviation);
+    out.add(Section::Transfer, "transfer_lo_mv", "vy's change at A_lo", "mV", changes[0] * 1e3);
+    out.add(Section::Transfer, "transfer_hi_mv", "vy's change at A_hi", "mV", changes[10] * 1e3);
 
     // slow nodes
     let tau_g3 = r(design.rb3) * (cac + cg3);

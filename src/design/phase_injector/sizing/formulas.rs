@@ -742,6 +742,35 @@ pub fn area(primitives: &[(String, f64)], overhead: f64) -> Result<f64, Error> {
     Ok(total * overhead)
 }
 
+/// Least-squares power law of `changes` against `amplitudes`, in dB against dB: the exponent and
+/// the largest absolute residual (dB).
+pub fn power_law_fit(amplitudes: &[f64], changes: &[f64]) -> Result<(f64, f64), Error> {
+    if amplitudes.len() != changes.len() || amplitudes.len() < 3 {
+        return Err(Error::Input(format!(
+            "a power law needs three or more amplitude and change pairs, not {} and {}",
+            amplitudes.len(),
+            changes.len()
+        )));
+    }
+    let mut points = Vec::new();
+    for (amplitude, change) in amplitudes.iter().zip(changes) {
+        let x = 20.0 * positive("amplitude", *amplitude)?.log10();
+        let y = 20.0 * positive("change", change.abs())?.log10();
+        points.push((x, y));
+    }
+
+    let n = points.len() as f64;
+    let mean_x = points.iter().map(|p| p.0).sum::<f64>() / n;
+    let mean_y = points.iter().map(|p| p.1).sum::<f64>() / n;
+    let sxx: f64 = points.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
+    if sxx == 0.0 {
+        return Err(Error::Input("the amplitudes of a power law must differ".to_string()));
+    }
+    let exponent = points.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum::<f64>() / sxx;
+    let deviation = points.iter().map(|p| (p.1 - mean_y - exponent * (p.0 - mean_x)).abs()).fold(0.0, f64::max);
+    Ok((exponent, deviation))
+}
+
 /// ln 2 times tau, the 50% delay of one pole.
 pub fn single_pole_delay(pole: f64) -> Result<f64, Error> {
     Ok(LN_2 / (2.0 * PI * positive("pole", pole)?))
@@ -755,6 +784,43 @@ mod tests {
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance * b.abs()
+    }
+
+    fn staircase() -> Vec<f64> {
+        (0..11).map(|k| 0.04 * 10f64.powf(2.05 * k as f64 / 20.0)).collect()
+    }
+
+    #[test]
+    fn an_exact_power_law_has_no_residual() {
+        let amplitudes = staircase();
+        let changes: Vec<f64> = amplitudes.iter().map(|a| -3.0 * a.powf(1.7)).collect();
+        let (exponent, deviation) = power_law_fit(&amplitudes, &changes).unwrap();
+        assert!(close(exponent, 1.7, 1e-9));
+        assert!(deviation < 1e-9);
+    }
+
+    #[test]
+    fn a_kink_of_the_top_three_levels_leaves_27_55_of_it() {
+        // a step of h on the top three of eleven points x = 0..10: the fitted line's residual at
+        // x = 7 is h (1 - 3/11 - (7 - 5) 27/110) = 27 h / 55
+        let amplitudes = staircase();
+        for (kink, order) in [(1.5, 1.0), (1.5, -1.0)] {
+            let changes: Vec<f64> = amplitudes
+                .iter()
+                .enumerate()
+                .map(|(k, a)| a * a * if k >= 8 { 10f64.powf(order * kink / 20.0) } else { 1.0 })
+                .collect();
+            let (_, deviation) = power_law_fit(&amplitudes, &changes).unwrap();
+            assert!(close(deviation, 27.0 * kink / 55.0, 1e-9), "{} {}", order, deviation);
+        }
+    }
+
+    #[test]
+    fn a_power_law_needs_three_positive_points() {
+        assert!(power_law_fit(&[0.1, 0.2], &[1.0, 2.0]).is_err());
+        assert!(power_law_fit(&[0.1, 0.2, 0.3], &[1.0, 2.0]).is_err());
+        assert!(power_law_fit(&[0.1, 0.2, 0.3], &[1.0, 0.0, 2.0]).is_err());
+        assert!(power_law_fit(&[0.1, 0.1, 0.1], &[1.0, 2.0, 3.0]).is_err());
     }
 
     fn cv(rows: &[(f64, f64)]) -> CvTable {
