@@ -9,8 +9,14 @@ simulated = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(simulated)
 
 
-def write_logs(root, corner, supply, ratios=(2.2, 2.3), vy_od=(1.35, 1.32), vy_mv=2364.0):
+def write_logs(
+    root, corner, supply, ratios=(2.2, 2.3), vy_od=(1.35, 1.32), vy_mv=2364.0, bw=(180, 170), delays=None, dev=(0.25, 0.21)
+):
+    delays = delays or [2.3, 2.4, 1.8, 1.9, 2.1, 2.2, 1.9, 2.0]
     for bench, lines in (
+        ("envelope", [f"bw_mhz = {bw[0]}", "drift_mv = 0.1", f"bw_mhz = {bw[1]}", "drift_mv = 0.1"]),
+        ("step", [f"delay_ns = {value}" for value in delays]),
+        ("transfer", [f"dev_db = {dev[0]}", "ripple_mv = 7.0", f"dev_db = {dev[1]}", "ripple_mv = 0.8"]),
         ("supply", [f"idd_ma = {value}" for value in supply]),
         ("cv", [f"ratio = {ratios[0]}", f"vy_od = {vy_od[0]}", f"ratio = {ratios[1]}", f"vy_od = {vy_od[1]}"]),
         ("quiescent", [f"vy_mv = {vy_mv}", f"vgw_v = {1.0 - vy_mv / 1000.0}"]),
@@ -41,6 +47,23 @@ def test_the_clamped_end_is_the_gate_to_well_voltage_nearer_zero(tmp_path):
     assert found["vy_q_v"] == pytest.approx(2.364)
     assert (found["cv_ratio_0"], found["cv_ratio_1"]) == (2.2, 2.3)
     assert (found["max_v"], found["riso_body_v"]) == (3.5, 4.0)
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_the_least_bandwidth_greatest_residual_and_each_carriers_worst_delay_are_kept(tmp_path, order):
+    bw, dev = ((180, 170), (0.25, 0.21)) if order == "first" else ((170, 180), (0.21, 0.25))
+    delays = [2.3, 2.7, 1.8, 1.9, 2.1, 2.2, 1.9, 2.5]
+    write_logs(tmp_path, "tt", [0.8] * 6, bw=bw, dev=dev, delays=delays if order == "first" else delays[::-1])
+    found = rows(tmp_path)
+    assert (found["envelope_bw_mhz"], found["transfer_dev_db"]) == (170, 0.25)
+    assert (found["step_delay_0_ns"], found["step_delay_1_ns"]) == ((2.7, 2.5) if order == "first" else (2.5, 2.7))
+    assert (found["ripple_0_mv"], found["ripple_1_mv"]) == (7.0, 0.8)
+
+
+def test_a_step_short_of_its_eight_delays_fails(tmp_path):
+    write_logs(tmp_path, "tt", [0.8] * 6, delays=[2.3] * 7)
+    with pytest.raises(simulated.SimulatedError, match="7 values of delay_ns"):
+        rows(tmp_path)
 
 
 def test_a_missing_log_fails(tmp_path):
