@@ -20,11 +20,11 @@ phase injector envelope response to twelve small tones at the middle of the inpu
 vsupply vdd 0 dc {vdd}
 xdut vdd 0 rfin inj ctl phase_injector
 
-* rfin
+* rfin; ngspice drops the + that starts a continuation line, so the sum's + ends each line
 benvelope envelope 0 v = a_mid*min(time/edge, 1)*(1 + depth*(
-+ sin(2*pi*5e6*time + pi/2) + sin(2*pi*15e6*time) + sin(2*pi*25e6*time + pi/2)
-+ sin(2*pi*35e6*time + 3*pi/2) + sin(2*pi*45e6*time + pi) + sin(2*pi*65e6*time)
-+ sin(2*pi*85e6*time + pi) + sin(2*pi*115e6*time + pi) + sin(2*pi*155e6*time)
++ sin(2*pi*5e6*time + pi/2) + sin(2*pi*15e6*time) + sin(2*pi*25e6*time + pi/2) +
++ sin(2*pi*35e6*time + 3*pi/2) + sin(2*pi*45e6*time + pi) + sin(2*pi*65e6*time) +
++ sin(2*pi*85e6*time + pi) + sin(2*pi*115e6*time + pi) + sin(2*pi*155e6*time) +
 + sin(2*pi*205e6*time + pi) + sin(2*pi*255e6*time + pi/2) + sin(2*pi*305e6*time + pi/2)))
 brf source 0 v = v(envelope)*sin(2*pi*fc*time)
 rsource source rfin 50
