@@ -1,0 +1,326 @@
+import math
+import shutil
+import tomllib
+
+import numpy
+import pytest
+
+from bench_runs import CASES, ROOT, figures, run_bench, run_deck, run_post
+from measure.step import carrier_crossing, first_crossing, largest_deviation, measure, settle_time, window_means
+from measure.waves import MeasureError, Window
+
+LIMITS = ROOT / "signoff" / "phase_injector.limits.toml"
+TWO_POLE = CASES / "step_two_pole.toml"
+
+# the deck's amplitudes, INJ feed and load
+A_HI = 0.44
+A_LO = A_HI / 10 ** (20.5 / 20)
+FEED_OHMS = 50
+LOAD_FARADS = 2e-12
+
+# stand-ins that follow the envelope: vy = 3.0 V - 4 envelope through 1 pF
+FOLLOW_FARADS = 1e-12
+COUPLING_FARADS = 2e-12
+COUPLED_OHMS = 1e3
+BAND = 2e-3
+
+
+def vy_level(amplitude):
+    return 3.0 - 4 * amplitude
+
+
+def step_limit():
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row["max"] for row in rows if row["name"] == "step_delay")
+
+
+def stand_in_run(name, tmp_path_factory):
+    return run_bench("step", f"step_{name}.spice", tmp_path_factory.mktemp(f"step_{name}"))
+
+
+@pytest.fixture(scope="module")
+def two_pole_run(tmp_path_factory):
+    return stand_in_run("two_pole", tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def slow_rise_run(tmp_path_factory):
+    return stand_in_run("slow_rise", tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def slow_fall_run(tmp_path_factory):
+    return stand_in_run("slow_fall", tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def coupled_run(tmp_path_factory):
+    return stand_in_run("coupled", tmp_path_factory)
+
+
+def steps(folder):
+    return [step for run in measure(folder) for step in run.steps]
+
+
+def copied(run, folder):
+    for raw in run.glob("step_*.raw"):
+        shutil.copy(raw, folder / raw.name)
+    return folder
+
+
+def period_mean_factor(tau, period):
+    # the one-period mean of an exponential tail sits sinh(x)/x above its value, x = T / 2 tau
+    x = period / (2 * tau)
+    return math.sinh(x) / x
+
+
+# ideal two poles after a half-wave rectifier
+
+
+def test_two_pole_delays_match_the_sizing_function(two_pole_run):
+    with open(TWO_POLE, "rb") as handle:
+        table = tomllib.load(handle)
+    assert table["low_v"] == pytest.approx(A_LO, rel=1e-12)
+    assert table["high_v"] == pytest.approx(A_HI, rel=1e-12)
+    expected = {(row["carrier_ghz"], row["edge"], row["crossing"]): row["delay_ns"] for row in table["delay"]}
+
+    # max(v(rfin), 0) conducts on the half cycle that a rising zero crossing starts
+    halves = {"rising": "conducting", "falling": "blocking"}
+    found = steps(two_pole_run)
+    assert len(found) == 8
+    keys = [(round(step.carrier_hz / 1e9, 3), step.edge, halves[step.crossing]) for step in found]
+    assert sorted(keys) == sorted(expected)
+
+    for key, step in zip(keys, found):
+        levels = (A_LO, A_HI) if step.edge == "up" else (A_HI, A_LO)
+        assert step.envelope == pytest.approx(levels, rel=1e-6)
+        assert step.vy == pytest.approx([level / math.pi for level in levels], rel=2e-3)
+
+        # a quarter of the deck's largest time step, 1 / (40 fc)
+        tolerance = 0.25 / (40 * step.carrier_hz) * 1e9
+        assert step.delay_ns == pytest.approx(expected[key], abs=tolerance), key
+        assert step.vgw_delay_ns == pytest.approx(step.delay_ns, abs=1e-6)
+
+
+def test_two_pole_steps_follow_the_deck_order(two_pole_run):
+    found = steps(two_pole_run)
+    order = [(step.edge, step.crossing) for step in found[:4]]
+    assert order == [("up", "rising"), ("down", "rising"), ("up", "falling"), ("down", "falling")]
+    assert [(step.edge, step.crossing) for step in found[4:]] == order
+
+
+def test_the_report_prints_each_figure_per_step_and_window(two_pole_run):
+    done = run_post("step", two_pole_run)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert {name: len(values) for name, values in found.items()} == {
+        "delay_ns": 8,
+        "vgw_delay_ns": 8,
+        "inj_kick_mv": 8,
+        "settle_ns": 8,
+        "drift_mv": 10,
+    }
+    assert found["delay_ns"] == pytest.approx([step.delay_ns for step in steps(two_pole_run)], rel=1e-5)
+    assert "envelope up 0.0415 V to 0.4400 V at a rising zero crossing" in done.stdout
+    assert "envelope down 0.4400 V to 0.0415 V at a falling zero crossing" in done.stdout
+
+
+# ideal rc with unequal charge and discharge
+
+
+@pytest.mark.parametrize("name, rise_ohms, fall_ohms", [("slow_rise", 4.4e3, 2.0e3), ("slow_fall", 2.0e3, 4.25e3)])
+def test_rc_delays_follow_the_edge(name, rise_ohms, fall_ohms, request):
+    found = steps(request.getfixturevalue(f"{name}_run"))
+    assert len(found) == 8
+    for step in found:
+        before, after = (A_LO, A_HI) if step.edge == "up" else (A_HI, A_LO)
+        assert step.vy == pytest.approx((vy_level(before), vy_level(after)), abs=1e-6)
+
+        # the stand-in inverts, so an envelope going up discharges vy
+        tau = (fall_ohms if step.edge == "up" else rise_ohms) * FOLLOW_FARADS
+        assert step.delay_ns == pytest.approx(math.log(2) * tau * 1e9, rel=1e-3)
+        assert step.vgw_delay_ns == pytest.approx(step.delay_ns, abs=1e-6)
+        assert step.inj_kick_mv == pytest.approx(0, abs=1e-6)
+
+        swing = abs(vy_level(after) - vy_level(before))
+        settle = tau * math.log(swing * period_mean_factor(tau, 1 / step.carrier_hz) / BAND)
+        assert step.settle_ns == pytest.approx(settle * 1e9, rel=2e-3)
+
+
+def test_a_delay_just_past_the_limit_is_printed_past_it(slow_rise_run, slow_fall_run):
+    limit = step_limit()
+    printed = {}
+    for name, folder in (("slow_rise", slow_rise_run), ("slow_fall", slow_fall_run)):
+        done = run_post("step", folder)
+        assert done.returncode == 0, done.stderr
+        printed[name] = max(figures(done.stdout)["delay_ns"])
+    assert limit < printed["slow_rise"] <= limit + 0.1
+    assert limit - 0.1 <= printed["slow_fall"] < limit
+
+
+# vy coupled into INJ
+
+
+def kick(delta, tau_vy, tau_inj, time):
+    # INJ behind the feed and its load, driven through the coupling capacitor by vy's exponential
+    scale = FEED_OHMS * COUPLING_FARADS * delta / (tau_vy - tau_inj)
+    return scale * (numpy.exp(-time / tau_vy) - numpy.exp(-time / tau_inj))
+
+
+def test_vy_coupled_into_inj_kicks_it_by_hand(coupled_run):
+    tau_vy = COUPLED_OHMS * FOLLOW_FARADS
+    tau_inj = FEED_OHMS * (LOAD_FARADS + COUPLING_FARADS)
+    peak_time = tau_inj * tau_vy / (tau_vy - tau_inj) * math.log(tau_vy / tau_inj)
+    time = numpy.linspace(0, 10 * tau_vy, 1_000_001)
+
+    found = steps(coupled_run)
+    assert len(found) == 8
+    for step in found:
+        before, after = (vy_level(A_LO), vy_level(A_HI)) if step.edge == "up" else (vy_level(A_HI), vy_level(A_LO))
+        delta = after - before
+        assert step.inj_kick_mv == pytest.approx(abs(float(kick(delta, tau_vy, tau_inj, peak_time))) * 1e3, rel=2e-3)
+        assert step.delay_ns == pytest.approx(math.log(2) * tau_vy * 1e9, rel=1e-3)
+
+        # V(INJ) - vy crosses its 50% level late, held back by the kick
+        vgw = 1.0 + kick(delta, tau_vy, tau_inj, time) - (after - (after - before) * numpy.exp(-time / tau_vy))
+        middle = 1.0 - (before + after) / 2
+        beyond = numpy.flatnonzero((vgw - middle) * numpy.sign(before - after) >= 0)[0]
+        assert step.vgw_delay_ns == pytest.approx(time[beyond] * 1e9, abs=2e-3)
+        assert step.vgw_delay_ns > step.delay_ns + 0.1
+
+        swing = abs(delta)
+        settle = tau_vy * math.log(swing * period_mean_factor(tau_vy, 1 / step.carrier_hz) / BAND)
+        assert step.settle_ns == pytest.approx(settle * 1e9, rel=2e-3)
+
+
+# drift of a leaning vy, from ideal sources
+
+
+def test_a_leaning_vy_drifts_in_every_window(tmp_path):
+    done = run_post("step", run_deck("step_leaning.sp", tmp_path))
+    assert done.returncode == 0, done.stderr
+
+    # 0.1 V/us over 10 ns windows of 1 ns periods, whose 2-period quarters lie 8 ns apart
+    assert figures(done.stdout)["drift_mv"] == pytest.approx([0.8] * 10, rel=1e-4)
+
+
+# picking the first, largest and last
+
+
+def test_the_first_crossing_follows_the_direction():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = numpy.array([0.6, 0.2, 0.2, 0.8, 0.8])
+    assert first_crossing(time, values, 0.5, False, 0.0, 4.0) == pytest.approx(0.25)
+    assert first_crossing(time, values, 0.5, True, 0.0, 4.0) == pytest.approx(2.5)
+    assert first_crossing(time, values[::-1], 0.5, True, 0.0, 4.0) == pytest.approx(3.75)
+    assert first_crossing(time, values, 0.5, True, 0.0, 2.0) is None
+
+
+@pytest.mark.parametrize("values", [[0, 3e-3, -5e-3, 0], [0, -5e-3, 3e-3, 0], [0, 5e-3, -3e-3, 0], [0, -3e-3, 5e-3, 0]])
+def test_the_largest_deviation_either_sign_in_either_order(values):
+    time = numpy.arange(4.0)
+    assert largest_deviation(time, 1.0 + numpy.array(values), 1.0, 0.0, 3.0) == pytest.approx(5e-3)
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, -3e-3), (-3e-3, 5e-3)])
+def test_settling_is_timed_from_the_last_exit(first, second):
+    # two excursions out of the band, the later one ending at 6 ns; a 0.1 ns mean leaves the band
+    # once the share of the excursion inside it falls to 2 mV over its height
+    length = 0.1e-9
+    time = numpy.linspace(0, 12e-9, 12001)
+    values = numpy.zeros_like(time)
+    values[(time > 1e-9) & (time < 2e-9)] = first
+    values[(time > 5e-9) & (time < 6e-9)] = second
+    settle = settle_time(time, values, 0.0, BAND, length, 0.5e-9, 12e-9)
+    assert settle == pytest.approx(5.5e-9 + length / 2 - BAND / abs(second) * length, abs=2e-12)
+
+
+def test_vy_inside_the_band_from_the_start_fails():
+    time = numpy.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError, match="within 2 mV from 1.000 ns on"):
+        settle_time(time, numpy.full_like(time, 1e-3), 0.0, BAND, 1e-9, 1e-9, 10e-9)
+
+
+def test_vy_still_moving_at_the_end_fails():
+    time = numpy.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError, match="still"):
+        settle_time(time, 1e6 * time, 0.0, BAND, 1e-9, 1e-9, 10e-9)
+
+
+# thresholds of the measure
+
+
+@pytest.mark.parametrize(
+    "phase, crossing", [(0.9e-3, "rising"), (1 - 0.9e-3, "rising"), (0.5 + 0.9e-3, "falling"), (0.5 - 0.9e-3, "falling")]
+)
+def test_a_step_just_inside_the_crossing_tolerance_is_named(phase, crossing):
+    assert carrier_crossing((200 + phase) / 1e9, 1e9, "hand") == crossing
+
+
+@pytest.mark.parametrize("phase", [1.1e-3, 1 - 1.1e-3, 0.5 + 1.1e-3, 0.5 - 1.1e-3])
+def test_a_step_just_past_the_crossing_tolerance_fails(phase):
+    with pytest.raises(MeasureError, match="not on a zero crossing"):
+        carrier_crossing((200 + phase) / 1e9, 1e9, "hand")
+
+
+@pytest.mark.parametrize("change, timed", [(4.1e-3, True), (-4.1e-3, True), (3.9e-3, False), (-3.9e-3, False)])
+def test_a_change_under_twice_the_band_fails(change, timed):
+    time = numpy.linspace(0, 20e-9, 2001)
+    values = 1.0 + change * (time > 10e-9)
+    windows = Window(0, 10e-9), Window(10.01e-9, 20e-9)
+    if timed:
+        assert window_means(time, values, *windows, "vy", "hand") == pytest.approx((1.0, 1.0 + change), abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="that can be timed"):
+            window_means(time, values, *windows, "vy", "hand")
+
+
+# failures
+
+
+def test_a_missing_raw_file_fails(tmp_path):
+    done = run_post("step", tmp_path)
+    assert done.returncode == 1
+    assert "step_1.raw is missing" in done.stderr
+
+
+def test_a_garbled_raw_file_fails(two_pole_run, tmp_path):
+    folder = copied(two_pole_run, tmp_path)
+    (folder / "step_2.raw").write_text("Title: step\nthis is no raw file\n")
+    done = run_post("step", folder)
+    assert done.returncode == 1
+    assert "step_2.raw is not a readable raw file" in done.stderr
+
+
+def test_a_raw_file_cut_short_fails(two_pole_run, tmp_path):
+    folder = copied(two_pole_run, tmp_path)
+    raw = folder / "step_1.raw"
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
+    done = run_post("step", folder)
+    assert done.returncode == 1
+    assert "step_1.raw is not a readable raw file" in done.stderr
+
+
+@pytest.mark.parametrize(
+    "deck, message",
+    [
+        ("step_without_inj.sp", "step_1.raw has no vector v(inj)"),
+        ("step_four_windows.sp", "step_1.raw holds 4 windows, not the 5 around 4 steps"),
+        ("step_off_crossing.sp", "the step at 60.7505 ns lies at 0.7505 of a carrier period, not on a zero crossing"),
+        ("step_inside_window.sp", "the envelope steps at 60.5005 ns, inside the window from 51.000 ns to 61.000 ns"),
+        ("step_flat_envelope.sp", "the envelope changes by +0.0000 mV between the windows ending at 40.000 ns and 60.500 ns"),
+        ("step_early_vy.sp", "vy never crosses 1.7025 V downward between the step at 20.0005 ns and 40.000 ns"),
+    ],
+)
+def test_a_failed_measure_fails(deck, message, tmp_path):
+    done = run_post("step", run_deck(deck, tmp_path))
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def test_no_run_folder_fails():
+    done = run_post("step", None, {"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 1
+    assert "name the run folder or set SIGNOFF_DIR" in done.stderr
