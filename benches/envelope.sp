@@ -15,7 +15,7 @@ phase injector envelope response to twelve small tones at the middle of the inpu
 .param t_end = {t_start + window}
 .param t_stop = {t_end + 1n}
 .csparam t_stop = {t_stop}
-.csparam step_max = {1/(20*fc)}
+.csparam step_max = {1/(40*fc)}
 
 vsupply vdd 0 dc {vdd}
 xdut vdd 0 rfin inj ctl phase_injector

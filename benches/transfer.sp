@@ -35,7 +35,7 @@ phase injector transfer over the input range
 .param t11 = {t10 + segment}
 .param t_stop = {t11 + 1n}
 .csparam t_stop = {t_stop}
-.csparam step_max = {1/(20*fc)}
+.csparam step_max = {1/(40*fc)}
 
 vsupply vdd 0 dc {vdd}
 xdut vdd 0 rfin inj ctl phase_injector

@@ -114,8 +114,7 @@ def test_the_stand_in_power_law_reads_its_hand_values(power_run):
     assert found["dev_db"] == pytest.approx([0, 0], abs=1e-3)
     assert found["range_db"] == [20.5, 20.5]
     assert len(found["drift_mv"]) == 24
-    # 20 points a period leave about 0.05 mV of the squarer's ripple in the quarter means
-    assert found["drift_mv"] == pytest.approx([0] * 24, abs=0.1)
+    assert found["drift_mv"] == pytest.approx([0] * 24, abs=0.02)
 
     assert [float(value) for value in FITTED.findall(done.stdout)] == pytest.approx([EXPONENT] * 2, abs=1e-4)
     for run in level_lines(done.stdout):
