@@ -36,7 +36,7 @@ SWEEP_STEP = 0.005
 SWEEP_POINTS = 661
 
 # drain current per square of drawn w/l, in ua
-CURRENTS_UA = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+CURRENTS_UA = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 30.0)
 JUNCTION_POINT_UA = 1.0
 
 # well outlines in um (w, l) and reverse biases

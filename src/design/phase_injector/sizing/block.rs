@@ -104,6 +104,23 @@ pub fn attempts() -> Vec<Attempt> {
                 ("the same with the pair at four times the area", "10.2 mV; step 3.11 ns, 3.28 ns at ss_rwcs_cwcs"),
             ],
         ),
+        attempt(
+            "delay margin: the step bench at seven corners gave 2.733 ns worst (ss_rwcs_cwcs, 0.9 GHz, \
+             falling envelope at a rising crossing), 9% under the row against the 20% the sizing aims at; \
+             the shaper's bias raised by a quarter (Rbias 118 kohm to 94 kohm, tail, M2 and M3 with it), \
+             RF lowered, or both, each at ss_rwcs_cwcs with the step bench and at ff_rbcs_cbcs with the \
+             supply bench",
+            &[
+                ("Rbias 94 kohm, Ml's limit rising with it", "2.44 ns, 1.28 mA"),
+                ("RF 1 kohm", "2.68 ns, 1.04 mA"),
+                ("both", "2.40 ns, 1.28 mA; Ml's limit a quarter higher moves the clamp toward V_GW = 0"),
+                (
+                    "Rbias 94 kohm with Mlp 3.2 um wide instead of 4 um, so Ml's limit stays, kept",
+                    "seven corners: step 2.519 ns worst (ss_rwcs_cwcs), supply 1.248 mA (ff_rbcs_cbcs, \
+                     overdrive), envelope bandwidth 189 MHz, port ratio 2.182, quiescent sigma 11.8 mV",
+                ),
+            ],
+        ),
     ]
 }
 
