@@ -6,10 +6,11 @@ the injector was built. Each row holds a case that was shown to fail, the fix ta
 and the test or run that covers it in the project. Rows 1 to 10 come from the first review, rows
 11 and 12 from the second, whose cases were tried with the study decks named in the last column,
 rows 13 to 17 from the third and rows 18 to 21 from the review of the transimpedance shaper. The
-injector's schematic, its sizing code and the supply, cv, quiescent and stress benches are built;
-the envelope, step and transfer benches, the layout and the extracted runs are not, and the
-column says so where a row waits for them. Findings made while the primitives were built follow in
-a table of their own.
+injector's schematic, its sizing code and all seven of its benches on the schematic are built
+(supply, cv, quiescent, stress, envelope, step and transfer); the layout and the extracted runs
+are not, and the column says so where a row waits for them. The figures below come from
+``signoff run signoff/phase_injector.toml -v`` at all seven corners on the schematic. Findings
+made while the primitives were built follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +43,11 @@ a table of their own.
      - high
      - Twelve tones at odd multiples of 5 MHz up to 305 MHz. When no tone falls below -3 dB the
        top tone is printed as a lower bound, and a dead path prints 0.
-     - Not covered yet: calibration cases with an RC corner between two tones, one above the top
-       tone and a dead path.
+     - ``tests/test_envelope.py``: the envelope bench with an ideal squarer and RC low-pass reads
+       a 100 MHz corner as 99.0 MHz (within 3%), a 500 MHz corner as the 305 MHz lower bound, a
+       constant CTL as 0, and 39 MHz and 41 MHz corners on either side of the 40 MHz limit. On
+       the schematic every corner and carrier crosses -3 dB between tones, 189 MHz worst
+       (ss_rwcs_cwcs).
    * - 3
      - Im(Y)/omega at INJ includes the 2 pF driver gate, so a 594/439 fF varactor reads a ratio
        of 1.06.
@@ -68,8 +72,12 @@ a table of their own.
      - The sizing code uses the exact 50% crossing of the two-pole response to a rectified
        carrier stepped at either zero crossing, at ss_rwcs_cwcs, with 20% margin. The step bench
        steps at both crossings.
-     - Not covered yet: an ngspice step of an ideal two-pole circuit against the sizing function,
-       and the step bench at both crossings.
+     - ``tests/test_step.py`` and ``tests/two_pole.rs``: the step bench on an ideal half-wave
+       rectifier and two poles at 150 MHz and 100 MHz reads the sizing code's
+       ``rectified_step_delay`` within 2 ps at both carriers, both edges and both crossings
+       (``tests/cases/benches/step_two_pole.toml``). The step bench steps at a rising and a
+       falling zero crossing on both edges: 2.52 ns worst on the schematic (ss_rwcs_cwcs,
+       0.9 GHz, falling envelope at a rising crossing).
    * - 6
      - A finger-level netlist with lumped C costs about 30 s per simulated microsecond at
        0.9 GHz on one core (65 s with RC). A 1 us window and stretch rows at seven corners add up
@@ -78,15 +86,18 @@ a table of their own.
      - 200 ns windows on a 5 MHz tone grid, lumped C in bench netlists, stretch rows at the
        typical corner, the cases with and without the injector in one deck, and budgets set
        again from the first extracted netlist.
-     - Not covered yet: CI printing each bench's time, and the budget table rewritten from the
-       first extracted run. The primitives' signoff run takes under a minute today.
+     - Each bench's time at tt on one core on the schematic, and the expected time of the
+       extracted run from it, are in the README. Not covered yet: CI printing each bench's
+       time, and the budget table rewritten from the first extracted run.
    * - 7
      - A staircase of exactly 20 dB evaluates 20 log10(0.21/0.021) to 19.999999999999996 and
        fails the 20 dB minimum of transfer_range.
      - medium
      - Eleven levels 2.05 dB apart (20.5 dB), the range computed from the set amplitudes and
        rounded to 0.01 dB.
-     - Not covered yet: a unit test of the range computation.
+     - ``tests/test_transfer.py``: 20 log10(0.21/0.021) reads 20.0 dB, a range just under reads
+       19.99 dB, and the deck's staircase reads 20.5 dB; transfer_range is 20.5 dB at every
+       corner on the schematic.
    * - 8
      - Below -0.5 V V_GW at ff the device inverts and C climbs from 21.8 fF to 32.2 fF within
        100 mV. A clamp that drifts across corners and under overdrive can pass the minimum while
@@ -104,8 +115,10 @@ a table of their own.
      - medium
      - The sizing code keeps M1 in saturation with RF four times longer and predicts the faulted
        bandwidth. A miss is listed and the design is not weakened to catch it.
-     - Not covered yet: the rf_length_x4 fault entry and the faulted prediction in the sizing
-       report.
+     - The sizing report's bandwidth with RF four times longer (219 MHz to 301 MHz predicted)
+       and the envelope bench on the schematic with RF at 6 kohm (186 MHz at tt, 166 MHz at
+       ss_rwcs_cwcs). The fault is not caught, and stands on the pending list as a miss. Not
+       covered yet: the rf_length_x4 fault entry, which comes with the layout.
    * - 10
      - The kit's Magic rules leave the n-well junction capacitance out, and sg13_hv_pmos has no
        well diode, so about 50 fF to 70 fF per 200 fF of varactor is missing at the varactor's
@@ -133,8 +146,11 @@ a table of their own.
        88 ohm reactance of the 2 pF gate at 0.9 GHz, so it must be the driver's own source and
        not a shunt.
      - Study: ``ngspice -b benches/study/inj_kick.sp`` (tt, four feeds), with the unit's C-V
-       points from ``benches/study/varactor_unit.sp``. Not covered yet in the step bench; the
-       case stands in the reason of ``phase_injector:spec:step_delay`` on the pending list.
+       points from ``benches/study/varactor_unit.sp``. The step bench feeds INJ from 1.0 V
+       behind 50 ohm and prints the largest excursion of V(INJ) (5.7 mV at most on the
+       schematic) and the 50% time of V(INJ) - vy, held at 3 ns by a goal (2.53 ns worst,
+       12 ps behind vy). ``tests/test_step.py`` reads a known kick through a coupling
+       capacitor. The 90% time of the change of C is not measured.
    * - 12
      - Nothing in the hand analysis sets the varactor's absolute size. One unit's 28 fF change
        on the 2 pF gate shifts the phase by at most 0.395 degrees from any resistive source
@@ -182,9 +198,9 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - high
      - A class-AB output stage inside the loop: M2 pulls down from the first stage, M3 pulls up
        through an AC-coupled gate. Both edges are budgeted at ss_rwcs_cwcs.
-     - Supply bench (``benches/supply.sp``) at every corner, three states and both carriers. The
-       slew of both edges is in the sizing report. Not covered yet: the step bench on both
-       edges.
+     - Supply bench (``benches/supply.sp``) at every corner, three states and both carriers
+       (1.25 mA worst), and the step bench on both edges at every corner (2.52 ns worst), both at
+       the same sizes. The slew of both edges is in the sizing report.
    * - 14
      - An inverter-like shaper trimmed to 2.31 V at tt sat at 2.96 V at ss, 2.68 V at sf, 1.56 V
        at fs and 0.29 V at ff, because its mirror tracked only the PMOS and resistor corners.
@@ -226,17 +242,19 @@ made with the feasibility probe's deck and the detector's RC filter added.
        counted. Binding rows come first, faults next, stretch rows last, and a smaller varactor
        is the lever when delay and supply cannot close.
      - The sizing report's detector pole, lumped and by open-circuit time constants, and the
-       bandwidth with RF four times longer, and its attempts, which lowered the units to 6. Not
-       covered yet: the step and envelope benches and the rf_length_x4 entry.
+       bandwidth with RF four times longer, and its attempts, which lowered the units to 6 and
+       raised the shaper's bias for delay margin (attempt 9). The step and envelope benches at
+       every corner (2.52 ns, 189 MHz worst). Not covered yet: the rf_length_x4 entry.
    * - 19
      - Twelve driven states at 400 ns of settling plus 3.4 us of windows came to 57 CPU minutes
        per extraction at 30 s per simulated microsecond.
      - high
      - The slow nodes settle within about 150 ns, each bench drives only the states it needs and
        starts from the operating point, and the drift of vy over every window is held by a goal.
-     - Drift goals of the supply, cv, quiescent and stress benches (2 mV) in
-       ``signoff/phase_injector.toml``; the sizing report's settling section. Not covered yet:
-       the run times of the extracted benches.
+     - Drift goals of all seven benches (2 mV) in ``signoff/phase_injector.toml``, and the step
+       bench's settling time held at 150 ns by a goal (116 ns worst, ff_rwcs_cwcs; 112 ns at
+       ss_rwcs_cwcs); the sizing report's settling section. Not covered yet: the run times of
+       the extracted benches.
    * - 20
      - At the overdrive g1 swung from 1.12 V to 4.21 V at ff_rbcs_cbcs, 4.2 V from Riso's
        substrate terminal, and vx reached 3.44 V.

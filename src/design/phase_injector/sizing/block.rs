@@ -276,24 +276,46 @@ pub fn choose_a_hi(design: &Design, devices: &DeviceTable, cv: &CvTable) -> Resu
 const AGREEMENT: &str = "
 ## Predictions against the schematic
 
+The simulated columns come from the last `signoff run signoff/phase_injector.toml` on the
+schematic, read by tools/simulated.py; the text below was written from the run of the design as
+it stands, at all seven corners.
+
 The supply agrees within 0.5% with no input and at A_hi at every report corner, and the overdrive
 state reads 2% to 3% above the prediction, which takes the detector's average as bounded by Ml's
-limit alone. The port ratio agrees within 2%. The quiescent vy reads 20 mV to 31 mV below the
-prediction; RT times 2 uA to 3 uA more current into m would account for it, but the currents
-themselves were not compared.
+limit alone. The port ratio agrees within 3%. The quiescent vy reads 25 mV to 35 mV below the
+prediction; RT times 2.5 uA to 3.5 uA more current into m would account for it, but the currents
+themselves were not compared. The transfer's exponent is predicted 1.93 to 1.96 and the largest
+residual 0.39 dB to 0.45 dB, against 0.23 dB to 0.28 dB simulated at the report corners; both sit
+well inside the 1 dB row, and the prediction, which takes vy's change as RT times the detector's
+average alone, is the more pessimistic.
 
-Two figures disagree. The clamp, V_GW under the overdrive, is 0.12 V to 0.15 V nearer zero in
-simulation, so Ml's limit is higher than the prediction by about RT times that, 12 uA to 15 uA
-(10% to 15%); the device table's points for Ml at l 1 um with its source above the bulk are the
-likely cause and were not checked against a run of Ml alone. The quiescent sigma predicted from
-the pair, the load and the two mirrors feeding m is well under the 12.7 mV of the 30 mismatch
-samples at tt. The prediction leaves out the mismatch of the rppd strings, which the kit's
-statistical resistor models carry; the attempts above show that it is a large part, because
-RT and Rq at four times the width alone took the sigma from 21.5 mV to 14.3 mV. The largest terminal voltage under the overdrive, across CF at vx, is
-predicted 0.11 V to 0.14 V low: the prediction lifts vx above VDD through M1's gate-drain overlap
-alone. The g1 swing, which sets Riso's body voltage, agrees within 0.4%. The step delay, envelope
-bandwidth and loop figures wait for the step and envelope benches; the study runs in the attempts above give 1.8 ns to 2.5 ns against the
-predicted 0.9 ns, because the prediction takes the peaking closed loop as a real pole.
+Four figures disagree. The clamp, V_GW under the overdrive, is 0.14 V to 0.17 V nearer zero in
+simulation, so Ml's limit is higher than the prediction by about RT times that, 14 uA to 17 uA;
+the device table's points for Ml at l 1 um with its source above the bulk are the likely cause
+and were not checked against a run of Ml alone. The quiescent sigma predicted from the pair, the
+load and the two mirrors feeding m is well under the 11.8 mV of the 30 mismatch samples at tt;
+the prediction leaves out the mismatch of the rppd strings, which the kit's statistical resistor
+models carry, and attempt 8 shows that it is a large part. The largest terminal voltage under the
+overdrive, across CF at vx, is predicted 0.11 V to 0.14 V low: the prediction lifts vx above VDD
+through M1's gate-drain overlap alone. The g1 swing, which sets Riso's body voltage, agrees within
+0.4%.
+
+The step delay is predicted 0.68 ns to 0.95 ns and simulated 1.86 ns to 2.52 ns at the report
+corners. The prediction takes the closed loop as a real pole at its -3 dB frequency. In the step
+bench vy moves by 5% of the step only 0.6 ns to 1.4 ns after it (the later figures at the rising
+zero crossing, where a blocking half of the carrier comes first), and then overshoots by 28% to
+47% of the step at the seven corners, so the loop is far less damped in the large step than the
+prediction's real pole. The envelope bandwidth is predicted 283 MHz to 360 MHz and simulated
+189 MHz to 236 MHz; the simulated response peaks by about 5.5 dB near 115 MHz where the loop
+model predicts 1.7 dB to 3.0 dB of closed-loop peaking, which points to less phase margin at A_mid
+than the 42 to 49 degrees predicted at the quiescent point. That was not checked with a loop run
+at A_mid. The carrier ripple at A_hi is predicted five to seven times the simulated one (9.0 mV
+simulated at tt and 0.9 GHz). The amplifier model keeps a gain floor above its nulling zero (Cc
+through Rz into the output pole), so at the carrier it passes the detector's fundamental on to
+vy; the first stage's node, which the model leaves out there, is the likely filter in the
+circuit, and that was not checked. With RF four times longer the envelope bench gives 186 MHz at
+tt and 166 MHz at ss_rwcs_cwcs (RF at 6 kohm, signoff sim on the schematic), 72% and 76% of the
+predicted 257 MHz and 219 MHz, so the fault rf_length_x4 is not caught, as predicted.
 ";
 
 /// The sized block: its input range and the report.
