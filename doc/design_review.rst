@@ -271,6 +271,58 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - ``cargo test`` (the sizing code's quiescent point against the hand formula); quiescent
        bench at every corner beside the sizing report.
 
+Findings while building the benches
+-----------------------------------
+
+Each case below was found by a run of the envelope, step or transfer bench on the schematic, or by
+timing the benches, and was mended or stands as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - At 20 time steps a carrier period the transfer staircase's top three levels drifted by
+       -0.70 mV, -1.30 mV and -2.88 mV at 1.88 GHz (ss_rwcs_cwcs), against -1.06 mV at most
+       with 40 steps and the same 80 ns of settling, and 20 steps with 100 ns of settling still
+       gave -2.64 mV. The drift goal failed on a figure made by the time step, not the block.
+     - medium
+     - Every bench keeps 40 time steps a carrier period.
+     - The transfer drift goal at every corner and carrier (-1.04 mV worst).
+   * - B2
+     - The step bench's first run at seven corners gave 2.733 ns at ss_rwcs_cwcs (0.9 GHz, a
+       falling envelope at a rising crossing), 9% under the row where the sizing aims at 20%,
+       before any extraction.
+     - medium
+     - The shaper's bias a quarter higher (Rbias 94 kohm) with Mlp narrowed to 3.2 um so that
+       Ml's limit and the clamp stay: 2.519 ns, 16% under the row, for 0.21 mA more supply
+       (1.248 mA worst). Attempt 9 of the sizing report.
+     - Step and supply benches at every corner.
+   * - B3
+     - vy overshoots its new level by 28% to 47% of an A_lo to A_hi step, and the envelope
+       response peaks by about 5.5 dB near 115 MHz, where the sizing's loop model predicts 1.7 dB
+       to 3.0 dB of peaking at the quiescent point. No row bounds either, but an envelope edge is
+       over-corrected while vy rings.
+     - medium
+     - Not mended. The loop's phase margin at A_mid has not been simulated.
+     - The step bench prints ``overshoot_pct`` for every step (``tests/test_step.py`` reads 37.2%
+       from a second-order stand-in with a damping of 0.3); the envelope bench prints the
+       response at each tone.
+   * - B4
+     - The seven benches take 670 s a corner at tt on one core on the schematic, about 80 CPU
+       minutes for the whole configuration with its mismatch samples, so the injector's signoff
+       run takes about 40 minutes on two cores against the plan's 20, before extraction.
+     - high
+     - Not mended. The windows and settling times were set from the measured settling (116 ns
+       worst to within 2 mV, 80 ns a transfer level) and the drift goals; the budget is to be set
+       again from the first extracted netlist.
+     - The README's table of bench times.
+
 Findings while building the primitives
 --------------------------------------
 

@@ -34,6 +34,7 @@ class Step:
     vgw_delay_ns: float
     inj_kick_mv: float
     settle_ns: float
+    overshoot_pct: float
 
 
 @dataclass
@@ -124,6 +125,14 @@ def settle_time(time, values, target, band, length, start, end):
     return float(at - start)
 
 
+def overshoot(time, values, levels, length, start, end):
+    """Largest excursion of the one-period sliding mean past the new level, in percent of the step."""
+    low, high = levels
+    centres, _ = span(time, values, start + length / 2, end - length / 2)
+    beyond = (sliding_mean(time, values, centres, length) - high) * numpy.sign(high - low)
+    return max(0.0, float(numpy.max(beyond)) / abs(high - low) * 100)
+
+
 def carrier_crossing(time, carrier, name):
     """Rising or falling, for a step on a zero crossing of sin(2 pi fc t)."""
     phase = (time * carrier) % 1.0
@@ -209,6 +218,7 @@ def measure_step(waves, carrier, before, after):
         vgw_delay_ns=vgw_delay * 1e9,
         inj_kick_mv=largest_deviation(time, inj, FEED_V, start, after.start) * 1e3,
         settle_ns=settle * 1e9,
+        overshoot_pct=overshoot(time, vy, vy_levels, period, start, after.end),
     )
 
 
@@ -239,12 +249,14 @@ def report(runs):
                 f"step at {step.carrier_hz / 1e9:.3f} GHz, {step.time * 1e9:.4f} ns: envelope {step.edge}"
                 f" {step.envelope[0]:.4f} V to {step.envelope[1]:.4f} V at a {step.crossing} zero crossing,"
                 f" vy {step.vy[0]:.4f} V to {step.vy[1]:.4f} V; delay {step.delay_ns:.4f} ns,"
-                f" V_GW delay {step.vgw_delay_ns:.4f} ns, INJ kick {step.inj_kick_mv:.3f} mV, settle {step.settle_ns:.3f} ns"
+                f" V_GW delay {step.vgw_delay_ns:.4f} ns, INJ kick {step.inj_kick_mv:.3f} mV, settle {step.settle_ns:.3f} ns,"
+                f" overshoot {step.overshoot_pct:.2f}%"
             )
             lines.append(f"delay_ns = {step.delay_ns:.6g}")
             lines.append(f"vgw_delay_ns = {step.vgw_delay_ns:.6g}")
             lines.append(f"inj_kick_mv = {step.inj_kick_mv:.6g}")
             lines.append(f"settle_ns = {step.settle_ns:.6g}")
+            lines.append(f"overshoot_pct = {step.overshoot_pct:.6g}")
         for level in run.levels:
             lines.append(
                 f"vy drift at {level.carrier_hz / 1e9:.3f} GHz over {level.start * 1e9:.3f} ns to {level.end * 1e9:.3f} ns:"

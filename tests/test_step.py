@@ -119,6 +119,7 @@ def test_the_report_prints_each_figure_per_step_and_window(two_pole_run):
         "vgw_delay_ns": 8,
         "inj_kick_mv": 8,
         "settle_ns": 8,
+        "overshoot_pct": 8,
         "drift_mv": 10,
     }
     assert found["delay_ns"] == pytest.approx([step.delay_ns for step in steps(two_pole_run)], rel=1e-5)
@@ -157,6 +158,24 @@ def test_a_delay_just_past_the_limit_is_printed_past_it(slow_rise_run, slow_fall
         printed[name] = max(figures(done.stdout)["delay_ns"])
     assert limit < printed["slow_rise"] <= limit + 0.1
     assert limit - 0.1 <= printed["slow_fall"] < limit
+
+
+# an underdamped second order
+
+
+def test_a_ringing_step_overshoots_by_the_hand_share_on_both_edges(tmp_path):
+    # damping 0.3 gives exp(-pi 0.3 / sqrt(0.91)) = 37.2%; the one-period mean over 1.1 ns or
+    # less takes under 0.5% off a 20 ns ring
+    damping = 0.3
+    share = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    found = steps(run_bench("step", "step_ringing.spice", tmp_path))
+    assert sorted(step.edge for step in found) == ["down"] * 4 + ["up"] * 4
+    assert [step.overshoot_pct for step in found] == pytest.approx([share] * 8, abs=0.5)
+
+
+def test_an_rc_step_does_not_overshoot(slow_rise_run, slow_fall_run):
+    for folder in (slow_rise_run, slow_fall_run):
+        assert [step.overshoot_pct for step in steps(folder)] == pytest.approx([0.0] * 8, abs=1e-6)
 
 
 # vy coupled into INJ
