@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import ENVELOPE, VY, WHOLE_PERIODS, MeasureError, carrier_hz, read_raw, windows
+from .waves import ENVELOPE, VY, WHOLE_PERIODS, MeasureError, carrier_hz, read_raw, running_means, windows
 
 RUNS = ("envelope_1.raw", "envelope_2.raw")
 TONES_MHZ = (5, 15, 25, 35, 45, 65, 85, 115, 155, 205, 255, 305)
@@ -41,23 +41,6 @@ def grid(window, period):
     periods = round((window.end - window.start) / period)
     count = periods * SAMPLES_PER_PERIOD
     return window.start + numpy.arange(count) * ((window.end - window.start) / count)
-
-
-def period_means(time, values, samples, period):
-    """Mean of the piecewise-linear wave over one period centred on each sample."""
-    if not (time[0] <= samples[0] - period / 2 and samples[-1] + period / 2 <= time[-1]):
-        raise MeasureError(
-            f"the span {(samples[0] - period / 2) * 1e9:.3f} ns to {(samples[-1] + period / 2) * 1e9:.3f} ns lies outside the run"
-        )
-    steps = numpy.diff(time)
-    area = numpy.concatenate(([0.0], numpy.cumsum((values[1:] + values[:-1]) / 2 * steps)))
-
-    def integral(at):
-        i = numpy.clip(numpy.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
-        into = at - time[i]
-        return area[i] + values[i] * into + (values[i + 1] - values[i]) * into**2 / (2 * steps[i])
-
-    return (integral(samples + period / 2) - integral(samples - period / 2)) / period
 
 
 def fit(samples, means, middle, period):
@@ -100,8 +83,8 @@ def response(name, carrier, time, envelope, vy, window):
     # each sample is the mean over one carrier period around it, because the ramp term is not
     # orthogonal to the carrier ripple on the grid: on an RC stand-in at 0.9 GHz the ripple at 2 fc
     # read as 10 uV of drift and moved |H| at 5 MHz by 1.8 %
-    stimulus = fit(samples, period_means(time, envelope, samples, period), middle, period)
-    output = fit(samples, period_means(time, vy, samples, period), middle, period)
+    stimulus = fit(samples, running_means(time, envelope, samples, period), middle, period)
+    output = fit(samples, running_means(time, vy, samples, period), middle, period)
 
     # every tone present in the envelope
     if stimulus.level <= 0:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, windows
+from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, running_means, windows
 
 INJ = "v(inj)"
 RUNS = ("step_1.raw", "step_2.raw")
@@ -84,32 +84,10 @@ def largest_deviation(time, values, reference, start, end):
     return float(numpy.max(numpy.abs(samples - reference)))
 
 
-def running_integral(time, values):
-    return numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (values[1:] + values[:-1]) / 2)))
-
-
-def integral_at(time, values, integral, at):
-    i = numpy.clip(numpy.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
-    offset = at - time[i]
-    slope = (values[i + 1] - values[i]) / (time[i + 1] - time[i])
-    return integral[i] + values[i] * offset + slope * offset**2 / 2
-
-
-def sliding_mean(time, values, centres, length):
-    """Mean over [centre - length/2, centre + length/2] at each centre, linear between points."""
-    centres = numpy.asarray(centres, dtype=float)
-    if centres[0] - length / 2 < time[0] or centres[-1] + length / 2 > time[-1]:
-        raise MeasureError("a sliding mean reaches outside the run")
-    integral = running_integral(time, values)
-    upper = integral_at(time, values, integral, centres + length / 2)
-    lower = integral_at(time, values, integral, centres - length / 2)
-    return (upper - lower) / length
-
-
 def settle_time(time, values, target, band, length, start, end):
     """Time from start after which the one-period sliding mean stays within band of target, up to end."""
     centres, _ = span(time, values, start, end - length / 2)
-    averaged = sliding_mean(time, values, centres, length)
+    averaged = running_means(time, values, centres, length)
     outside = numpy.abs(averaged - target) > band
     if outside[-1]:
         raise MeasureError(
@@ -129,7 +107,7 @@ def overshoot(time, values, levels, length, start, end):
     """Largest excursion of the one-period sliding mean past the new level, in percent of the step."""
     low, high = levels
     centres, _ = span(time, values, start + length / 2, end - length / 2)
-    beyond = (sliding_mean(time, values, centres, length) - high) * numpy.sign(high - low)
+    beyond = (running_means(time, values, centres, length) - high) * numpy.sign(high - low)
     return max(0.0, float(numpy.max(beyond)) / abs(high - low) * 100)
 
 

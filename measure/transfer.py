@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, windows
+from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, running_means, windows
 
 RUNS = ("transfer_1.raw", "transfer_2.raw")
 
@@ -90,14 +90,10 @@ def range_db(amplitudes):
 
 def ripple(time, values, window, period):
     """Largest distance of vy from its one-period running mean inside the window (V)."""
-    per_period = 64
-    grid = numpy.arange(window.start, window.end, period / per_period)
-    sampled = numpy.interp(grid, time, values)
-    running = numpy.convolve(sampled, numpy.ones(per_period) / per_period, mode="valid")
-    if len(running) < 2 * per_period:
+    inside = (time >= window.start + period / 2) & (time <= window.end - period / 2)
+    if not inside.any():
         raise MeasureError(f"a window of {(window.end - window.start) * 1e9:.3f} ns is too short to give a ripple")
-    middle = sampled[per_period // 2 : per_period // 2 + len(running)]
-    return float(numpy.max(numpy.abs(middle - running)))
+    return float(numpy.max(numpy.abs(values[inside] - running_means(time, values, time[inside], period))))
 
 
 def measure_run(path):

@@ -127,6 +127,23 @@ def mean(time, values, start, end):
     return float(numpy.trapezoid(samples, points) / (end - start))
 
 
+def running_means(time, values, centres, length):
+    """Mean over [centre - length / 2, centre + length / 2] at each centre, linear between points."""
+    centres = numpy.asarray(centres, dtype=float)
+    first, last = centres[0] - length / 2, centres[-1] + length / 2
+    if first < time[0] or last > time[-1]:
+        raise MeasureError(f"the span {first * 1e9:.3f} ns to {last * 1e9:.3f} ns lies outside the run")
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (values[1:] + values[:-1]) / 2)))
+
+    def integral(at):
+        i = numpy.clip(numpy.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+        into = at - time[i]
+        slope = (values[i + 1] - values[i]) / (time[i + 1] - time[i])
+        return area[i] + values[i] * into + slope * into**2 / 2
+
+    return (integral(centres + length / 2) - integral(centres - length / 2)) / length
+
+
 def drift(time, values, window, period):
     """Mean over the last quarter of the window less the mean over its first quarter, each whole carrier periods."""
     periods = math.floor((window.end - window.start) / 4 / period * (1 + WHOLE_PERIODS))
