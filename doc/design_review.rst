@@ -304,7 +304,7 @@ timing the benches, and was mended or stands as a listed miss.
        (1.248 mA worst). Attempt 9 of the sizing report.
      - Step and supply benches at every corner.
    * - B3
-     - vy overshoots its new level by 28% to 47% of an A_lo to A_hi step, and the envelope
+     - vy overshoots its new level by 28% to 45% of an A_lo to A_hi step, and the envelope
        response peaks by about 5.5 dB near 115 MHz, where the sizing's loop model predicts 1.7 dB
        to 3.0 dB of peaking at the quiescent point. No row bounds either, but an envelope edge is
        over-corrected while vy rings.

@@ -304,8 +304,8 @@ The step delay is predicted 0.68 ns to 0.95 ns and simulated 1.86 ns to 2.52 ns 
 corners. The prediction takes the closed loop as a real pole at its -3 dB frequency. In the step
 bench vy moves by 5% of the step only 0.6 ns to 1.4 ns after it (the later figures at the rising
 zero crossing, where a blocking half of the carrier comes first), and then overshoots by 28% to
-47% of the step at the seven corners, so the loop is far less damped in the large step than the
-prediction's real pole. The envelope bandwidth is predicted 283 MHz to 360 MHz and simulated
+45% of the step at the seven corners (the bench's overshoot_pct), so the loop is far less damped
+in the large step than the prediction's real pole. The envelope bandwidth is predicted 283 MHz to 360 MHz and simulated
 189 MHz to 236 MHz; the simulated response peaks by about 5.5 dB near 115 MHz where the loop
 model predicts 1.7 dB to 3.0 dB of closed-loop peaking, which points to less phase margin at A_mid
 than the 42 to 49 degrees predicted at the quiescent point. That was not checked with a loop run

@@ -172,7 +172,7 @@ carry the sized A_hi, which a cargo test holds.
 | quiescent | `vy_mv`, `vgw_v` | V_GW -1.369 V to -1.349 V; sigma 11.8 mV over 30 samples at tt (stretch limit 10 mV) |
 | stress | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it | 3.578 V at ff_rwcs_cwcs (CF plates, vx to VSS); rppd bodies up to 4.0 V (Riso) |
 | envelope | `bw_mhz`, twelve 1% tones at A_mid, -3 dB by projection over 200 ns | 189 MHz at ss_rwcs_cwcs; the response peaks by about 5.5 dB near 115 MHz |
-| step | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, for both edges at both zero crossings | 2.519 ns (ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing); V_GW 2.532 ns; INJ kick 5.7 mV; settling within 2 mV 116 ns (ff_rwcs_cwcs) |
+| step | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct`, for both edges at both zero crossings | 2.519 ns (ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing); V_GW 2.532 ns; INJ kick 5.7 mV; settling within 2 mV 116 ns (ff_rwcs_cwcs); overshoot 28% to 45% of the step |
 | transfer | `dev_db` against a least-squares power law over eleven levels, `range_db`, `ripple_mv` at A_hi | 0.280 dB at ss_rbcs_cbcs; 20.5 dB; ripple 13.3 mV at ff_rbcs_cbcs, 0.9 GHz |
 
 Every bench prints the drift of vy over each window, held within 2 mV by goals (worst -1.21 mV,
