@@ -386,7 +386,7 @@ mod tests {
     fn the_benches_carry_the_sized_input_range() {
         let sized = size(None).unwrap();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("benches");
-        for deck in ["supply.sp", "cv.sp", "quiescent.sp", "stress.sp"] {
+        for deck in ["supply.sp", "cv.sp", "quiescent.sp", "stress.sp", "envelope.sp", "step.sp", "transfer.sp"] {
             let text = std::fs::read_to_string(root.join(deck)).unwrap();
             let value = |name: &str| -> String {
                 let line = text
