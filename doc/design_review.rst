@@ -46,7 +46,7 @@ made while the primitives were built follow in a table of their own.
      - ``tests/test_envelope.py``: the envelope bench with an ideal squarer and RC low-pass reads
        a 100 MHz corner as 99.0 MHz (within 3%), a 500 MHz corner as the 305 MHz lower bound, a
        constant CTL as 0, and 39 MHz and 41 MHz corners on either side of the 40 MHz limit. On
-       the schematic every corner and carrier crosses -3 dB between tones, 189 MHz worst
+       the schematic every corner and carrier crosses -3 dB between tones, 213 MHz worst
        (ss_rwcs_cwcs).
    * - 3
      - Im(Y)/omega at INJ includes the 2 pF driver gate, so a 594/439 fF varactor reads a ratio
@@ -76,7 +76,7 @@ made while the primitives were built follow in a table of their own.
        rectifier and two poles at 150 MHz and 100 MHz reads the sizing code's
        ``rectified_step_delay`` within 2 ps at both carriers, both edges and both crossings
        (``tests/cases/benches/step_two_pole.toml``). The step bench steps at a rising and a
-       falling zero crossing on both edges: 2.52 ns worst on the schematic (ss_rwcs_cwcs,
+       falling zero crossing on both edges: 2.50 ns worst on the schematic (ss_rwcs_cwcs,
        0.9 GHz, falling envelope at a rising crossing).
    * - 6
      - A finger-level netlist with lumped C costs about 30 s per simulated microsecond at
@@ -115,8 +115,8 @@ made while the primitives were built follow in a table of their own.
      - medium
      - The sizing code keeps M1 in saturation with RF four times longer and predicts the faulted
        bandwidth. A miss is listed and the design is not weakened to catch it.
-     - The sizing report's bandwidth with RF four times longer (219 MHz to 301 MHz predicted)
-       and the envelope bench on the schematic with RF at 6 kohm (186 MHz at tt, 166 MHz at
+     - The sizing report's bandwidth with RF four times longer (112 MHz to 165 MHz predicted)
+       and the envelope bench on the schematic with RF at 6 kohm (207 MHz at tt, 178 MHz at
        ss_rwcs_cwcs). The fault is not caught, and stands on the pending list as a miss. Not
        covered yet: the rf_length_x4 fault entry, which comes with the layout.
    * - 10
@@ -147,9 +147,9 @@ made while the primitives were built follow in a table of their own.
        not a shunt.
      - Study: ``ngspice -b benches/study/inj_kick.sp`` (tt, four feeds), with the unit's C-V
        points from ``benches/study/varactor_unit.sp``. The step bench feeds INJ from 1.0 V
-       behind 50 ohm and prints the largest excursion of V(INJ) (5.7 mV at most on the
-       schematic) and the 50% time of V(INJ) - vy, held at 3 ns by a goal (2.53 ns worst,
-       12 ps behind vy). ``tests/test_step.py`` reads a known kick through a coupling
+       behind 50 ohm and prints the largest excursion of V(INJ) (5.9 mV at most on the
+       schematic) and the 50% time of V(INJ) - vy, held at 3 ns by a goal (2.51 ns worst,
+       13 ps behind vy). ``tests/test_step.py`` reads a known kick through a coupling
        capacitor. The 90% time of the change of C is not measured.
    * - 12
      - Nothing in the hand analysis sets the varactor's absolute size. One unit's 28 fF change
@@ -199,7 +199,7 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - A class-AB output stage inside the loop: M2 pulls down from the first stage, M3 pulls up
        through an AC-coupled gate. Both edges are budgeted at ss_rwcs_cwcs.
      - Supply bench (``benches/supply.sp``) at every corner, three states and both carriers
-       (1.25 mA worst), and the step bench on both edges at every corner (2.52 ns worst), both at
+       (1.25 mA worst), and the step bench on both edges at every corner (2.50 ns worst), both at
        the same sizes. The slew of both edges is in the sizing report.
    * - 14
      - An inverter-like shaper trimmed to 2.31 V at tt sat at 2.96 V at ss, 2.68 V at sf, 1.56 V
@@ -244,7 +244,7 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - The sizing report's detector pole, lumped and by open-circuit time constants, and the
        bandwidth with RF four times longer, and its attempts, which lowered the units to 6 and
        raised the shaper's bias for delay margin (attempt 9). The step and envelope benches at
-       every corner (2.52 ns, 189 MHz worst). Not covered yet: the rf_length_x4 entry.
+       every corner (2.50 ns, 213 MHz worst). Not covered yet: the rf_length_x4 entry.
    * - 19
      - Twelve driven states at 400 ns of settling plus 3.4 us of windows came to 57 CPU minutes
        per extraction at 30 s per simulated microsecond.
@@ -309,7 +309,9 @@ timing the benches, and was mended or stands as a listed miss.
        to 3.0 dB of peaking at the quiescent point. No row bounds either, but an envelope edge is
        over-corrected while vy rings.
      - medium
-     - Not mended. The loop's phase margin at A_mid has not been simulated.
+     - Cc from 150 fF to 300 fF and Rz from 4 kohm to 6 kohm (attempt 10): overshoot 8% to 22%,
+       peaking 1.8 dB to 3.4 dB near 155 MHz, step delay 2.496 ns worst. The loop's phase
+       margin at A_mid has not been simulated.
      - The step bench prints ``overshoot_pct`` for every step (``tests/test_step.py`` reads 37.2%
        from a second-order stand-in with a damping of 0.3); the envelope bench prints the
        response at each tone.
@@ -321,7 +323,8 @@ timing the benches, and was mended or stands as a listed miss.
      - Not mended. The windows and settling times were set from the measured settling (116 ns
        worst to within 2 mV, 80 ns a transfer level) and the drift goals; the budget is to be set
        again from the first extracted netlist.
-     - The README's table of bench times.
+     - The README's table of bench times; ``.ci/run`` on a clean clone held to two cores with
+       taskset (41 min 55 s, 34 min of it in the injector's spec check).
 
 Findings while building the primitives
 --------------------------------------

@@ -204,7 +204,7 @@ fn reference_sizes_are_the_design_point() {
         (&injector.divider_top, 230e3),
         (&injector.divider_bottom, 100e3),
         (&injector.pull_up_bias, 25e3),
-        (&injector.zero, 4e3),
+        (&injector.zero, 6e3),
         (&injector.feedback, 10e3),
         (&injector.ground_res, 6.25e3),
     ];
@@ -216,7 +216,7 @@ fn reference_sizes_are_the_design_point() {
         (&injector.input_cap, 0.5e-12),
         (&injector.filter_cap, 50e-15),
         (&injector.coupling, 1.5e-12),
-        (&injector.miller, 150e-15),
+        (&injector.miller, 300e-15),
         (&injector.bypass, 1.62e-12),
     ];
     for (array, farads) in capacitors {

@@ -121,6 +121,26 @@ pub fn attempts() -> Vec<Attempt> {
                 ),
             ],
         ),
+        attempt(
+            "overshoot: after attempt 9 vy overshot its new level by 28% to 45% of an A_lo to A_hi \
+             step at seven corners and the envelope response peaked by 5.5 dB near 115 MHz; Cc and \
+             Rz changed, each with the step bench at tt and ss_rwcs_cwcs (worst overshoot and \
+             delay at ss_rwcs_cwcs below)",
+            &[
+                ("Rz 6 kohm", "42.8%, 2.461 ns"),
+                ("Rz 8 kohm", "45.3%, 2.425 ns"),
+                ("Cc 200 fF", "31.1%, 2.551 ns"),
+                ("Cc 200 fF, Rz 6 kohm", "33.2%, 2.477 ns"),
+                ("Cc 250 fF, Rz 6 kohm", "26.1%, 2.488 ns"),
+                ("Cc 300 fF, Rz 7 kohm", "24.7%, 2.467 ns"),
+                (
+                    "Cc 300 fF, Rz 6 kohm, kept",
+                    "seven corners: overshoot 8.1% to 21.6%, step 2.496 ns worst (ss_rwcs_cwcs), envelope \
+                     bandwidth 213 MHz with 1.8 dB to 3.4 dB of peaking; supply, port ratio and settling \
+                     as before",
+                ),
+            ],
+        ),
     ]
 }
 
@@ -300,22 +320,22 @@ overdrive, across CF at vx, is predicted 0.11 V to 0.14 V low: the prediction li
 through M1's gate-drain overlap alone. The g1 swing, which sets Riso's body voltage, agrees within
 0.4%.
 
-The step delay is predicted 0.68 ns to 0.95 ns and simulated 1.86 ns to 2.52 ns at the report
+The step delay is predicted 0.61 ns to 0.91 ns and simulated 1.86 ns to 2.50 ns at the report
 corners. The prediction takes the closed loop as a real pole at its -3 dB frequency. In the step
 bench vy moves by 5% of the step only 0.6 ns to 1.4 ns after it (the later figures at the rising
-zero crossing, where a blocking half of the carrier comes first), and then overshoots by 28% to
-45% of the step at the seven corners (the bench's overshoot_pct), so the loop is far less damped
-in the large step than the prediction's real pole. The envelope bandwidth is predicted 283 MHz to 360 MHz and simulated
-189 MHz to 236 MHz; the simulated response peaks by about 5.5 dB near 115 MHz where the loop
-model predicts 1.7 dB to 3.0 dB of closed-loop peaking, which points to less phase margin at A_mid
-than the 42 to 49 degrees predicted at the quiescent point. That was not checked with a loop run
-at A_mid. The carrier ripple at A_hi is predicted five to seven times the simulated one (9.0 mV
-simulated at tt and 0.9 GHz). The amplifier model keeps a gain floor above its nulling zero (Cc
-through Rz into the output pole), so at the carrier it passes the detector's fundamental on to
-vy; the first stage's node, which the model leaves out there, is the likely filter in the
-circuit, and that was not checked. With RF four times longer the envelope bench gives 186 MHz at
-tt and 166 MHz at ss_rwcs_cwcs (RF at 6 kohm, signoff sim on the schematic), 72% and 76% of the
-predicted 257 MHz and 219 MHz, so the fault rf_length_x4 is not caught, as predicted.
+zero crossing, where a blocking half of the carrier comes first), and then overshoots by 8% to
+22% of the step at the seven corners (the bench's overshoot_pct), where the prediction's real
+pole has none. The envelope bandwidth is predicted 290 MHz to 380 MHz and simulated 213 MHz to
+261 MHz; the simulated response peaks by 1.8 dB to 3.4 dB near 155 MHz (205 MHz at
+ff_rbcs_cbcs), where the loop model, at 70 to 73 degrees of phase margin, predicts none. That was
+not checked with a loop run at A_mid. The carrier ripple at A_hi is predicted 11 to 18 times the
+simulated one (9.3 mV simulated at tt and 0.9 GHz). The amplifier model keeps a gain floor above
+its nulling zero, omega Cc (Rz - 1/gm_out) over the output pole, so at the carrier it passes the
+detector's fundamental on to vy; when Cc and Rz went from 150 fF and 4 kohm to 300 fF and 6 kohm
+(attempt 10) the predicted ripple rose from 52 mV to 123 mV at tt while the simulated one moved
+from 9.0 mV to 9.3 mV, which fits that floor. With RF four times longer the envelope bench gives
+207 MHz at tt and 178 MHz at ss_rwcs_cwcs (RF at 6 kohm, signoff sim on the schematic), against
+134 MHz and 112 MHz predicted, so the fault rf_length_x4 is not caught, as predicted.
 ";
 
 /// The sized block: its input range and the report.

@@ -162,31 +162,33 @@ and the 6 units buy 0.23 to 0.55 degrees over the top 10 dB at the report corner
 limit margin leaves V_GW at A_hi near -0.8 V, halfway along the inversion edge. The count was
 lowered from 14 because the step delay did not close, and the shaper's bias was raised by a quarter
 (Rbias 94 kohm, with Mlp narrowed to 3.2 um so that Ml's limit and the clamp stay) to bring the
-step delay from 2.73 ns to 2.52 ns at the slow corner (the attempts in the report). The benches
+step delay from 2.73 ns to 2.52 ns at the slow corner. Cc and Rz were then raised to 300 fF and
+6 kohm, which cut vy's overshoot on a step from up to 45% to up to 22% and left the delay at
+2.50 ns (the attempts in the report). The benches
 carry the sized A_hi, which a cargo test holds.
 
 | Bench | Figures | Worst on the schematic (run below) |
 |---|---|---|
 | supply | `idd_ma` at no input, A_hi and the overdrive, both carriers | 1.248 mA at ff_rbcs_cbcs, overdrive |
-| cv | `ratio` = C(no input) / C(overdrive) at INJ through a bias tee on CTL, both carriers | 2.182 at ss_rbcs_cbcs |
+| cv | `ratio` = C(no input) / C(overdrive) at INJ through a bias tee on CTL, both carriers | 2.183 at ss_rbcs_cbcs |
 | quiescent | `vy_mv`, `vgw_v` | V_GW -1.369 V to -1.349 V; sigma 11.8 mV over 30 samples at tt (stretch limit 10 mV) |
 | stress | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it | 3.578 V at ff_rwcs_cwcs (CF plates, vx to VSS); rppd bodies up to 4.0 V (Riso) |
-| envelope | `bw_mhz`, twelve 1% tones at A_mid, -3 dB by projection over 200 ns | 189 MHz at ss_rwcs_cwcs; the response peaks by about 5.5 dB near 115 MHz |
-| step | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct`, for both edges at both zero crossings | 2.519 ns (ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing); V_GW 2.532 ns; INJ kick 5.7 mV; settling within 2 mV 116 ns (ff_rwcs_cwcs); overshoot 28% to 45% of the step |
-| transfer | `dev_db` against a least-squares power law over eleven levels, `range_db`, `ripple_mv` at A_hi | 0.280 dB at ss_rbcs_cbcs; 20.5 dB; ripple 13.3 mV at ff_rbcs_cbcs, 0.9 GHz |
+| envelope | `bw_mhz`, twelve 1% tones at A_mid, -3 dB by projection over 200 ns | 213 MHz at ss_rwcs_cwcs; the response peaks by 1.8 dB to 3.4 dB near 155 MHz |
+| step | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct`, for both edges at both zero crossings | 2.496 ns (ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing); V_GW 2.508 ns; INJ kick 5.9 mV; settling within 2 mV 116 ns (ff_rwcs_cwcs); overshoot 8% to 22% of the step |
+| transfer | `dev_db` against a least-squares power law over eleven levels, `range_db`, `ripple_mv` at A_hi | 0.280 dB at ss_rbcs_cbcs; 20.5 dB; ripple 13.8 mV at ff_rbcs_cbcs, 0.9 GHz |
 
-Every bench prints the drift of vy over each window, held within 2 mV by goals (worst -1.21 mV,
+Every bench prints the drift of vy over each window, held within 2 mV by goals (worst -1.19 mV,
 cv bench at ss_rwcs_cwcs), and goals hold the V_GW delay at 3 ns and the settling time at 150 ns.
 Goals read only the figures of checks, so each bound figure comes from a stretch row of the
 project's configuration with the same bounds; the goals name `spec.ROW.schematic` while the
 block has no layout. The figures above come from `signoff run signoff/phase_injector.toml -v`
 on 2026-12-20 at all seven corners, which ends in SIGNOFF OPEN: the rows that need a layout, an
 extraction or a bench not built yet stand on the pending list. With RF four times longer
-(6 kohm) the envelope bench gives 186 MHz at tt and 166 MHz at ss_rwcs_cwcs, so the fault
+(6 kohm) the envelope bench gives 207 MHz at tt and 178 MHz at ss_rwcs_cwcs, so the fault
 rf_length_x4 would not break the 40 MHz row (pending list).
 
-Each bench at tt, on one core, on the schematic (seven `signoff sim ... --corner tt
---schematic --samples 0` runs side by side on an eight-core machine):
+Each bench at tt, on one core, on the schematic before Cc and Rz were raised (seven `signoff
+sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core machine):
 
 | Bench | Simulated time per carrier | Run time, both carriers |
 |---|---|---|
@@ -199,9 +201,10 @@ Each bench at tt, on one core, on the schematic (seven `signoff sim ... --corner
 | transfer | 1.36 us | 217 s |
 
 That is 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for the
-whole configuration; the run above took 74.6 CPU minutes (10 min 30 s on eight cores). On two
-cores the schematic run alone takes about 40 minutes, twice the plan's 20-minute budget for the
-injector, before any extraction. An extracted netlist runs slower again by a factor not yet
+whole configuration; the run above took 72.9 CPU minutes (10 min 14 s on eight cores). On two
+cores the schematic run alone takes about 35 to 40 minutes, twice the plan's 20-minute budget for
+the injector, before any extraction: `.ci/run` on a clean clone held to two cores with taskset
+took 41 min 55 s, 34 min of it in the injector's spec check (before Cc and Rz were raised). An extracted netlist runs slower again by a factor not yet
 measured (the plan estimates about three), so the extracted run at seven corners on two cores
 would take 60 to 120 minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and
 45 minutes for CI, are missed as the benches stand.
