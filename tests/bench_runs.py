@@ -44,6 +44,13 @@ def run_bench(bench, standin, folder):
     return folder
 
 
+def copy_raws(bench, run, folder):
+    """The raw files of an earlier run of bench, copied into folder."""
+    for raw in run.glob(f"{bench}_*.raw"):
+        shutil.copy(raw, folder / raw.name)
+    return folder
+
+
 def run_post(bench, folder, environment=None):
     command = [sys.executable, "-B", str(BENCHES / f"{bench}.py")]
     if folder is not None:

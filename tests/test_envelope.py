@@ -1,10 +1,9 @@
 import math
-import shutil
 
 import numpy
 import pytest
 
-from bench_runs import figures, run_bench, run_deck, run_post
+from bench_runs import copy_raws, figures, run_bench, run_deck, run_post
 from measure.envelope import HALF_POWER_DB, TONES_MHZ, bandwidth, measure, response
 from measure.waves import MeasureError, Window
 
@@ -33,12 +32,6 @@ def posted(folder):
     done = run_post("envelope", folder)
     assert done.returncode == 0, done.stderr
     return done.stdout, figures(done.stdout)
-
-
-def copied(run, folder):
-    for raw in run.glob("envelope_*.raw"):
-        shutil.copy(raw, folder / raw.name)
-    return folder
 
 
 # calibration on the real deck
@@ -98,7 +91,7 @@ def test_a_missing_raw_file_fails(tmp_path):
 
 
 def test_a_raw_file_cut_short_fails(rc100_run, tmp_path):
-    folder = copied(rc100_run, tmp_path)
+    folder = copy_raws("envelope", rc100_run, tmp_path)
     raw = folder / "envelope_2.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("envelope", folder)
@@ -107,7 +100,7 @@ def test_a_raw_file_cut_short_fails(rc100_run, tmp_path):
 
 
 def test_a_garbled_raw_file_fails(rc100_run, tmp_path):
-    folder = copied(rc100_run, tmp_path)
+    folder = copy_raws("envelope", rc100_run, tmp_path)
     (folder / "envelope_1.raw").write_text("Title: envelope\nthis is no raw file\n")
     done = run_post("envelope", folder)
     assert done.returncode == 1

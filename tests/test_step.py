@@ -1,11 +1,10 @@
 import math
-import shutil
 import tomllib
 
 import numpy
 import pytest
 
-from bench_runs import CASES, ROOT, figures, run_bench, run_deck, run_post
+from bench_runs import CASES, ROOT, copy_raws, figures, run_bench, run_deck, run_post
 from measure.step import carrier_crossing, first_crossing, largest_deviation, measure, settle_time, window_means
 from measure.waves import MeasureError, Window
 
@@ -61,12 +60,6 @@ def coupled_run(tmp_path_factory):
 
 def steps(folder):
     return [step for run in measure(folder) for step in run.steps]
-
-
-def copied(run, folder):
-    for raw in run.glob("step_*.raw"):
-        shutil.copy(raw, folder / raw.name)
-    return folder
 
 
 def period_mean_factor(tau, period):
@@ -305,7 +298,7 @@ def test_a_missing_raw_file_fails(tmp_path):
 
 
 def test_a_garbled_raw_file_fails(two_pole_run, tmp_path):
-    folder = copied(two_pole_run, tmp_path)
+    folder = copy_raws("step", two_pole_run, tmp_path)
     (folder / "step_2.raw").write_text("Title: step\nthis is no raw file\n")
     done = run_post("step", folder)
     assert done.returncode == 1
@@ -313,7 +306,7 @@ def test_a_garbled_raw_file_fails(two_pole_run, tmp_path):
 
 
 def test_a_raw_file_cut_short_fails(two_pole_run, tmp_path):
-    folder = copied(two_pole_run, tmp_path)
+    folder = copy_raws("step", two_pole_run, tmp_path)
     raw = folder / "step_1.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("step", folder)

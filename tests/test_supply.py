@@ -1,8 +1,7 @@
-import shutil
 
 import pytest
 
-from bench_runs import figures, run_bench, run_deck, run_post
+from bench_runs import copy_raws, figures, run_bench, run_deck, run_post
 
 VOLTS = 3.3
 OHMS = 3.3e3
@@ -11,12 +10,6 @@ OHMS = 3.3e3
 @pytest.fixture(scope="module")
 def resistor_run(tmp_path_factory):
     return run_bench("supply", "supply_resistor.spice", tmp_path_factory.mktemp("supply_resistor"))
-
-
-def copied(run, folder):
-    for raw in run.glob("supply_*.raw"):
-        shutil.copy(raw, folder / raw.name)
-    return folder
 
 
 def test_an_ideal_resistor_draws_v_over_r(resistor_run):
@@ -37,7 +30,7 @@ def test_a_missing_raw_file_fails(tmp_path):
 
 
 def test_a_raw_file_cut_short_fails(resistor_run, tmp_path):
-    folder = copied(resistor_run, tmp_path)
+    folder = copy_raws("supply", resistor_run, tmp_path)
     raw = folder / "supply_2.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("supply", folder)
@@ -46,7 +39,7 @@ def test_a_raw_file_cut_short_fails(resistor_run, tmp_path):
 
 
 def test_a_garbled_raw_file_fails(resistor_run, tmp_path):
-    folder = copied(resistor_run, tmp_path)
+    folder = copy_raws("supply", resistor_run, tmp_path)
     (folder / "supply_1.raw").write_text("Title: supply\nthis is no raw file\n")
     done = run_post("supply", folder)
     assert done.returncode == 1

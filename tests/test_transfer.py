@@ -5,7 +5,7 @@ import shutil
 import numpy
 import pytest
 
-from bench_runs import figures, run_bench, run_deck, run_post
+from bench_runs import copy_raws, figures, run_bench, run_deck, run_post
 from measure.transfer import changes, fit, levels, range_db
 from measure.waves import MeasureError
 
@@ -35,12 +35,6 @@ def power_law(amplitudes, kink_db=0.0):
 
 def level_lines(stdout):
     return [[tuple(float(value) for value in found) for found in LEVEL.findall(line)] for line in stdout.splitlines() if line.startswith("transfer at")]
-
-
-def copied(run, folder):
-    for raw in run.glob("transfer_*.raw"):
-        shutil.copy(raw, folder / raw.name)
-    return folder
 
 
 @pytest.fixture(scope="module")
@@ -177,7 +171,7 @@ def test_a_missing_vector_fails(tmp_path):
 
 
 def test_a_raw_file_cut_short_fails(power_run, tmp_path):
-    folder = copied(power_run, tmp_path)
+    folder = copy_raws("transfer", power_run, tmp_path)
     raw = folder / "transfer_2.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("transfer", folder)
@@ -186,7 +180,7 @@ def test_a_raw_file_cut_short_fails(power_run, tmp_path):
 
 
 def test_a_garbled_raw_file_fails(power_run, tmp_path):
-    folder = copied(power_run, tmp_path)
+    folder = copy_raws("transfer", power_run, tmp_path)
     (folder / "transfer_1.raw").write_text("Title: transfer\nthis is no raw file\n")
     done = run_post("transfer", folder)
     assert done.returncode == 1
