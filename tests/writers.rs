@@ -4,7 +4,8 @@ use gds21::{GdsElement, GdsLibrary};
 use lef21::{LefLibrary, LefShape};
 use rust_decimal::Decimal;
 
-use irolay::export::{gds, lef, spice};
+use irolay::export::{cdl, gds, lef, spice};
+use irolay::netlist::Subckt;
 use irolay::tech::sg13g2::{Layer, Purpose};
 
 fn case(name: &str) -> irolay::prim::Block {
@@ -54,7 +55,7 @@ fn lef_and_spice_carry_the_same_ports() {
     assert!(netlist.contains(".subckt nmos_hv_large D G S B\n"), "{}", netlist);
 
     let bbox = block.cell.bbox().unwrap();
-    let size = view.size.clone().unwrap();
+    let size = view.size.unwrap();
     assert_eq!(size, (Decimal::new(bbox.width(), 3).normalize(), Decimal::new(bbox.height(), 3).normalize()));
 
     // drain strapped on Metal1 in this case, source on Metal2
@@ -99,4 +100,76 @@ fn lef_reads_in_openroad() {
     assert!(output.status.success() && text.contains("lef read"), "{}", text);
     assert_eq!(text.matches("created 1 library cells").count(), 2, "{}", text);
     assert!(!text.contains("ERROR") && !text.contains("WARNING"), "{}", text);
+}
+
+#[derive(Clone, Debug, PartialEq)]
+struct Element {
+    letter: char,
+    name: String,
+    nets: Vec<String>,
+    model: String,
+    parameters: Vec<String>,
+}
+
+/// The subckt line after its keyword, and every device line split at its first parameter.
+fn parse(text: &str) -> (Vec<String>, Vec<Element>) {
+    let mut header = Vec::new();
+    let mut elements = Vec::new();
+    for line in text.lines().filter(|line| !line.is_empty() && !line.starts_with('*')) {
+        let fields: Vec<String> = line.split_whitespace().map(String::from).collect();
+        if fields[0].eq_ignore_ascii_case(".subckt") {
+            header = fields[1..].to_vec();
+        } else if !fields[0].starts_with('.') {
+            let first = fields.iter().position(|field| field.contains('=')).unwrap_or_else(|| panic!("{}", line));
+            let mut letters = fields[0].chars();
+            elements.push(Element {
+                letter: letters.next().unwrap(),
+                name: letters.collect(),
+                nets: fields[1..first - 1].to_vec(),
+                model: fields[first - 1].clone(),
+                parameters: fields[first..].to_vec(),
+            });
+        }
+    }
+    (header, elements)
+}
+
+fn kit_letter(model: &str) -> char {
+    match model {
+        "sg13_hv_nmos" | "sg13_hv_pmos" => 'M',
+        "rppd" => 'R',
+        "cap_cmim" => 'C',
+        other => panic!("{} has no letter in the kit's globals.lvs", other),
+    }
+}
+
+fn same_devices(subckt: &Subckt) {
+    let (spice_header, spice_devices) = parse(&spice::write(subckt));
+    let text = cdl::write(subckt).unwrap();
+    let (cdl_header, cdl_devices) = parse(&text);
+    assert!(text.ends_with("\n.ENDS\n"), "{}", text);
+
+    let mut header = vec![subckt.name.clone()];
+    header.extend(subckt.ports.iter().cloned());
+    assert_eq!(spice_header, header);
+    assert_eq!(cdl_header, header);
+    assert_eq!(spice_devices.len(), subckt.devices.len());
+    assert_eq!(cdl_devices.len(), spice_devices.len());
+    for (called, element) in spice_devices.iter().zip(&cdl_devices) {
+        assert_eq!(called.letter, 'X');
+        assert_eq!(element, &Element { letter: kit_letter(&called.model), ..called.clone() });
+    }
+}
+
+#[test]
+fn cdl_holds_the_spice_devices_of_every_primitive_kind() {
+    for name in ["nmos_hv_large", "pair_large", "mirror_large", "rppd_large", "cmim_large", "var_large"] {
+        same_devices(&case(name).subckt);
+    }
+}
+
+#[test]
+fn cdl_holds_the_spice_devices_of_the_injector() {
+    let subckt = irolay::design::phase_injector::Injector::reference().unwrap().subckt().unwrap();
+    same_devices(&subckt);
 }

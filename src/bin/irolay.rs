@@ -3,17 +3,19 @@ use std::process::ExitCode;
 
 use irolay::design::phase_injector::sizing::{read_simulated, size};
 use irolay::design::phase_injector::Injector;
-use irolay::export::{gds, lef, spice};
+use irolay::export::{cdl, gds, lef, spice};
+use irolay::netlist::Subckt;
 use irolay::rules::rings;
 use irolay::Error;
 
 const USAGE: &str = "usage:
   irolay build primitives [--cases FILE] --out DIR
-      writes DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/lef/CELL.lef for every case,
-      and DIR/spice/twin_CELL.spice for every case that has a kit PCell twin
-      (default case file: tests/cases/primitives.toml)
+      writes DIR/gds/CELL.gds, DIR/spice/CELL.spice, DIR/spice/CELL.cdl and DIR/lef/CELL.lef
+      for every case, and DIR/spice/twin_CELL.spice and DIR/spice/twin_CELL.cdl for every case
+      that has a kit PCell twin (default case file: tests/cases/primitives.toml)
   irolay build phase_injector [--simulated FILE] --out DIR
       writes DIR/spice/phase_injector.spice, the injector's subcircuit of kit devices,
+      and DIR/spice/phase_injector.cdl, the same subcircuit for the kit's KLayout LVS,
       DIR/sizing/phase_injector.md, the sizing report (with the simulated figures of
       FILE, a name,corner,value table, beside the predictions), and
       DIR/sizing/amplitudes.txt, the input range the benches carry
@@ -63,12 +65,25 @@ fn make_folder(folder: PathBuf) -> Result<(), Error> {
         .map_err(|error| Error::Input(format!("cannot make {}: {}", folder.display(), error)))
 }
 
+/// The SPICE and CDL views of a subcircuit by file name, both made before either is written.
+fn netlists(subckt: &Subckt) -> Result<[(String, String); 2], Error> {
+    Ok([
+        (format!("{}.spice", subckt.name), spice::write(subckt)),
+        (format!("{}.cdl", subckt.name), cdl::write(subckt)?),
+    ])
+}
+
 fn phase_injector(out: &Path, simulated: Option<&Path>) -> Result<(), Error> {
     let subckt = Injector::reference()?.subckt()?;
+    let views = netlists(&subckt)?;
     make_folder(out.join("spice"))?;
-    let path = out.join("spice").join(format!("{}.spice", subckt.name));
-    write(path.clone(), spice::write(&subckt))?;
-    println!("irolay: {} with {} devices written to {}", subckt.name, subckt.devices.len(), path.display());
+    let mut paths = Vec::new();
+    for (file, text) in views {
+        let path = out.join("spice").join(file);
+        write(path.clone(), text)?;
+        paths.push(path.display().to_string());
+    }
+    println!("irolay: {} with {} devices written to {}", subckt.name, subckt.devices.len(), paths.join(" and "));
 
     let simulated = simulated.map(read_simulated).transpose()?;
     let sized = size(simulated.as_ref())?;
@@ -85,6 +100,19 @@ fn phase_injector(out: &Path, simulated: Option<&Path>) -> Result<(), Error> {
 
 fn primitives(cases: &Path, out: &Path) -> Result<(), Error> {
     let blocks = irolay::cases::build_file(cases)?;
+
+    // netlists first, so that a device the CDL writer refuses leaves no views behind
+    let mut views = Vec::new();
+    for built in &blocks {
+        let subckt = &built.block.subckt;
+        views.extend(netlists(subckt)?);
+
+        // the kit PCell twin is drawn by flows/pcell_twins.py and holds the same devices
+        if built.twin {
+            views.extend(netlists(&subckt.renamed(&format!("twin_{}", built.block.cell.name)))?);
+        }
+    }
+
     for folder in ["gds", "spice", "lef"] {
         make_folder(out.join(folder))?;
     }
@@ -93,13 +121,9 @@ fn primitives(cases: &Path, out: &Path) -> Result<(), Error> {
         let name = &block.cell.name;
         gds::save(&block.cell, &block.pins, &out.join("gds").join(format!("{}.gds", name)))?;
         lef::save(&block.cell, &block.pins, &out.join("lef").join(format!("{}.lef", name)))?;
-        write(out.join("spice").join(format!("{}.spice", name)), spice::write(&block.subckt))?;
-
-        // the kit PCell twin is drawn by flows/pcell_twins.py and holds the same devices
-        if built.twin {
-            let twin = block.subckt.renamed(&format!("twin_{}", name));
-            write(out.join("spice").join(format!("{}.spice", twin.name)), spice::write(&twin))?;
-        }
+    }
+    for (file, text) in views {
+        write(out.join("spice").join(file), text)?;
     }
     println!("irolay: {} cells written under {}", blocks.len(), out.display());
     Ok(())

@@ -1,3 +1,4 @@
+pub mod cdl;
 pub mod gds;
 pub mod lef;
 pub mod spice;

@@ -1,29 +1,28 @@
 use std::fmt::Write;
 
 use crate::export::microns;
-use crate::netlist::{DeviceKind, Subckt};
+use crate::netlist::{Device, DeviceKind, Subckt};
+
+/// The size parameters of a device as both netlist writers put them after the model name.
+pub fn parameters(device: &Device) -> String {
+    let width = microns(device.width);
+    let length = microns(device.length);
+    match device.kind {
+        DeviceKind::HvNmos | DeviceKind::HvPmos => {
+            format!("w={}u l={}u ng={} m={}", width, length, device.fingers, device.multiplier)
+        }
+        DeviceKind::Rppd => format!("w={}u l={}u b=0 m={}", width, length, device.multiplier),
+        DeviceKind::CapCmim => format!("w={}u l={}u m={}", width, length, device.multiplier),
+    }
+}
 
 pub fn write(subckt: &Subckt) -> String {
     let mut text = String::new();
     writeln!(text, "* {} (written by irolay)", subckt.name).unwrap();
     writeln!(text, ".subckt {} {}", subckt.name, subckt.ports.join(" ")).unwrap();
     for device in &subckt.devices {
-        let sizes = match device.kind {
-            DeviceKind::HvNmos | DeviceKind::HvPmos => format!(
-                "w={}u l={}u ng={} m={}",
-                microns(device.width),
-                microns(device.length),
-                device.fingers,
-                device.multiplier
-            ),
-            DeviceKind::Rppd => {
-                format!("w={}u l={}u b=0 m={}", microns(device.width), microns(device.length), device.multiplier)
-            }
-            DeviceKind::CapCmim => {
-                format!("w={}u l={}u m={}", microns(device.width), microns(device.length), device.multiplier)
-            }
-        };
-        writeln!(text, "X{} {} {} {}", device.name, device.terminals.join(" "), device.kind.model(), sizes).unwrap();
+        let terminals = device.terminals.join(" ");
+        writeln!(text, "X{} {} {} {}", device.name, terminals, device.kind.model(), parameters(device)).unwrap();
     }
     writeln!(text, ".ends {}", subckt.name).unwrap();
     text
@@ -32,7 +31,6 @@ pub fn write(subckt: &Subckt) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::netlist::Device;
 
     #[test]
     fn kit_device_in_port_order() {
