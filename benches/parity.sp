@@ -92,6 +92,11 @@ vminus_cmim_large minus_cmim_large 0 0
 xtwin_cmim_large top_plate minus_twin_cmim_large 0 twin_cmim_large
 vminus_twin_cmim_large minus_twin_cmim_large 0 0
 
+xcmim_long top_plate minus_cmim_long 0 cmim_long
+vminus_cmim_long minus_cmim_long 0 0
+xtwin_cmim_long top_plate minus_twin_cmim_long 0 twin_cmim_long
+vminus_twin_cmim_long minus_twin_cmim_long 0 0
+
 xvar_min varactor_gate w_var_min var_min
 vw_var_min w_var_min supply 0
 xtwin_var_min varactor_gate w_twin_var_min twin_var_min
@@ -106,6 +111,26 @@ xvar_large varactor_gate w_var_large var_large
 vw_var_large w_var_large supply 0
 xtwin_var_large varactor_gate w_twin_var_large twin_var_large
 vw_twin_var_large w_twin_var_large supply 0
+
+xvar_strap varactor_gate w_var_strap var_strap
+vw_var_strap w_var_strap supply 0
+xtwin_var_strap varactor_gate w_twin_var_strap twin_var_strap
+vw_twin_var_strap w_twin_var_strap supply 0
+
+xvar_tie_inside varactor_gate w_var_tie_inside var_tie_inside
+vw_var_tie_inside w_var_tie_inside supply 0
+xtwin_var_tie_inside varactor_gate w_twin_var_tie_inside twin_var_tie_inside
+vw_twin_var_tie_inside w_twin_var_tie_inside supply 0
+
+xvar_tie_past varactor_gate w_var_tie_past var_tie_past
+vw_var_tie_past w_var_tie_past supply 0
+xtwin_var_tie_past varactor_gate w_twin_var_tie_past twin_var_tie_past
+vw_twin_var_tie_past w_twin_var_tie_past supply 0
+
+xvar_wide varactor_gate w_var_wide var_wide
+vw_var_wide w_var_wide supply 0
+xtwin_var_wide varactor_gate w_twin_var_wide twin_var_wide
+vw_twin_var_wide w_twin_var_wide supply 0
 
 .control
 set num_threads=1

@@ -330,8 +330,10 @@ Findings while building the primitives
 --------------------------------------
 
 Each case below was found by a run of ``signoff/primitives.toml``, the parity bench, the
-extracted-geometry comparison or the varactor's C-V generator, and was mended in the library or
-stands on the pending list.
+extracted-geometry comparison, the varactor's C-V generator, two draws of legal primitive sizes at
+random (fixed seeds, 42 cells through signoff and 16 pairs through the parity bench and the
+geometry comparison) or a reading of the kit's LVS reader, and was mended in the library or stands
+on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -374,9 +376,8 @@ stands on the pending list.
        finger of its choice, so finger-by-finger AS and PS of var_large differ by up to 97%
        between primitive and twin with equal Activ.
      - low
-     - Such fingers are compared by their totals over the net. var_large still lies 1.35% apart
-       in PS + PD and stands on the pending list as
-       ``irolay:check:parity_geometry:var_large``.
+     - Such fingers are compared by their totals over the net. var_large then lay 1.35% apart in
+       PS + PD, which the strap of row P10 closed.
      - ``make parity-geometry`` and its tests in ``tests/test_geometry.py``.
    * - P5
      - A substrate ring around an rppd string put its pSD 240 nm from the string's pSD and
@@ -386,7 +387,66 @@ stands on the pending list.
      - DRC of rppd_min, rppd_mid and rppd_large; the unit test
        ``the_substrate_ring_keeps_clear_of_the_implants``.
 
+   * - P6
+     - Two draws of legal sizes at random (fixed seeds) found a varactor array of 12 rows of 49
+       fingers, 10 um by 0.55 um, that fails the kit's LU.a: P+ Activ in rows 2 to 11 lies more
+       than 20 um from an n-well tie (10 markers), because the array tied its well only through
+       its ring, and the constructor accepted it.
+     - high
+     - ``VaractorArray`` draws an n+ tie strip on the well net below every row that neither the
+       ring nor the strip below reaches within LU.a (``LU_a`` in ``src/tech/sg13g2.rs``), and
+       the twin flow draws the same strips. MOS arrays, pairs and mirrors have at most two rows
+       of fingers 10 um long and stay within about 11 um of their ring at the largest legal
+       sizes; LU.b is judged on whole Activ shapes, which all end a few micrometres from their
+       ring.
+     - Cases var_tie_inside (no strip), var_tie_past (one strip) and var_wide (nine strips) in
+       the DRC of ``signoff/primitives.toml``; the fault ``varactor_ties_removed``, which must
+       fail DRC on var_tie_past; the unit tests ``a_wide_tall_array_gets_tie_strips``,
+       ``strips_start_just_past_the_latch_up_distance`` and
+       ``the_largest_pmos_groups_stay_within_reach_of_their_ring``; the twin test
+       ``test_twin_ties_reach_every_finger``. Before the fix var_tie_past and var_wide failed
+       LU.a (2 and 10 markers) and var_tie_inside passed.
+   * - P7
+     - ``CapArray::new`` accepted a unit of 1,140 nm by 1,500,000 nm, over the kit's longest cmim
+       side of 1 mm (cmim_maxLW).
+     - medium
+     - Each side is refused above ``CMIM_MAX_SIDE`` with the parameter, its value and the rule.
+     - ``refuses_a_side_over_the_kit_limit_in_either_order``; the CLI test
+       ``cmim_side_over_the_kit_maximum_is_refused``; the case cmim_long (1.14 um by 1 mm) signed
+       off with its twin.
+   * - P8
+     - The deck's recommended MIM total per chip (MIM.gR, 174,800 um2) failed in a signoff run
+       that checked several large arrays together, although each passed alone.
+     - low
+     - Not a drawing fault: signoff checks the cells of one configuration in one layout. The
+       README says so where the primitive cases are described.
+     - The README's primitive section.
+   * - P9
+     - The kit's KLayout LVS reader takes only M, R, C, Q, L and D element lines, so fed irolay's
+       SPICE, whose devices are X calls, it read no device and the netlists did not match.
+     - medium
+     - ``irolay build`` writes a CDL view beside every SPICE subcircuit with the kit's element
+       letters, and refuses a garbled device or a model without a letter.
+     - ``tests/writers.rs`` compares CDL and SPICE device by device for one case of every
+       primitive kind and for the injector; ``export::cdl`` tests; the CLI test
+       ``every_spice_view_has_a_cdl_beside_it``. A one-off run of the kit's ``run_lvs.py`` on
+       nmos_hv_mid, rppd_large and cmim_mid with their CDL matched, where the SPICE of
+       nmos_hv_mid did not.
+   * - P10
+     - A varactor of 3 rows of 19 fingers, 1.96 um by 0.4 um, failed the geometry parity on its
+       W net (AS + AD 2.12% and PS + PD 3.28% from its twin) with equal fingers and Activ, and
+       its capacitance lay 1.07% to 1.31% apart. The twin's stripes carry five contacts 415 nm
+       apart over the whole finger and Metal1 to both Activ ends, where ``MosArray`` packed its
+       contacts at 340 nm in the middle and stopped Metal1 50 nm past the last one.
+     - medium
+     - ``MosArray`` spreads its contacts and runs Metal1 over the whole stripe as the kit's PCells
+       do (``spread_column`` in ``src/route.rs``), and the MOS twin's via pads and strap follow
+       the PCell's stripe.
+     - The case var_strap in ``signoff/primitives.toml`` and ``make parity-geometry``: every pair
+       agrees, var_large included (1.35% apart in PS + PD before), var_strap's capacitance lies
+       0.05% to 0.06% from its twin's, and each MOS pair's gate capacitance equals its twin's.
+
 The primitives are checked by the signoff run of ``signoff/primitives.toml`` (DRC, LVS,
-extraction and LEF on 21 cells and 15 twins, the parity rows at three corners, the fault
-``ring_removed``), by ``make parity-geometry`` and by the guard-ring rule with its tests in
-``tests/ring_rule.rs``.
+extraction and LEF on 26 cells and 20 twins, the parity rows at three corners, the faults
+``ring_removed`` and ``varactor_ties_removed``), by ``make parity-geometry`` and by the guard-ring
+rule with its tests in ``tests/ring_rule.rs``.

@@ -20,6 +20,27 @@ pub fn contact_column(along: (Nm, Nm), across: Nm, enclosure: Nm) -> Vec<Rect> {
     contact_row(along, 0, enclosure).into_iter().map(|rect| Rect::from_size(across, rect.x0, Cnt_a, Cnt_a)).collect()
 }
 
+/// A column of contacts over a diffusion stripe (`along`, y0..y1), left edge at `across`, placed
+/// as the kit's MOS PCells place them: the same count as `contact_column`, the end contacts
+/// `enclosure` inside the stripe and the spaces between shared evenly, each position truncated
+/// to the grid.
+pub fn spread_column(along: (Nm, Nm), across: Nm, enclosure: Nm) -> Vec<Rect> {
+    let span = along.1 - along.0;
+    let count = contact_count(span, enclosure);
+    if count == 1 {
+        let y = (span - Cnt_a) / 2 / GRID * GRID;
+        return vec![Rect::from_size(across, along.0 + y, Cnt_a, Cnt_a)];
+    }
+    let slack = span - 2 * enclosure - count * Cnt_a;
+    (0..count)
+        .map(|i| {
+            let exact = enclosure * (count - 1) + i * Cnt_a * (count - 1) + i * slack;
+            let y = exact / ((count - 1) * GRID) * GRID;
+            Rect::from_size(across, along.0 + y, Cnt_a, Cnt_a)
+        })
+        .collect()
+}
+
 /// Which end of a Metal1 pad grows when the pad is short of M1.d.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Lengthen {
@@ -70,6 +91,31 @@ mod tests {
         assert_eq!(row[0].x0, 70);
         assert_eq!(row[5].x1, 1930);
         assert_eq!(row[1].x0 - row[0].x0, 340);
+    }
+
+    #[test]
+    fn spread_column_spans_the_stripe_as_the_pcell_does() {
+        // 1.96 um finger: five contacts 415 nm apart, as the kit's pmosHV draws them
+        let column = spread_column((0, 1960), 100, 70);
+        let lows: Vec<_> = column.iter().map(|rect| rect.y0).collect();
+        assert_eq!(lows, [70, 485, 900, 1315, 1730]);
+        assert!(column.iter().all(|rect| rect.x0 == 100 && rect.width() == Cnt_a));
+
+        // fractional spacing truncates to the grid and never closes below Cnt.b
+        let lows: Vec<_> = spread_column((0, 1390), 0, 70).iter().map(|rect| rect.y0).collect();
+        assert_eq!(lows, [70, 430, 795, 1160]);
+        for width in (300..=10_000).step_by(10) {
+            let column = spread_column((0, width), 0, 70);
+            assert_eq!(column.len() as Nm, contact_count(width, 70));
+            assert!(column[0].y0 >= 70 && column[column.len() - 1].y1 <= width - 70, "{}", width);
+            for pair in column.windows(2) {
+                assert!(pair[1].y0 - pair[0].y1 >= Cnt_b, "{}", width);
+            }
+        }
+
+        // one contact sits in the middle
+        assert_eq!(spread_column((0, 300), 0, 70)[0].y0, 70);
+        assert_eq!(spread_column((1000, 1600), 0, 70)[0].y0, 1220);
     }
 
     #[test]

@@ -35,6 +35,14 @@ fn zero_fingers_are_refused() {
 }
 
 #[test]
+fn cmim_side_over_the_kit_maximum_is_refused() {
+    refused(
+        "cmim_side_over_limit",
+        "cmim_probe.unit_length = 1500000 nm: above 1000000 nm, the kit's longest cmim side (cmim_maxLW)",
+    );
+}
+
+#[test]
 fn unknown_kit_is_refused() {
     refused("nokit", "kit = nokit: irolay draws only for the ihp-sg13g2 kit");
 }
@@ -59,6 +67,24 @@ fn every_case_writes_three_views() {
 }
 
 #[test]
+fn every_spice_view_has_a_cdl_beside_it() {
+    let out = out_folder("primitives_cdl");
+    let output = irolay(&["build", "primitives", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let spice: Vec<PathBuf> = std::fs::read_dir(out.join("spice"))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|suffix| suffix == "spice"))
+        .collect();
+    assert!(spice.len() >= 21 && spice.iter().any(|path| path.ends_with("twin_rppd_large.spice")), "{:?}", spice);
+    for path in &spice {
+        assert!(path.with_extension("cdl").is_file(), "no CDL beside {}", path.display());
+    }
+    let cdl = std::fs::read_to_string(out.join("spice/rppd_large.cdl")).unwrap();
+    assert!(cdl.contains("\n.SUBCKT rppd_large PLUS MINUS B\nRR1 PLUS N1 B rppd w=1u l=5u b=0 m=1\n"), "{}", cdl);
+}
+
+#[test]
 fn unknown_block_and_bad_usage_fail() {
     assert!(!irolay(&["build", "nothing", "--out", "x"]).status.success());
     assert!(!irolay(&["build", "primitives"]).status.success());
@@ -75,6 +101,8 @@ fn phase_injector_writes_its_subcircuit() {
     assert!(spice.ends_with(".ends phase_injector\n"), "{}", spice);
     assert!(spice.contains("Xdetector_MB vx g1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 m=1\n"), "{}", spice);
     assert!(spice.contains("Xvaractor_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", spice);
+    let cdl = std::fs::read_to_string(out.join("spice/phase_injector.cdl")).unwrap();
+    assert!(cdl.contains("\nMvaractor_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", cdl);
     assert!(!out.join("gds").exists() && !out.join("lef").exists());
 }
 

@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases" / "primitives.toml"
 # GDS layer and datatype numbers of the kit
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)

@@ -37,7 +37,8 @@ def twins(tmp_path_factory):
 
 
 def test_cases_are_listed():
-    assert [case["name"] for case in case_table("cap_array")] == ["cmim_min", "cmim_mid", "cmim_large"]
+    names = [case["name"] for case in case_table("cap_array")]
+    assert names == ["cmim_min", "cmim_mid", "cmim_large", "cmim_long"]
 
 
 @pytest.mark.parametrize("case", case_table("cap_array"), ids=lambda case: case["name"])

@@ -1,7 +1,11 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import ACTIV, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, case_table, read_twin, run_flow
+from conftest import ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PSD, case_table, read_twin, run_flow
+
+# n+ tie strips below rows, as irolay places them for the same case (LU.a is 20 um)
+TIE_STRIPS = {"var_tie_past": 1, "var_wide": 9}
+REACH = 20000
 
 
 def table(case):
@@ -27,7 +31,7 @@ def twins(tmp_path_factory):
 
 def test_cases_are_listed():
     names = [case["name"] for case in case_table("varactor_array")]
-    assert names == ["var_min", "var_mid", "var_large"]
+    assert names == ["var_min", "var_mid", "var_large", "var_strap", "var_tie_inside", "var_tie_past", "var_wide"]
 
 
 @pytest.mark.parametrize("case", case_table("varactor_array"), ids=lambda case: case["name"])
@@ -59,6 +63,35 @@ def test_twin_gates_and_pins(twins, case):
         spot = kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
         assert not (pins & kdb.Region(spot)).is_empty(), text.string
         assert not (metal & kdb.Region(spot)).is_empty(), text.string
+
+
+@pytest.mark.parametrize("case", case_table("varactor_array"), ids=lambda case: case["name"])
+def test_twin_ties_reach_every_finger(twins, case):
+    layout, top = read_twin(twins, case)
+    activ = region(layout, top, ACTIV)
+    plus = activ & region(layout, top, PSD)
+    ties = activ - region(layout, top, PSD)
+
+    # strips: n+ Activ inside the ring, one contact high, with contacts and Metal1 over them
+    ring = ties.bbox()
+    strips = [box for box in (polygon.bbox() for polygon in ties.merged().each()) if box.width() < ring.width()]
+    strips = [box for box in strips if box.bottom > ring.bottom and box.height() == 300]
+    assert len(strips) == TIE_STRIPS.get(case["name"], 0)
+    for strip in strips:
+        assert not (region(layout, top, CONT) & kdb.Region(strip)).is_empty()
+        assert (kdb.Region(strip) - region(layout, top, METAL1)).is_empty()
+        assert (region(layout, top, PSD).sized(29) & kdb.Region(strip)).is_empty()
+
+    # every P+ point within LU.a of a tie
+    assert (plus - ties.sized(REACH)).is_empty()
+
+
+def test_reach_catches_a_finger_past_it():
+    strip = kdb.Region(kdb.Box(0, 0, 1000, 300))
+    near = kdb.Region(kdb.Box(0, 300 + REACH - 10, 1000, 300 + REACH))
+    far = kdb.Region(kdb.Box(0, 300 + REACH, 1000, 300 + REACH + 10))
+    assert (near - strip.sized(REACH)).is_empty()
+    assert not (far - strip.sized(REACH)).is_empty()
 
 
 @pytest.mark.parametrize(

@@ -88,6 +88,7 @@ def read_device(layout, pcell, case):
         "gates": [gate[0] for gate in gates],
         "stripes": [stripe[0] for stripe in stripes],
         "top": max(stripe[3] for stripe in stripes),
+        "bottom": min(stripe[1] for stripe in stripes),
         "contact_low": min(contact[1] for contact in first),
         "contact_high": max(contact[3] for contact in first),
         "right": max(box[2] for box in activ),
@@ -126,7 +127,7 @@ def draw_wiring(drawing, case, device):
             continue
         via_x = x + rules["Cnt_a"] // 2 - rules["V1_a"] // 2
         high = max(contact_high + rules["M1_c1"], via_y + rules["V1_a"] + rules["V1_c1"], device["top"])
-        low = min(contact_low - rules["M1_c1"], via_y - rules["V1_c1"])
+        low = min(contact_low - rules["M1_c1"], via_y - rules["V1_c1"], device["bottom"])
         width = rules["V1_a"] + 2 * rules["V1_c"]
         if width * (high - low) < rules["M1_d"]:
             low = high - ceil_to(rules["M1_d"] // width + 1, rules["GRID"])
@@ -136,7 +137,7 @@ def draw_wiring(drawing, case, device):
 
     # metal1 strap below
     stripe_low = min([low for _, low in vias], default=0)
-    strap_top = min(stripe_low, contact_low - rules["M1_c1"]) - rules["M1_e"]
+    strap_top = min(stripe_low, contact_low - rules["M1_c1"], device["bottom"]) - rules["M1_e"]
     strap = (0, strap_top - (rules["Cnt_a"] + 2 * rules["Cnt_c"]), device["right"], strap_top)
     drawing.box("Metal1", *strap)
     for j, x in enumerate(stripes):

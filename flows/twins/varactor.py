@@ -36,6 +36,37 @@ def check(case):
         fail(f"case {name}: fingers = {case['fingers']} exceeds the kit's pmosHV_maxNG of {rule['HV_MAX_FINGERS']}")
 
 
+def farthest(low, high, a, b):
+    # largest distance over a..b to the nearer of low and high, with the crate's rounding
+    middle = int((low + high) / 2)
+    if middle < a:
+        return high - a
+    if middle > b:
+        return b - low
+    return (high - low) // 2
+
+
+def tie_rows(rows, activ, tie, pitch, tie_pitch, ring_box):
+    # from the bottom up, a row that neither the ring nor the strip below reaches gets a strip
+    reach = rules()["LU_a"]
+    ties = [False] * rows
+    ring = ring_box(0)
+    if farthest(ring.left, ring.right, activ.left, activ.right) <= reach:
+        return ties
+    origin, low = 0, None
+    for k in range(1, rows):
+        plain = origin + pitch
+        ring = ring_box(plain + pitch * (rows - 1 - k))
+        bottom = ring.bottom if low is None else low
+        if farthest(bottom, ring.top, plain + activ.bottom, plain + activ.top) > reach:
+            ties[k] = True
+            origin += tie_pitch
+            low = origin + tie.top
+        else:
+            origin = plain
+    return ties
+
+
 def contact_row(left, right, low, enclosure):
     import pya
 
@@ -82,24 +113,36 @@ def draw(layout, top, case):
     strap_top = min(strip_low, contact_low - rule["M1_c1"]) - rule["M1_e"]
     strap = pya.Box(min(box.left for box in strips), strap_top - strap_height, activ.right, strap_top)
     pitch = bar.top - strap.bottom + rule["M1_e"]
-    last = (rows - 1) * pitch
-    spine = pya.Box(activ.left - rule["M1_e"] - bar_height, bar.bottom, activ.left - rule["M1_e"], bar.top + last)
 
-    # ring box, clear of the thick oxide
-    enclosed = spine.dup()
-    for box in (bar, strap, implant, oxide):
-        enclosed += box + box.moved(0, last)
-    clearance = max(rule["TGO_b"], rule["M1_e"])
-    inner = enclosed.enlarged(clearance, clearance)
+    # n+ tie strip below a row, pSD.d1 from its implant, as irolay places it
+    tie_top = implant.bottom - rule["pSD_d1"]
+    tie = pya.Box(activ.left, tie_top - strap_height, activ.right, tie_top)
+    tie_pitch = max(pitch, max(bar.top + rule["M1_e"], implant.top + rule["pSD_d1"]) - tie.bottom)
 
-    # whole contact pitches on every side, corner contacts on the centre line
-    left, right = fit(inner.left, inner.right, strap_height)
-    bottom, top_edge = fit(inner.bottom, inner.top, strap_height)
-    inner = pya.Box(left, bottom, right, top_edge)
+    def spine_box(last):
+        return pya.Box(activ.left - rule["M1_e"] - bar_height, bar.bottom, activ.left - rule["M1_e"], bar.top + last)
+
+    def ring_box(last):
+        # ring box, clear of the thick oxide, with whole contact pitches on every side
+        enclosed = spine_box(last)
+        for box in (bar, strap, implant, oxide):
+            enclosed += box + box.moved(0, last)
+        clearance = max(rule["TGO_b"], rule["M1_e"])
+        inner = enclosed.enlarged(clearance, clearance)
+        left, right = fit(inner.left, inner.right, strap_height)
+        bottom, top_edge = fit(inner.bottom, inner.top, strap_height)
+        return pya.Box(left, bottom, right, top_edge)
+
+    ties = tie_rows(rows, activ, tie, pitch, tie_pitch, ring_box)
+    offsets = [0]
+    for k in range(1, rows):
+        offsets.append(offsets[-1] + (tie_pitch if ties[k] else pitch))
+    last = offsets[-1]
+    inner = ring_box(last)
     outer = inner.enlarged(strap_height, strap_height)
+    spine = spine_box(last)
 
-    for k in range(rows):
-        dy = k * pitch
+    for k, dy in enumerate(offsets):
         top.insert(pya.CellInstArray(device.cell_index(), pya.Trans(0, dy)))
 
         # gates up to a contacted poly bar
@@ -115,8 +158,19 @@ def draw(layout, top, case):
         for strip in strips:
             add("Metal1", pya.Box(strip.left, strap.top, strip.right, strip.bottom).moved(0, dy))
 
-    # implant and thick oxide over all rows, one well for all
-    add("PSD", implant + implant.moved(0, last))
+        # tie strip below the row, joined to its strap
+        if ties[k]:
+            add("Activ", tie.moved(0, dy))
+            for contact in contact_row(tie.left, tie.right, tie.bottom + rule["Cnt_c"], rule["Cnt_c"]):
+                add("Cont", contact.moved(0, dy))
+            add("Metal1", tie.moved(0, dy))
+
+    # implant over each run of rows between strips, thick oxide over all, one well for all
+    first = 0
+    for k in range(1, rows + 1):
+        if k == rows or ties[k]:
+            add("PSD", implant.moved(0, offsets[first]) + implant.moved(0, offsets[k - 1]))
+            first = k
     add("ThickGateOx", oxide + oxide.moved(0, last))
     add("Metal1", spine)
     add("NWell", outer.enlarged(rule["NW_e"], rule["NW_e"]))
@@ -147,4 +201,4 @@ def draw(layout, top, case):
             f" not {fingers * rows} of {expected} nm"
         )
 
-    return f"{rows} x {PCELL} {parameters} in an n+ ring, {len(channels)} gates"
+    return f"{rows} x {PCELL} {parameters} in an n+ ring, {len(channels)} gates, {sum(ties)} tie strips"

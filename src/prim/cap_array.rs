@@ -99,6 +99,13 @@ impl CapArray {
                     format!("below {} nm, the least MIM width (MIM.a, the kit's cmim minLW)", MIM_a),
                 ));
             }
+            if value > CMIM_MAX_SIDE {
+                return Err(Error::parameter(
+                    name,
+                    format!("{} nm", value),
+                    format!("above {} nm, the kit's longest cmim side (cmim_maxLW)", CMIM_MAX_SIDE),
+                ));
+            }
             if value % (2 * GRID) != 0 {
                 return Err(Error::parameter(
                     name,
@@ -311,6 +318,18 @@ mod tests {
         assert!(text.contains("unit_length = 1130 nm") && text.contains("MIM.a"), "{}", text);
         assert!(CapArray::new(1140, 1150, 1, 1).is_ok());
         assert!(CapArray::new(1150, 1140, 1, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_a_side_over_the_kit_limit_in_either_order() {
+        let text = refusal(1140, 1_000_010, 1, 1);
+        assert!(text.contains("unit_length = 1000010 nm") && text.contains("cmim_maxLW"), "{}", text);
+        let text = refusal(1_000_010, 1140, 1, 1);
+        assert!(text.contains("unit_width = 1000010 nm") && text.contains("cmim_maxLW"), "{}", text);
+        let text = refusal(1140, 1_500_000, 1, 1);
+        assert!(text.contains("unit_length = 1500000 nm") && text.contains("above 1000000 nm"), "{}", text);
+        assert!(CapArray::new(1140, 1_000_000, 1, 1).is_ok());
+        assert!(CapArray::new(1_000_000, 1140, 1, 1).is_ok());
     }
 
     #[test]

@@ -2,7 +2,7 @@ use crate::geom::{Nm, Rect};
 use crate::layout::{Cell, Pin, PinRole};
 use crate::netlist::{Device, DeviceKind, Subckt};
 use crate::prim::Block;
-use crate::route::{contact_column, contact_row, track, via1_pad, Lengthen};
+use crate::route::{contact_row, spread_column, track, via1_pad, Lengthen};
 use crate::tech::sg13g2::*;
 use crate::Error;
 
@@ -92,9 +92,10 @@ impl MosArray {
         };
         let stripe_net = |j: Nm| if j % 2 == 0 { "S" } else { "D" };
         let on_metal2 = |j: Nm| self.straps != Straps::Tied && stripe_net(j) == metal2_net;
-        let contacts = contact_column((0, w), 0, Cnt_c);
-        let contact_low = contacts[0].y0;
-        let contact_high = contacts[contacts.len() - 1].y1;
+        // contacts and Metal1 over the whole stripe, as the kit's PCells draw them
+        let contacts = spread_column((0, w), 0, Cnt_c);
+        let stripe_low = (contacts[0].y0 - M1_c1).min(0);
+        let stripe_high = (contacts[contacts.len() - 1].y1 + M1_c1).max(w);
 
         let via_y = w / 2 - V1_a / 2;
         let mut via_stripes = Vec::new();
@@ -105,7 +106,7 @@ impl MosArray {
             }
             if on_metal2(j) {
                 let via = Rect::from_size(x + Cnt_a / 2 - V1_a / 2, via_y, V1_a, V1_a);
-                let pad = via1_pad(via, contact_low - M1_c1, contact_high + M1_c1, Lengthen::Down);
+                let pad = via1_pad(via, stripe_low, stripe_high, Lengthen::Down);
                 cell.add(Layer::Via1, via);
                 cell.add_net(Layer::Metal1, pad, metal2_net);
                 via_stripes.push((via, pad.y0));
@@ -113,14 +114,14 @@ impl MosArray {
         }
 
         // metal1 strap below
-        let stripe_low = via_stripes.iter().map(|(_, low)| *low).min().unwrap_or(0);
-        let strap_top = stripe_low.min(contact_low - M1_c1) - M1_e;
+        let pad_low = via_stripes.iter().map(|(_, low)| *low).min().unwrap_or(0);
+        let strap_top = pad_low.min(stripe_low) - M1_e;
         let strap = Rect::new(0, strap_top - (Cnt_a + 2 * Cnt_c), activ.x1, strap_top);
         cell.add_net(Layer::Metal1, strap, metal1_net);
         for j in 0..=fingers {
             if !on_metal2(j) {
                 let x = row.stripe_x(j);
-                cell.add_net(Layer::Metal1, Rect::new(x, strap_top, x + Cnt_a, contact_high + M1_c1), metal1_net);
+                cell.add_net(Layer::Metal1, Rect::new(x, strap_top, x + Cnt_a, stripe_high), metal1_net);
             }
         }
 

@@ -2,6 +2,7 @@ use crate::geom::{Nm, Rect};
 use crate::layout::{Cell, Pin, PinRole};
 use crate::netlist::{Device, DeviceKind, Subckt};
 use crate::prim::{Block, MosArray, NwellRing, Straps, RING_CLEARANCE, RING_WIDTH};
+use crate::route::contact_row;
 use crate::tech::sg13g2::*;
 use crate::Error;
 
@@ -9,44 +10,99 @@ use crate::Error;
 pub const PORTS: [&str; 2] = ["G", "W"];
 
 /// Rows of sg13_hv_pmos fingers with source, drain and well on one net, in an n-well of their
-/// own that a closed n+ ring on the same net encloses.
+/// own that a closed n+ ring on the same net encloses. Where a finger would lie more than LU.a
+/// from the ring, an n+ tie strip on the well net is drawn below its row.
 #[derive(Clone, Debug, PartialEq)]
 pub struct VaractorArray {
     row: MosArray,
     rows: u32,
-    pitch: Nm,
+    frame: Frame,
+    ties: Vec<bool>,
     ring: NwellRing,
 }
 
-/// Where the rows sit: the row pitch and the box the ring must enclose. The rows share one
-/// implant and one thick oxide, so only the drawn conductors set the pitch.
-fn outline(row: &Block, rows: u32) -> (Nm, Rect) {
-    let extent = |shared: bool| {
-        row.cell
-            .shapes
-            .iter()
-            .filter(|shape| shape.layer != Layer::NWell)
-            .filter(|shape| shared || !matches!(shape.layer, Layer::PSD | Layer::ThickGateOx))
-            .map(|shape| shape.rect)
-            .reduce(|a, b| a.union(&b))
-            .unwrap_or(Rect::new(0, 0, 0, 0))
-    };
-    let pitch = extent(false).height() + M1_e;
-    let body = extent(true);
-    let spine = spine(row, rows, pitch);
-    let stack = body.union(&body.translate(0, (rows as Nm - 1) * pitch));
-    (pitch, stack.union(&spine))
+/// One row as drawn, measured once, and the tie strip that may go below it.
+#[derive(Clone, Debug, PartialEq)]
+struct Frame {
+    /// Everything but the n-well, which the ring encloses.
+    outline: Rect,
+    activ: Rect,
+    implant: Rect,
+    bar: Rect,
+    tie: Rect,
+    pitch: Nm,
+    /// Pitch from a row to the next when the next has a tie strip below it.
+    tie_pitch: Nm,
 }
 
-/// Metal1 gate spine left of the rows, as wide as a gate bar.
-fn spine(row: &Block, rows: u32, pitch: Nm) -> Rect {
-    let bar = pin_rect(row, "G");
-    Rect::new(-M1_e - bar.height(), bar.y0, -M1_e, bar.y1 + (rows as Nm - 1) * pitch)
+/// n+ tie strip: one contact across, like the ring.
+const TIE_HEIGHT: Nm = Cnt_a + 2 * Cnt_c;
+
+impl Frame {
+    fn new(row: &Block) -> Frame {
+        let extent = |keep: &dyn Fn(Layer) -> bool| {
+            row.cell
+                .shapes
+                .iter()
+                .filter(|shape| keep(shape.layer))
+                .map(|shape| shape.rect)
+                .reduce(|a, b| a.union(&b))
+                .unwrap_or(Rect::new(0, 0, 0, 0))
+        };
+        let body = extent(&|layer| !matches!(layer, Layer::NWell | Layer::PSD | Layer::ThickGateOx));
+        let outline = extent(&|layer| layer != Layer::NWell);
+        let activ = extent(&|layer| layer == Layer::Activ);
+        let implant = extent(&|layer| layer == Layer::PSD);
+        let bar = row.pin("G").map(|pin| pin.rect).unwrap_or(Rect::new(0, 0, 0, 0));
+
+        // the strip keeps pSD.d1 from its own row's implant and the Metal1 space from the gate
+        // bar of the row below, which also keeps pSD.d1 from that row's implant
+        let top = implant.y0 - pSD_d1;
+        let tie = Rect::new(activ.x0, top - TIE_HEIGHT, activ.x1, top);
+        let pitch = body.height() + M1_e;
+        let clear = (body.y1 + M1_e).max(implant.y1 + pSD_d1);
+        let tie_pitch = pitch.max(clear - tie.y0);
+        Frame { outline, activ, implant, bar, tie, pitch, tie_pitch }
+    }
+
+    /// Row origins for a choice of tie strips.
+    fn offsets(&self, ties: &[bool]) -> Vec<Nm> {
+        let mut origin = 0;
+        let mut offsets = Vec::with_capacity(ties.len());
+        for (k, tie) in ties.iter().enumerate() {
+            if k > 0 {
+                origin += if *tie { self.tie_pitch } else { self.pitch };
+            }
+            offsets.push(origin);
+        }
+        offsets
+    }
+
+    /// Metal1 gate spine left of the rows, as wide as a gate bar.
+    fn spine(&self, top: Nm) -> Rect {
+        Rect::new(-M1_e - self.bar.height(), self.bar.y0, -M1_e, self.bar.y1 + top)
+    }
+
+    /// Box the ring must enclose, for rows up to `top`.
+    fn enclosed(&self, top: Nm) -> Rect {
+        self.outline.union(&self.outline.translate(0, top)).union(&self.spine(top))
+    }
 }
 
-/// A row's gate bar (G) or source strap (S), both on Metal1.
-fn pin_rect(row: &Block, name: &str) -> Rect {
-    row.pin(name).map(|pin| pin.rect).unwrap_or(Rect::new(0, 0, 0, 0))
+/// Largest over `a..b` of the distance to the nearer of `low` and `high`.
+fn farthest(low: Nm, high: Nm, a: Nm, b: Nm) -> Nm {
+    let middle = (low + high) / 2;
+    if middle < a {
+        high - a
+    } else if middle > b {
+        b - low
+    } else {
+        (high - low) / 2
+    }
+}
+
+fn ring_around(frame: &Frame, top: Nm) -> Result<NwellRing, Error> {
+    NwellRing::new(frame.enclosed(top).grow(RING_CLEARANCE), RING_WIDTH, "W")
 }
 
 impl VaractorArray {
@@ -55,21 +111,46 @@ impl VaractorArray {
         if rows == 0 {
             return Err(Error::parameter("rows", rows, "must be at least 1"));
         }
+        let frame = Frame::new(&row.build("probe"));
 
-        let (pitch, enclosed) = outline(&row.build("probe"), rows);
-        let ring = NwellRing::new(enclosed.grow(RING_CLEARANCE), RING_WIDTH, "W")?;
-
-        // the GDS writer keeps 32-bit coordinates, so a taller array would wrap
-        let height = ring.outer().grow(NW_e).height();
+        // the GDS writer keeps 32-bit coordinates, so a taller array would wrap; strips only
+        // add height, so the rows without them already decide most refusals
         let limit = i32::MAX as Nm;
-        if height > limit {
-            return Err(Error::parameter(
-                "rows",
-                rows,
-                format!("the array would be {} nm tall, beyond the GDS coordinate range of {} nm", height, limit),
-            ));
+        let least = (rows as Nm - 1).saturating_mul(frame.pitch).saturating_add(frame.outline.height());
+        if least > limit {
+            return Err(too_tall(rows, least, limit));
         }
-        Ok(VaractorArray { row, rows, pitch, ring })
+
+        // tie strips from the bottom up: a row that neither the ring nor the strip below
+        // reaches gets a strip of its own, and a strip placed higher only brings a tie nearer
+        // to the rows below it
+        let mut ties = vec![false; rows as usize];
+        let across = farthest_across(&frame, &ring_around(&frame, 0)?);
+        if across > LU_a {
+            let mut origin = 0;
+            let mut low = None;
+            for (k, tie) in ties.iter_mut().enumerate().skip(1) {
+                let plain = origin + frame.pitch;
+                let ring = ring_around(&frame, plain + frame.pitch * (rows as Nm - 1 - k as Nm))?;
+                let activ = frame.activ.translate(0, plain);
+                let reach = farthest(low.unwrap_or(ring.inner().y0), ring.inner().y1, activ.y0, activ.y1);
+                if reach > LU_a {
+                    *tie = true;
+                    origin += frame.tie_pitch;
+                    low = Some(origin + frame.tie.y1);
+                } else {
+                    origin = plain;
+                }
+            }
+        }
+
+        let offsets = frame.offsets(&ties);
+        let ring = ring_around(&frame, offsets[offsets.len() - 1])?;
+        let height = ring.outer().grow(NW_e).height();
+        if height > limit {
+            return Err(too_tall(rows, height, limit));
+        }
+        Ok(VaractorArray { row, rows, frame, ties, ring })
     }
 
     pub fn rows(&self) -> u32 {
@@ -81,18 +162,44 @@ impl VaractorArray {
         self.row.width() * self.rows as Nm
     }
 
+    /// Rows that have an n+ tie strip below them.
+    pub fn tied_rows(&self) -> Vec<u32> {
+        (0..self.rows).filter(|k| self.ties[*k as usize]).collect()
+    }
+
+    /// Largest distance from any finger's P+ Activ to the nearest n+ tie, counted along x to
+    /// the ring's sides and along y to the ring's ends and the strips, which bounds the true
+    /// distance from above.
+    pub fn tie_distance(&self) -> Nm {
+        let offsets = self.frame.offsets(&self.ties);
+        let inner = self.ring.inner();
+        let across = farthest_across(&self.frame, &self.ring);
+        let strips: Vec<Nm> = (0..offsets.len()).filter(|k| self.ties[*k]).map(|k| offsets[k]).collect();
+        let mut worst = 0;
+        for origin in &offsets {
+            let activ = self.frame.activ.translate(0, *origin);
+            let below = strips.iter().rev().find(|strip| *strip <= origin);
+            let above = strips.iter().find(|strip| *strip > origin);
+            let low = below.map_or(inner.y0, |strip| strip + self.frame.tie.y1);
+            let high = above.map_or(inner.y1, |strip| strip + self.frame.tie.y0);
+            worst = worst.max(across.min(farthest(low, high, activ.y0, activ.y1)));
+        }
+        worst
+    }
+
     pub fn build(&self, name: &str) -> Block {
         let row = self.row.build(name);
-        let bar = pin_rect(&row, "G");
-        let strap = pin_rect(&row, "S");
-        let spine = spine(&row, self.rows, self.pitch);
+        let frame = &self.frame;
+        let offsets = frame.offsets(&self.ties);
+        let top = offsets[offsets.len() - 1];
+        let strap = row.pin("S").map(|pin| pin.rect).unwrap_or(Rect::new(0, 0, 0, 0));
+        let spine = frame.spine(top);
         let ring_edge = self.ring.inner().x1;
         let well_net = |net: &str| if net == "G" { "G" } else { "W" };
 
         let mut cell = Cell::new(name);
         let mut subckt = Subckt::new(name, &PORTS);
-        for k in 0..self.rows {
-            let dy = k as Nm * self.pitch;
+        for (k, dy) in offsets.iter().copied().enumerate() {
             for shape in &row.cell.shapes {
                 if matches!(shape.layer, Layer::NWell | Layer::PSD | Layer::ThickGateOx) {
                     continue;
@@ -106,7 +213,21 @@ impl VaractorArray {
 
             // strap to the ring, bar to the spine
             cell.add_net(Layer::Metal1, Rect::new(strap.x1, strap.y0, ring_edge, strap.y1).translate(0, dy), "W");
-            cell.add_net(Layer::Metal1, Rect::new(spine.x1, bar.y0, bar.x0, bar.y1).translate(0, dy), "G");
+            cell.add_net(
+                Layer::Metal1,
+                Rect::new(spine.x1, frame.bar.y0, frame.bar.x0, frame.bar.y1).translate(0, dy),
+                "G",
+            );
+
+            // tie strip below the row, joined to its strap
+            if self.ties[k] {
+                let tie = frame.tie.translate(0, dy);
+                cell.add(Layer::Activ, tie);
+                for contact in contact_row((tie.x0, tie.x1), tie.y0 + Cnt_c, Cnt_c) {
+                    cell.add(Layer::Cont, contact);
+                }
+                cell.add_net(Layer::Metal1, tie, "W");
+            }
 
             subckt.devices.push(Device {
                 name: format!("M{}", k + 1),
@@ -119,12 +240,18 @@ impl VaractorArray {
             });
         }
 
-        // implant and thick oxide over all rows
-        let last = (self.rows as Nm - 1) * self.pitch;
-        for layer in [Layer::PSD, Layer::ThickGateOx] {
-            if let Some(shape) = row.cell.shapes.iter().find(|shape| shape.layer == layer) {
-                cell.add(layer, shape.rect.union(&shape.rect.translate(0, last)));
+        // implant over each run of rows between strips, thick oxide over all rows
+        let mut first = 0;
+        for k in 1..=offsets.len() {
+            if k == offsets.len() || self.ties[k] {
+                let implant =
+                    frame.implant.translate(0, offsets[first]).union(&frame.implant.translate(0, offsets[k - 1]));
+                cell.add(Layer::PSD, implant);
+                first = k;
             }
+        }
+        if let Some(shape) = row.cell.shapes.iter().find(|shape| shape.layer == Layer::ThickGateOx) {
+            cell.add(Layer::ThickGateOx, shape.rect.union(&shape.rect.translate(0, top)));
         }
 
         // gate spine and pin
@@ -147,10 +274,24 @@ impl VaractorArray {
     }
 }
 
+fn too_tall(rows: u32, height: Nm, limit: Nm) -> Error {
+    Error::parameter(
+        "rows",
+        rows,
+        format!("the array would be at least {} nm tall, beyond the GDS coordinate range of {} nm", height, limit),
+    )
+}
+
+/// Farthest reach along x from a row's P+ Activ to the ring's sides, the same for every row.
+fn farthest_across(frame: &Frame, ring: &NwellRing) -> Nm {
+    farthest(ring.inner().x0, ring.inner().x1, frame.activ.x0, frame.activ.x1)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::export::gds;
+    use crate::prim::latch_up;
     use crate::rules::rings;
 
     fn refusal(result: Result<VaractorArray, Error>) -> String {
@@ -302,5 +443,78 @@ mod tests {
             assert!(under, "{:?}", pin);
         }
         assert_eq!(block.cell.bbox().map(|bbox| (bbox.x0, bbox.y0)), Some((0, 0)));
+    }
+
+    fn plain(array: &VaractorArray) -> VaractorArray {
+        let ties = vec![false; array.rows as usize];
+        let offsets = array.frame.offsets(&ties);
+        let ring = ring_around(&array.frame, offsets[offsets.len() - 1]).unwrap();
+        VaractorArray { ties, ring, ..array.clone() }
+    }
+
+    #[test]
+    fn a_wide_tall_array_gets_tie_strips() {
+        // 12 rows of 49 fingers, 10 um by 0.55 um: the ring alone left rows 2 to 11 past LU.a
+        let array = VaractorArray::new(10_000, 550, 49, 12).unwrap();
+        assert_eq!(array.tied_rows(), (1..=9).collect::<Vec<_>>());
+        assert!(array.tie_distance() <= LU_a, "{}", array.tie_distance());
+        let block = array.build("probe");
+        assert!(latch_up::farthest_from_ties(&block) <= LU_a as f64);
+        assert!(latch_up::farthest_from_ties(&plain(&array).build("probe")) > LU_a as f64);
+    }
+
+    #[test]
+    fn strips_start_just_past_the_latch_up_distance() {
+        // four rows of 32 fingers: 8.9 um fingers stay inside LU.a, 8.91 um ones do not
+        let inside = VaractorArray::new(8900, 1000, 32, 4).unwrap();
+        assert!(inside.tied_rows().is_empty());
+        assert_eq!(inside.tie_distance(), 19_960);
+        assert!(latch_up::farthest_from_ties(&inside.build("probe")) <= LU_a as f64);
+
+        let past = VaractorArray::new(8910, 1000, 32, 4).unwrap();
+        assert_eq!(past.tied_rows(), [1]);
+        assert!(past.tie_distance() <= LU_a);
+        assert!(latch_up::farthest_from_ties(&past.build("probe")) <= LU_a as f64);
+        let untied = plain(&past);
+        assert!(untied.tie_distance() > LU_a, "{}", untied.tie_distance());
+        assert!(latch_up::farthest_from_ties(&untied.build("probe")) > LU_a as f64);
+    }
+
+    #[test]
+    fn narrow_arrays_need_no_strips() {
+        for (width, length, fingers, rows) in [(10_000, 1000, 4, 6), (10_000, 1000, 4, 200), (300, 400, 1, 1)] {
+            let array = VaractorArray::new(width, length, fingers, rows).unwrap();
+            assert!(array.tied_rows().is_empty());
+            assert_eq!(array, plain(&array));
+        }
+    }
+
+    #[test]
+    fn tie_strips_keep_the_implant_and_metal_rules() {
+        let block = VaractorArray::new(10_000, 550, 49, 12).unwrap().build("probe");
+        let shapes = |layer: Layer| block.cell.shapes.iter().filter(move |s| s.layer == layer);
+        let implants: Vec<Rect> = shapes(Layer::PSD).map(|s| s.rect).collect();
+        let ring = block.pin("W").unwrap().rect;
+        let strips: Vec<Rect> = shapes(Layer::Activ)
+            .map(|s| s.rect)
+            .filter(|activ| !implants.iter().any(|implant| implant.overlaps(activ)))
+            .filter(|activ| activ.y0 > ring.y1 && activ.width() < ring.width())
+            .collect();
+        assert_eq!(strips.len(), 9);
+        assert_eq!(implants.len(), 10);
+        for strip in &strips {
+            for implant in &implants {
+                let gap = (implant.y0 - strip.y1).max(strip.y0 - implant.y1);
+                assert!(gap >= pSD_d1, "{:?} {:?}", strip, implant);
+            }
+            let contacts = shapes(Layer::Cont).filter(|c| strip.contains(&c.rect.grow(Cnt_c))).count();
+            assert!(contacts > 100, "{}", contacts);
+            let covered = shapes(Layer::Metal1).any(|m| m.net.as_deref() == Some("W") && m.rect.contains(strip));
+            assert!(covered, "{:?}", strip);
+            for poly in shapes(Layer::GatPoly) {
+                let gap = (poly.rect.y0 - strip.y1).max(strip.y0 - poly.rect.y1);
+                assert!(gap >= Gat_d, "{:?} {:?}", strip, poly);
+            }
+        }
     }
 }

@@ -149,7 +149,11 @@ pub const NW_e: Nm = 240;
 // p+ implant
 pub const pSD_c: Nm = 180;
 pub const pSD_c1: Nm = 30;
+pub const pSD_d1: Nm = 30;
 pub const pSD_i1: Nm = 400;
+
+// latch-up: largest distance from P+ Activ in an n-well to an n-well tie
+pub const LU_a: Nm = 20_000;
 
 // contact
 pub const Cnt_a: Nm = 160;
@@ -226,6 +230,9 @@ pub const MIM_gR: i128 = 174_800_000_000;
 /// Space between the Vmim cuts of the kit's cmim PCell, twice TV1.b. The same spacing gives
 /// the top plate the PCell's extent.
 pub const CMIM_VIA_SPACE: Nm = 840;
+
+/// Longest side of a cmim unit in the kit's PCell parameters (cmim_maxLW).
+pub const CMIM_MAX_SIDE: Nm = 1_000_000;
 
 /// cap_cmim model of the kit (cmim_core): area and perimeter capacitance in aF/um2 and aF/um,
 /// and the largest unit in its PCell's parameters (cmim_maxC), in aF.

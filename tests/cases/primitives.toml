@@ -92,6 +92,40 @@ length = 1000
 fingers = 8
 rows = 7
 
+# the held-out strap case: 1.96 um fingers hold five contacts, which the PCell spreads over
+# the finger, so the strap must follow it for the W net to extract alike
+
+[[varactor_array]]
+name = "var_strap"
+finger_width = 1960
+length = 400
+fingers = 19
+rows = 3
+
+# latch-up: four rows of 32 fingers keep every finger within LU.a of the ring at 8.9 um and
+# need an n+ tie strip below the second row at 8.91 um; 12 rows of 49 fingers need nine
+
+[[varactor_array]]
+name = "var_tie_inside"
+finger_width = 8900
+length = 1000
+fingers = 32
+rows = 4
+
+[[varactor_array]]
+name = "var_tie_past"
+finger_width = 8910
+length = 1000
+fingers = 32
+rows = 4
+
+[[varactor_array]]
+name = "var_wide"
+finger_width = 10000
+length = 550
+fingers = 49
+rows = 12
+
 # cap_cmim arrays on one Metal5 bottom plate, in a substrate ring on B
 # unit_width and unit_length are the sides of one unit's MIM; 1140 x 1150 nm is the least
 # unit on the 10 nm step, as 1140 x 1140 nm falls under MIM.f; cmim_large is about 3.3 pF
@@ -116,6 +150,15 @@ unit_width = 9350
 unit_length = 9350
 rows = 5
 columns = 5
+
+# the kit's longest cmim side, 1 mm (cmim_maxLW), on the narrowest unit
+
+[[cap_array]]
+name = "cmim_long"
+unit_width = 1140
+unit_length = 1000000
+rows = 1
+columns = 1
 
 # common-centroid pairs and mirrors of hv MOS units, dummies at every row end
 

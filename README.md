@@ -29,10 +29,11 @@ The binary takes three commands.
 
 `irolay build primitives` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and
 `build/lef/CELL.lef` for every case of the case file, and `build/spice/twin_CELL.spice`, the same
-subcircuit under the twin's name, for every case that has a kit PCell twin. An illegal parameter
-stops it with a non-zero exit and a message that names the case, the parameter, its value and the
-rule, for example `nmos_hv_probe.fingers = 0: must lie from 1 to 100, the kit's largest finger
-count`.
+subcircuit under the twin's name, for every case that has a kit PCell twin. Beside every `.spice`
+it writes a `.cdl` of the same subcircuit for the kit's KLayout LVS, whose reader takes kit devices
+as M, R and C element lines only, not as X calls. An illegal parameter stops it with a non-zero exit and
+a message that names the case, the parameter, its value and the rule, for example
+`nmos_hv_probe.fingers = 0: must lie from 1 to 100, the kit's largest finger count`.
 
 The project needs the `signoff` command of this machine to sign a block off. It runs DRC with the
 kit's KLayout deck, LVS with Magic and Netgen, extraction with Magic, the LEF checks, the benches
@@ -49,12 +50,12 @@ Rule values live in `src/tech/sg13g2.rs` under their names in the SG13G2 layout 
 
 | Primitive | Parameters | Layout |
 |---|---|---|
-| `MosArray` | sg13_hv_nmos or sg13_hv_pmos, finger width, length, fingers, straps | interdigitated fingers sharing diffusion inside ThickGateOx, gates joined by a poly bar strapped on Metal1, one diffusion net strapped on Metal1 below the fingers and the other on Metal2 across them (or both on Metal1 when tied), n-well and thick oxide 0.62 um around a pmos as the kit's pmosHV PCell draws them |
+| `MosArray` | sg13_hv_nmos or sg13_hv_pmos, finger width, length, fingers, straps | interdigitated fingers sharing diffusion inside ThickGateOx, gates joined by a poly bar strapped on Metal1, one diffusion net strapped on Metal1 below the fingers and the other on Metal2 across them (or both on Metal1 when tied), contacts spread over each stripe and Metal1 over its whole length, n-well and thick oxide 0.62 um around a pmos, all as the kit's hv PCells draw them |
 | `CentroidPair` | device, finger width, length, fingers per unit, units of A and of B, dummies, line or grid, shared source or shared gate and source | units of an even finger count in a common-centroid order, dummy fingers at both ends of every row with every terminal on the source net, drains on a Metal2 track per device, gates on Metal2 tracks, sources on a Metal1 strap; a grid's second row is drawn upside down and its tracks are joined on Metal3 |
 | `Mirror` | device, finger width, length, fingers per unit, reference and output units, dummies, line or grid | a `CentroidPair` sharing gate and source, the reference diode-connected inside every unit |
 | `ResString` | segment width and length, segments, series or parallel | straight rppd bodies side by side under one SalBlock, pSD and EXTBlock, contacted GatPoly heads joined on Metal1 |
 | `CapArray` | unit width and length, rows, columns | cap_cmim units on one Metal5 bottom plate, top plates joined on TopMetal1, both plates brought down to Metal1 through their own via stacks |
-| `VaractorArray` | finger width, length, fingers, rows | rows of sg13_hv_pmos fingers with source and drain tied on Metal1, in an n-well of their own that an n-well ring on the same net encloses |
+| `VaractorArray` | finger width, length, fingers, rows | rows of sg13_hv_pmos fingers with source and drain tied on Metal1, in an n-well of their own that an n-well ring on the same net encloses, and an n+ tie strip on the same net below each row that the ring alone leaves more than LU.a from a tie |
 | `SubstrateRing` | inner box, width, net | closed p+ Activ loop with contacts at minimum pitch and a Metal1 loop |
 | `NwellRing` | inner box, width, net | closed n+ Activ loop with contacts and a Metal1 loop, inside an n-well that covers all it encloses |
 
@@ -63,13 +64,33 @@ gates are 450 nm for sg13_hv_nmos (Gat.a3) and 400 nm for sg13_hv_pmos (Gat.a4).
 lengths are multiples of 10 nm, so that every centred contact stays on the 5 nm grid. An rppd
 segment is at least 0.5 um wide and long (Rppd.a, Rppd.e). A cap_cmim unit is at least 1.14 um on
 a side (MIM.a) and 1.3 um2 in area (MIM.f), so 1.14 um by 1.15 um is the least unit on the 10 nm
-step. A line of a `CentroidPair` needs at most one odd unit count and a grid needs two even ones,
+step, and at most 1 mm on a side (the kit's cmim_maxLW), 5625 um2 in area (MIM.g) and 8 pF (the
+kit's cmim_maxC). A line of a `CentroidPair` needs at most one odd unit count and a grid needs two even ones,
 because no common-centroid order exists otherwise. Where the counts differ, the row ends are
 shared by the devices in proportion to their units.
 
 The cases in `tests/cases/primitives.toml` are drawn inside their rings (a substrate ring for an
 nmos and for the passives, an n-well ring for a pmos; the varactor carries its own) and carry the
 ports below, labelled on metal in the top cell.
+
+Latch-up sets how far P+ Activ in an n-well may lie from an n-well tie (LU.a, 20 um, in the kit's
+extra rules). A MOS array, pair or mirror has at most two rows of fingers at most 10 um long, so
+its ring stays within about 11 um of every finger even at the largest legal sizes (a unit test
+samples them). A varactor array stacks any number of rows, so `VaractorArray` counts the reach of
+the ring along x to its sides and along y to its ends, and from the bottom row up draws an n+ tie
+strip below every row that neither the ring nor the strip below reaches. The strip keeps pSD.d1
+from the implants and the Metal1 space from the gate bar below, which adds 210 nm to that row's
+pitch. var_tie_inside and var_tie_past sit on either side of that distance (19.96 um without a
+strip, and one strip), var_wide needs nine, and the fault `varactor_ties_removed` takes the strips
+out again, so that DRC must fail on var_tie_past. LU.b, the same distance for N+ Activ to a
+substrate tie, is checked by the kit's deck on whole Activ shapes, and every Activ of a primitive
+ends a few micrometres from its substrate ring.
+
+MIM.gR recommends at most 174,800 um2 of MIM on a whole chip. `CapArray` refuses an array over it,
+but signoff checks the cells of `signoff/primitives.toml` together in one layout, so the sum over
+all cap_cmim cases and twins counts. A case list with several large arrays can fail MIM.gR
+although each array passes alone, and that is not a fault of the generator. The cases and their
+twins here hold about 7,000 um2 of MIM.
 
 | Primitive | Ports, in subcircuit order |
 |---|---|
@@ -97,8 +118,8 @@ shape edge.
 Every primitive must extract to the same device as the kit's SG13_dev PCell of the same size.
 `flows/pcell_twins.py` places a twin of every MOS, rppd, cap_cmim and varactor case (nmosHV,
 pmosHV, rppd with its segments, cmim units, pmosHV with source, drain and well tied) and adds the
-wiring, bulk tie and labels that checking and extraction need, drawn in the same way as the
-primitive's. The twins are cells of `signoff/primitives.toml`, so they pass DRC and LVS against
+wiring, bulk tie, the varactor's n+ tie strips and the labels that checking and extraction need,
+drawn in the same way as the primitive's. The twins are cells of `signoff/primitives.toml`, so they pass DRC and LVS against
 the primitive's own subcircuit, and signoff extracts both.
 
 The parity bench (`benches/parity.sp`, written from the case file by `benches/parity_deck.py`)
@@ -140,8 +161,8 @@ statement that its table holds within 2% at 0.9 GHz does not.
 
 The injector is built from primitives by `irolay build phase_injector`, which writes
 `build/spice/phase_injector.spice` (kit devices only, ports VDD VSS RFIN INJ CTL, the probe nets
-vx, m, g1 and vb), `build/sizing/phase_injector.md` and `build/sizing/amplitudes.txt`. The layout
-is not drawn yet.
+vx, m, g1 and vb) and its CDL view `build/spice/phase_injector.cdl`,
+`build/sizing/phase_injector.md` and `build/sizing/amplitudes.txt`. The layout is not drawn yet.
 
 RFIN is coupled by Cin onto g1, the gate of M1, a class-B sg13_hv_pmos detector biased from the
 diode Mb and Rref through Riso. M1's current charges CF at vx and passes Ml, an sg13_hv_nmos whose
@@ -211,21 +232,23 @@ would take 60 to 120 minutes at 1.5 to 3 times. Both budgets, 20 minutes for the
 
 ## Results
 
-From `signoff run signoff/primitives.toml` on the cases above (`.ci/run` on a clean clone, 2026-12-19): DRC, LVS,
-extraction and the LEF checks pass on all 21 primitive cells and 15 twins, the parity rows hold
-at tt, ss_rwcs_cwcs and ff_rbcs_cbcs, and the fault `ring_removed` is caught by the ring rule; the
-run ends in SIGNOFF PASS.
+From `signoff run signoff/primitives.toml` on the cases above (`.ci/run` on a clean clone,
+2026-12-20): DRC, LVS, extraction and the LEF checks pass on all 26 primitive cells and 20 twins,
+the parity rows hold at tt, ss_rwcs_cwcs and ff_rbcs_cbcs, the ring rule catches `ring_removed`
+and DRC catches `varactor_ties_removed` (LU.a on var_tie_past); the run ends in SIGNOFF PASS.
 
 | Parity figure | Worst | Pair, corner | Limit |
 |---|---|---|---|
 | `id_pct` | 0 % | every pair | 1 % |
-| `cgg_pct` | 0.166 % | pmos_hv_large, ss_rwcs_cwcs | 2 % |
+| `cgg_pct` | 0 % | every pair | 2 % |
 | `res_pct` | 0 % | every pair | 1 % |
 | `cap_pct` | 0.353 % | cmim_min, ff_rbcs_cbcs | 1 % |
-| `var_pct` | 0.432 % | var_min at -0.45 V, ss_rwcs_cwcs | 2 % |
+| `var_pct` | 0.167 % | var_min at -0.45 V, ss_rwcs_cwcs | 2 % |
 
-The extracted-geometry comparison agrees on 14 of 15 pairs. var_large's W net has 1.35% less
-perimeter than its twin's, with equal Activ, and stands on `signoff/pending`.
+The extracted-geometry comparison (`make parity-geometry` after that run) agrees on all 20 pairs.
+The MOS rows' contacts and Metal1 follow the PCell's, so each MOS pair's gate capacitance is now
+equal to its twin's (0.166% apart before) and var_large's W net, which lay 1.35% apart in PS + PD,
+agrees.
 
 | Cell | Devices | Area (um2) |
 |---|---|---|
@@ -247,9 +270,14 @@ perimeter than its twin's, with equal Activ, and stands on `signoff/pending`.
 | cmim_min | cap_cmim w=1.14u l=1.15u | 32.04 |
 | cmim_mid | cap_cmim w=7u l=7u m=4 | 389.91 |
 | cmim_large | cap_cmim w=9.35u l=9.35u m=25 | 3143.8 |
+| cmim_long | cap_cmim w=1.14u l=1000u | 8542.8 |
 | var_min | sg13_hv_pmos w=0.3u l=0.4u ng=1, tied | 13.21 |
 | var_mid | sg13_hv_pmos w=10u l=1u ng=4, tied | 49.53 |
 | var_large | 7 x sg13_hv_pmos w=20u l=1u ng=8, tied | 402.35 |
+| var_strap | 3 x sg13_hv_pmos w=37.24u l=0.4u ng=19, tied | 205.12 |
+| var_tie_inside | 4 x sg13_hv_pmos w=284.8u l=1u ng=32, tied, no tie strip | 2001.4 |
+| var_tie_past | 4 x sg13_hv_pmos w=285.12u l=1u ng=32, tied, one tie strip | 2017.5 |
+| var_wide | 12 x sg13_hv_pmos w=490u l=0.55u ng=49, tied, nine tie strips | 6810.5 |
 
 ## Layout of the repository
 
