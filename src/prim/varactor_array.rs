@@ -55,8 +55,8 @@ impl Frame {
         let implant = extent(&|layer| layer == Layer::PSD);
         let bar = row.pin("G").map(|pin| pin.rect).unwrap_or(Rect::new(0, 0, 0, 0));
 
-        // the strip keeps pSD.d1 from its own row's implant and the Metal1 space from the gate
-        // bar of the row below, which also keeps pSD.d1 from that row's implant
+        // the strip keeps pSD.d1 from the implants of its own row and the row below, and the
+        // Metal1 space from the gate bar below
         let top = implant.y0 - pSD_d1;
         let tie = Rect::new(activ.x0, top - TIE_HEIGHT, activ.x1, top);
         let pitch = body.height() + M1_e;
@@ -469,7 +469,8 @@ mod tests {
         let inside = VaractorArray::new(8900, 1000, 32, 4).unwrap();
         assert!(inside.tied_rows().is_empty());
         assert_eq!(inside.tie_distance(), 19_960);
-        assert!(latch_up::farthest_from_ties(&inside.build("probe")) <= LU_a as f64);
+        let sampled = latch_up::farthest_from_ties(&inside.build("probe"));
+        assert!((sampled - 19_960.0).abs() <= 50.0, "{}", sampled);
 
         let past = VaractorArray::new(8910, 1000, 32, 4).unwrap();
         assert_eq!(past.tied_rows(), [1]);
@@ -478,6 +479,16 @@ mod tests {
         let untied = plain(&past);
         assert!(untied.tie_distance() > LU_a, "{}", untied.tie_distance());
         assert!(latch_up::farthest_from_ties(&untied.build("probe")) > LU_a as f64);
+    }
+
+    #[test]
+    fn farthest_takes_the_nearer_tie_from_either_side() {
+        // ties at 0 and 100: the middle inside the span, or the span wholly nearer one tie
+        assert_eq!(farthest(0, 100, 10, 90), 50);
+        assert_eq!(farthest(0, 100, 60, 90), 40);
+        assert_eq!(farthest(0, 100, 10, 40), 40);
+        assert_eq!(farthest(-100, 0, -90, -60), 40);
+        assert_eq!(farthest(-100, 0, -40, -10), 40);
     }
 
     #[test]

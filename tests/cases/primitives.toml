@@ -92,7 +92,7 @@ length = 1000
 fingers = 8
 rows = 7
 
-# the held-out strap case: 1.96 um fingers hold five contacts, which the PCell spreads over
+# strap: 1.96 um fingers hold five contacts, which the PCell spreads over
 # the finger, so the strap must follow it for the W net to extract alike
 
 [[varactor_array]]
