@@ -65,32 +65,13 @@ lengths are multiples of 10 nm, so that every centred contact stays on the 5 nm 
 segment is at least 0.5 um wide and long (Rppd.a, Rppd.e). A cap_cmim unit is at least 1.14 um on
 a side (MIM.a) and 1.3 um2 in area (MIM.f), so 1.14 um by 1.15 um is the least unit on the 10 nm
 step, and at most 1 mm on a side (the kit's cmim_maxLW), 5625 um2 in area (MIM.g) and 8 pF (the
-kit's cmim_maxC). A line of a `CentroidPair` needs at most one odd unit count and a grid needs two even ones,
-because no common-centroid order exists otherwise. Where the counts differ, the row ends are
-shared by the devices in proportion to their units.
+kit's cmim_maxC). A line of a `CentroidPair` needs at most one odd unit count and a grid needs two
+even ones, because no common-centroid order exists otherwise. Where the counts differ, the row
+ends are shared by the devices in proportion to their units.
 
 The cases in `tests/cases/primitives.toml` are drawn inside their rings (a substrate ring for an
 nmos and for the passives, an n-well ring for a pmos; the varactor carries its own) and carry the
 ports below, labelled on metal in the top cell.
-
-Latch-up sets how far P+ Activ in an n-well may lie from an n-well tie (LU.a, 20 um, in the kit's
-extra rules). A MOS array, pair or mirror has at most two rows of fingers at most 10 um long, so
-its ring stays within about 11 um of every finger even at the largest legal sizes (a unit test
-samples them). A varactor array stacks any number of rows, so `VaractorArray` counts the reach of
-the ring along x to its sides and along y to its ends, and from the bottom row up draws an n+ tie
-strip below every row that neither the ring nor the strip below reaches. The strip keeps pSD.d1
-from the implants and the Metal1 space from the gate bar below, which adds 210 nm to that row's
-pitch. var_tie_inside and var_tie_past sit on either side of that distance (19.96 um without a
-strip, and one strip), var_wide needs nine, and the fault `varactor_ties_removed` takes the strips
-out again, so that DRC must fail on var_tie_past. LU.b, the same distance for N+ Activ to a
-substrate tie, is checked by the kit's deck on whole Activ shapes, and every Activ of a primitive
-ends a few micrometres from its substrate ring.
-
-MIM.gR recommends at most 174,800 um2 of MIM on a whole chip. `CapArray` refuses an array over it,
-but signoff checks the cells of `signoff/primitives.toml` together in one layout, so the sum over
-all cap_cmim cases and twins counts. A case list with several large arrays can fail MIM.gR
-although each array passes alone, and that is not a fault of the generator. The cases and their
-twins here hold about 7,000 um2 of MIM.
 
 | Primitive | Ports, in subcircuit order |
 |---|---|
@@ -101,6 +82,25 @@ twins here hold about 7,000 um2 of MIM.
 | `ResString` | PLUS MINUS B |
 | `CapArray` | PLUS (top plate) MINUS (bottom plate) B |
 | `VaractorArray` | G W (well, source and drain) |
+
+Latch-up sets how far P+ Activ in an n-well may lie from an n-well tie (LU.a, 20 um, in the kit's
+extra rules). A MOS array, pair or mirror has at most two rows of fingers at most 10 um long, so
+its ring stays within about 11 um of every finger even at the largest legal sizes (a unit test
+samples them). A varactor array stacks any number of rows, so `VaractorArray` counts the reach of
+the ring along x to its sides and along y to its ends, and from the bottom row up draws an n+ tie
+strip below every row that neither the ring nor the strip below reaches. The strip keeps pSD.d1
+from the implants and the Metal1 space from the gate bar below, which adds 210 nm to that row's
+pitch. var_tie_inside keeps every finger within 19.96 um of its ring without a strip, var_tie_past
+(fingers 10 nm longer) needs one strip and var_wide nine, and the fault `varactor_ties_removed`
+takes the strips out again, so that DRC must fail on var_tie_past. LU.b, the same distance for N+ Activ to a
+substrate tie, is checked by the kit's deck on whole Activ shapes, and every Activ of a primitive
+ends a few micrometres from its substrate ring.
+
+MIM.gR recommends at most 174,800 um2 of MIM on a whole chip. `CapArray` refuses an array over it,
+but signoff checks the cells of `signoff/primitives.toml` together in one layout, so the sum over
+all cap_cmim cases and twins counts. A case list with several large arrays can fail MIM.gR
+although each array passes alone, and that is not a fault of the generator. The cases and their
+twins here hold about 7,000 um2 of MIM.
 
 ## Guard-ring rule
 
@@ -223,12 +223,13 @@ sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core 
 
 That is 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for the
 whole configuration; the run above took 72.9 CPU minutes (10 min 14 s on eight cores). On two
-cores the schematic run alone takes about 35 to 40 minutes, twice the plan's 20-minute budget for
-the injector, before any extraction: `.ci/run` on a clean clone held to two cores with taskset
-took 41 min 55 s, 34 min of it in the injector's spec check (before Cc and Rz were raised). An extracted netlist runs slower again by a factor not yet
-measured (the plan estimates about three), so the extracted run at seven corners on two cores
-would take 60 to 120 minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and
-45 minutes for CI, are missed as the benches stand.
+cores the injector's spec check alone takes about 31 minutes against the plan's 20-minute budget,
+before any extraction: `.ci/run` on a clean clone held to two cores with taskset took
+44 min 10 s at the commit that added the varactor's tie strips (2026-12-20), 31 min 26 s of it in
+the injector's spec check and under 5 minutes in the primitives' signoff run. An extracted
+netlist runs slower again by a factor not yet measured (the plan estimates about three), so the
+extracted run at seven corners on two cores would take 60 to 120 minutes at 1.5 to 3 times. Both
+budgets, 20 minutes for the injector and 45 minutes for CI, are missed as the benches stand.
 
 ## Results
 
