@@ -150,6 +150,14 @@ impl VaractorArray {
         if height > limit {
             return Err(too_tall(rows, height, limit));
         }
+        let reach = reach_of_ties(&frame, &ring, &ties);
+        if reach > LU_a {
+            return Err(Error::parameter(
+                "finger_width",
+                format!("{} nm", finger_width),
+                format!("a finger would lie {} nm from the nearest n-well tie, past {} nm (LU.a)", reach, LU_a),
+            ));
+        }
         Ok(VaractorArray { row, rows, frame, ties, ring })
     }
 
@@ -171,20 +179,7 @@ impl VaractorArray {
     /// the ring's sides and along y to the ring's ends and the strips, which bounds the true
     /// distance from above.
     pub fn tie_distance(&self) -> Nm {
-        let offsets = self.frame.offsets(&self.ties);
-        let inner = self.ring.inner();
-        let across = farthest_across(&self.frame, &self.ring);
-        let strips: Vec<Nm> = (0..offsets.len()).filter(|k| self.ties[*k]).map(|k| offsets[k]).collect();
-        let mut worst = 0;
-        for origin in &offsets {
-            let activ = self.frame.activ.translate(0, *origin);
-            let below = strips.iter().rev().find(|strip| *strip <= origin);
-            let above = strips.iter().find(|strip| *strip > origin);
-            let low = below.map_or(inner.y0, |strip| strip + self.frame.tie.y1);
-            let high = above.map_or(inner.y1, |strip| strip + self.frame.tie.y0);
-            worst = worst.max(across.min(farthest(low, high, activ.y0, activ.y1)));
-        }
-        worst
+        reach_of_ties(&self.frame, &self.ring, &self.ties)
     }
 
     pub fn build(&self, name: &str) -> Block {
@@ -280,6 +275,36 @@ fn too_tall(rows: u32, height: Nm, limit: Nm) -> Error {
         rows,
         format!("the array would be at least {} nm tall, beyond the GDS coordinate range of {} nm", height, limit),
     )
+}
+
+/// Largest distance bound from any row's P+ Activ to its ties: along x to the ring's sides, along
+/// y to the ring's ends and the strips below and above the row.
+fn reach_of_ties(frame: &Frame, ring: &NwellRing, ties: &[bool]) -> Nm {
+    let offsets = frame.offsets(ties);
+    let inner = ring.inner();
+    let across = farthest_across(frame, ring);
+
+    // the strip above each row, found from the top down
+    let mut highs = vec![inner.y1; offsets.len()];
+    let mut high = inner.y1;
+    for k in (0..offsets.len()).rev() {
+        highs[k] = high;
+        if ties[k] {
+            high = offsets[k] + frame.tie.y0;
+        }
+    }
+
+    let mut low = inner.y0;
+    let mut worst = 0;
+    for (k, origin) in offsets.iter().enumerate() {
+        if ties[k] {
+            low = origin + frame.tie.y1;
+        }
+        let high = highs[k];
+        let activ = frame.activ.translate(0, *origin);
+        worst = worst.max(across.min(farthest(low, high, activ.y0, activ.y1)));
+    }
+    worst
 }
 
 /// Farthest reach along x from a row's P+ Activ to the ring's sides, the same for every row.
