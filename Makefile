@@ -44,7 +44,7 @@ sizing-report: crate
 	$(PYTHON_EXE) tools/simulated.py --spec build/signoff/phase_injector/spec --out build/sizing/simulated.csv
 	$(IROLAY) build phase_injector --simulated build/sizing/simulated.csv --out build
 
-unit: setup
+unit: setup injector
 	$(CARGO) test --release --locked
 	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests
 

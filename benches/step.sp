@@ -1,7 +1,5 @@
 phase injector envelope steps between A_lo and A_hi at both carrier zero crossings
-.param a_hi = 0.44
-.param a_lo = {a_hi/10**(20.5/20)}
-.param fc = 0.9e9
+.include ../build/benches/phase_injector_setup.spice
 
 * a_lo from the operating point, then four steps, each settled before its window:
 * up and down at rising carrier zero crossings, then up and down at falling ones
@@ -18,29 +16,17 @@ phase injector envelope steps between A_lo and A_hi at both carrier zero crossin
 .param t_end = {5*segment + lag}
 .param t_stop = {t_end + 1n}
 .csparam t_stop = {t_stop}
-.csparam step_max = {1/(40*fc)}
 
-vsupply vdd 0 dc {vdd}
-xdut vdd 0 rfin inj ctl phase_injector
-
-* rfin, each step inside one picosecond at a zero crossing of the carrier
+* rfin envelope, each step inside one picosecond at a zero crossing of the carrier
 venvelope envelope 0 pwl(0 0 1n {a_lo} {t1} {a_lo} {t1+edge} {a_hi} {t2} {a_hi} {t2+edge} {a_lo}
 + {t3} {a_lo} {t3+edge} {a_hi} {t4} {a_hi} {t4+edge} {a_lo})
-brf source 0 v = v(envelope)*sin(2*pi*fc*time)
-rsource source rfin 50
 
-* inj feed and load
-vfeed feed 0 dc 1.0
-rfeed feed inj 50
-cload inj 0 2p
-
-* markers for the post script: a window ends at each step and at the end, carrier in GHz
+* window marker for the post script, a window ending at each step and at the end
 vwindow window 0 pwl(0 0 {t1-window-half} 0 {t1-window+half} 1 {t1-half} 1 {t1+half} 0
 + {t2-window-half} 0 {t2-window+half} 1 {t2-half} 1 {t2+half} 0
 + {t3-window-half} 0 {t3-window+half} 1 {t3-half} 1 {t3+half} 0
 + {t4-window-half} 0 {t4-window+half} 1 {t4-half} 1 {t4+half} 0
 + {t_end-window-half} 0 {t_end-window+half} 1 {t_end-half} 1 {t_end+half} 0)
-vcarrier carrier 0 dc {fc/1e9}
 
 .save v(ctl) v(inj) v(envelope) v(window) v(carrier)
 
@@ -49,12 +35,12 @@ set num_threads=1
 
 * 0.9 GHz
 tran $&step_max $&t_stop 0 $&step_max
-write step_1.raw
+write step_900mhz.raw
 
 * 1.88 GHz
 alterparam fc = 1.88e9
 reset
 tran $&step_max $&t_stop 0 $&step_max
-write step_2.raw
+write step_1880mhz.raw
 .endc
 .end

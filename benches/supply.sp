@@ -1,8 +1,5 @@
 phase injector supply current at both carriers
-.param a_hi = 0.44
-.param a_lo = {a_hi/10**(20.5/20)}
-.param a_od = {a_hi*10**(10/20)}
-.param fc = 0.9e9
+.include ../build/benches/phase_injector_setup.spice
 
 * no input from the operating point, then a_hi and the overdrive, each settled before its window
 .param settle = 150n
@@ -14,26 +11,14 @@ phase injector supply current at both carriers
 .param t_end = {t_od + settle + window}
 .param t_stop = {t_end + edge}
 .csparam t_stop = {t_stop}
-.csparam step_max = {1/(40*fc)}
 
-vsupply vdd 0 dc {vdd}
-xdut vdd 0 rfin inj ctl phase_injector
-
-* rfin
+* rfin envelope
 venvelope envelope 0 pwl(0 0 {t_hi} 0 {t_hi+edge} {a_hi} {t_od} {a_hi} {t_od+edge} {a_od})
-brf source 0 v = v(envelope)*sin(2*pi*fc*time)
-rsource source rfin 50
 
-* inj feed and load
-vfeed feed 0 dc 1.0
-rfeed feed inj 50
-cload inj 0 2p
-
-* markers for the post script: windows high, carrier in GHz
+* window marker for the post script, high in each window
 vwindow window 0 pwl(0 1 {window-half} 1 {window+half} 0
 + {t_hi+settle-half} 0 {t_hi+settle+half} 1 {t_od-half} 1 {t_od+half} 0
 + {t_od+settle-half} 0 {t_od+settle+half} 1 {t_end-half} 1 {t_end+half} 0)
-vcarrier carrier 0 dc {fc/1e9}
 
 .save v(ctl) i(vsupply) v(envelope) v(window) v(carrier)
 
@@ -42,12 +27,12 @@ set num_threads=1
 
 * 0.9 GHz
 tran $&step_max $&t_stop 0 $&step_max
-write supply_1.raw
+write supply_900mhz.raw
 
 * 1.88 GHz
 alterparam fc = 1.88e9
 reset
 tran $&step_max $&t_stop 0 $&step_max
-write supply_2.raw
+write supply_1880mhz.raw
 .endc
 .end

@@ -1,7 +1,5 @@
 phase injector transfer over the input range
-.param a_hi = 0.44
-.param a_lo = {a_hi/10**(20.5/20)}
-.param fc = 0.9e9
+.include ../build/benches/phase_injector_setup.spice
 
 * the operating point with no input, then eleven amplitudes 2.05 dB apart from a_lo up to a_hi,
 * each settled before its window
@@ -35,24 +33,13 @@ phase injector transfer over the input range
 .param t11 = {t10 + segment}
 .param t_stop = {t11 + 1n}
 .csparam t_stop = {t_stop}
-.csparam step_max = {1/(40*fc)}
 
-vsupply vdd 0 dc {vdd}
-xdut vdd 0 rfin inj ctl phase_injector
-
-* rfin, each level from the end of the window before it
+* rfin envelope, each level from the end of the window before it
 venvelope envelope 0 pwl(0 0 {t0} 0 {t0+edge} {a1} {t1} {a1} {t1+edge} {a2} {t2} {a2} {t2+edge} {a3}
 + {t3} {a3} {t3+edge} {a4} {t4} {a4} {t4+edge} {a5} {t5} {a5} {t5+edge} {a6} {t6} {a6} {t6+edge} {a7}
 + {t7} {a7} {t7+edge} {a8} {t8} {a8} {t8+edge} {a9} {t9} {a9} {t9+edge} {a10} {t10} {a10} {t10+edge} {a11})
-brf source 0 v = v(envelope)*sin(2*pi*fc*time)
-rsource source rfin 50
 
-* inj feed and load
-vfeed feed 0 dc 1.0
-rfeed feed inj 50
-cload inj 0 2p
-
-* markers for the post script: a window ends at each level change and at the end, carrier in GHz
+* window marker for the post script, a window ending at each level change and at the end
 vwindow window 0 pwl(0 1 {t0-half} 1 {t0+half} 0
 + {t1-window-half} 0 {t1-window+half} 1 {t1-half} 1 {t1+half} 0
 + {t2-window-half} 0 {t2-window+half} 1 {t2-half} 1 {t2+half} 0
@@ -65,7 +52,6 @@ vwindow window 0 pwl(0 1 {t0-half} 1 {t0+half} 0
 + {t9-window-half} 0 {t9-window+half} 1 {t9-half} 1 {t9+half} 0
 + {t10-window-half} 0 {t10-window+half} 1 {t10-half} 1 {t10+half} 0
 + {t11-window-half} 0 {t11-window+half} 1 {t11-half} 1 {t11+half} 0)
-vcarrier carrier 0 dc {fc/1e9}
 
 .save v(ctl) v(envelope) v(window) v(carrier)
 
@@ -74,12 +60,12 @@ set num_threads=1
 
 * 0.9 GHz
 tran $&step_max $&t_stop 0 $&step_max
-write transfer_1.raw
+write transfer_900mhz.raw
 
 * 1.88 GHz
 alterparam fc = 1.88e9
 reset
 tran $&step_max $&t_stop 0 $&step_max
-write transfer_2.raw
+write transfer_1880mhz.raw
 .endc
 .end

@@ -8,9 +8,11 @@ and the test or run that covers it in the project. Rows 1 to 10 come from the fi
 rows 13 to 17 from the third and rows 18 to 21 from the review of the transimpedance shaper. The
 injector's schematic, its sizing code and all seven of its benches on the schematic are built
 (supply, cv, quiescent, stress, envelope, step and transfer); the layout and the extracted runs
-are not, and the column says so where a row waits for them. The figures below come from
-``signoff run signoff/phase_injector.toml -v`` at all seven corners on the schematic. Findings
-made while the primitives were built follow in a table of their own.
+are not, and the column says so where a row waits for them. A row that cites a simulated figure
+of the block points to the README's results table, which names the signoff run that made it, and
+a row that cites a design step points to its change in the design study
+(``doc/phase_injector_study.rst``). Findings made while the primitives were built follow in a
+table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +48,7 @@ made while the primitives were built follow in a table of their own.
      - ``tests/test_envelope.py``: the envelope bench with an ideal squarer and RC low-pass reads
        a 100 MHz corner as 99.0 MHz (within 3%), a 500 MHz corner as the 305 MHz lower bound, a
        constant CTL as 0, and 39 MHz and 41 MHz corners on either side of the 40 MHz limit. On
-       the schematic every corner and carrier crosses -3 dB between tones, 213 MHz worst
-       (ss_rwcs_cwcs).
+       the schematic every corner and carrier crosses -3 dB between tones (README, results).
    * - 3
      - Im(Y)/omega at INJ includes the 2 pF driver gate, so a 594/439 fF varactor reads a ratio
        of 1.06.
@@ -76,8 +77,8 @@ made while the primitives were built follow in a table of their own.
        rectifier and two poles at 150 MHz and 100 MHz reads the sizing code's
        ``rectified_step_delay`` within 2 ps at both carriers, both edges and both crossings
        (``tests/cases/benches/step_two_pole.toml``). The step bench steps at a rising and a
-       falling zero crossing on both edges: 2.50 ns worst on the schematic (ss_rwcs_cwcs,
-       0.9 GHz, falling envelope at a rising crossing).
+       falling zero crossing on both edges, at every corner and both carriers (README,
+       results).
    * - 6
      - A finger-level netlist with lumped C costs about 30 s per simulated microsecond at
        0.9 GHz on one core (65 s with RC). A 1 us window and stretch rows at seven corners add up
@@ -96,8 +97,8 @@ made while the primitives were built follow in a table of their own.
      - Eleven levels 2.05 dB apart (20.5 dB), the range computed from the set amplitudes and
        rounded to 0.01 dB.
      - ``tests/test_transfer.py``: 20 log10(0.21/0.021) reads 20.0 dB, a range just under reads
-       19.99 dB, and the deck's staircase reads 20.5 dB; transfer_range is 20.5 dB at every
-       corner on the schematic.
+       19.99 dB, and the deck's staircase reads 20.5 dB, as transfer_range does at every corner
+       on the schematic (README, results).
    * - 8
      - Below -0.5 V V_GW at ff the device inverts and C climbs from 21.8 fF to 32.2 fF within
        100 mV. A clamp that drifts across corners and under overdrive can pass the minimum while
@@ -106,8 +107,8 @@ made while the primitives were built follow in a table of their own.
      - The ratio is taken end to end, C(no input) over C(overdrive), and the clamp stays within
        1.0 V to 1.4 V.
      - ``tests/test_cv.py``: a curve that turns back up at its end lowers the end-to-end ratio.
-       Ml's limit holds vy between 1.257 V and 1.403 V (V_GW -0.257 V to -0.403 V) under
-       the overdrive on the schematic (cv bench, seven corners, both carriers).
+       The cv bench prints vy under the overdrive at seven corners and both carriers, and
+       Ml's limit holds it inside 1.0 V to 1.4 V on the schematic (README, results).
    * - 9
      - With a 1 V quiescent drop across RF, four times RF pushes the detector into triode, its
        drain resistance shunts RF and the output pole rises; a toy circuit kept 66 MHz, so
@@ -115,10 +116,10 @@ made while the primitives were built follow in a table of their own.
      - medium
      - The sizing code keeps M1 in saturation with RF four times longer and predicts the faulted
        bandwidth. A miss is listed and the design is not weakened to catch it.
-     - The sizing report's bandwidth with RF four times longer (112 MHz to 165 MHz predicted)
-       and the envelope bench on the schematic with RF at 6 kohm (207 MHz at tt, 178 MHz at
-       ss_rwcs_cwcs). The fault is not caught, and stands on the pending list as a miss. Not
-       covered yet: the rf_length_x4 fault entry, which comes with the layout.
+     - The sizing report's bandwidth with RF four times longer and the envelope bench on the
+       schematic with RF at 6 kohm, compared in the design study. The fault is not caught, and
+       stands on the pending list as a miss. Not covered yet: the rf_length_x4 fault entry,
+       which comes with the layout.
    * - 10
      - The kit's Magic rules leave the n-well junction capacitance out, and sg13_hv_pmos has no
        well diode, so about 50 fF to 70 fF per 200 fF of varactor is missing at the varactor's
@@ -147,9 +148,8 @@ made while the primitives were built follow in a table of their own.
        not a shunt.
      - Study: ``ngspice -b benches/study/inj_kick.sp`` (tt, four feeds), with the unit's C-V
        points from ``benches/study/varactor_unit.sp``. The step bench feeds INJ from 1.0 V
-       behind 50 ohm and prints the largest excursion of V(INJ) (5.9 mV at most on the
-       schematic) and the 50% time of V(INJ) - vy, held at 3 ns by a goal (2.51 ns worst,
-       13 ps behind vy). ``tests/test_step.py`` reads a known kick through a coupling
+       behind 50 ohm and prints the largest excursion of V(INJ) and the 50% time of
+       V(INJ) - vy, held at 3 ns by a goal (README, results). ``tests/test_step.py`` reads a known kick through a coupling
        capacitor. The 90% time of the change of C is not measured.
    * - 12
      - Nothing in the hand analysis sets the varactor's absolute size. One unit's 28 fF change
@@ -169,7 +169,8 @@ made while the primitives were built follow in a table of their own.
      - Study: ``ngspice -b benches/study/varactor_phase.sp`` (ideal elements, tt). The sizing
        code derives the change of C for 3 degrees first and counts units over the top 10 dB
        (``cargo test``, ``sizing::formulas``); the sizing report prints the units needed and the
-       degrees that the chosen 6 units buy, and its attempts show why the count was lowered.
+       degrees that the chosen 6 units buy, and the design study's step "fewer units" shows why
+       the count was lowered.
 
 The first review also found the area budget to close (about 5,000 um2 to 8,000 um2 against
 30,000 um2 with the bypass) and could not show a supply failure without device sizes; row 12 now
@@ -198,9 +199,9 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - high
      - A class-AB output stage inside the loop: M2 pulls down from the first stage, M3 pulls up
        through an AC-coupled gate. Both edges are budgeted at ss_rwcs_cwcs.
-     - Supply bench (``benches/supply.sp``) at every corner, three states and both carriers
-       (1.25 mA worst), and the step bench on both edges at every corner (2.50 ns worst), both at
-       the same sizes. The slew of both edges is in the sizing report.
+     - Supply bench (``benches/supply.sp``) at every corner, three states and both carriers,
+       and the step bench on both edges at every corner, both at the same sizes (README,
+       results). The slew of both edges is in the sizing report.
    * - 14
      - An inverter-like shaper trimmed to 2.31 V at tt sat at 2.96 V at ss, 2.68 V at sf, 1.56 V
        at fs and 0.29 V at ff, because its mirror tracked only the PMOS and resistor corners.
@@ -242,9 +243,10 @@ made with the feasibility probe's deck and the detector's RC filter added.
        counted. Binding rows come first, faults next, stretch rows last, and a smaller varactor
        is the lever when delay and supply cannot close.
      - The sizing report's detector pole, lumped and by open-circuit time constants, and the
-       bandwidth with RF four times longer, and its attempts, which lowered the units to 6 and
-       raised the shaper's bias for delay margin (attempt 9). The step and envelope benches at
-       every corner (2.50 ns, 213 MHz worst). Not covered yet: the rf_length_x4 entry.
+       bandwidth with RF four times longer. The design study's steps "fewer units", which
+       lowered the units to 6, and "bias raise", which raised the shaper's bias for delay
+       margin. The step and envelope benches at every corner (README, results). Not covered
+       yet: the rf_length_x4 entry.
    * - 19
      - Twelve driven states at 400 ns of settling plus 3.4 us of windows came to 57 CPU minutes
        per extraction at 30 s per simulated microsecond.
@@ -252,9 +254,8 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - The slow nodes settle within about 150 ns, each bench drives only the states it needs and
        starts from the operating point, and the drift of vy over every window is held by a goal.
      - Drift goals of all seven benches (2 mV) in ``signoff/phase_injector.toml``, and the step
-       bench's settling time held at 150 ns by a goal (116 ns worst, ff_rwcs_cwcs; 112 ns at
-       ss_rwcs_cwcs); the sizing report's settling section. Not covered yet: the run times of
-       the extracted benches.
+       bench's settling time held at 150 ns by a goal (README, results); the sizing report's
+       settling section. Not covered yet: the run times of the extracted benches.
    * - 20
      - At the overdrive g1 swung from 1.12 V to 4.21 V at ff_rbcs_cbcs, 4.2 V from Riso's
        substrate terminal, and vx reached 3.44 V.
@@ -293,7 +294,7 @@ timing the benches, and was mended or stands as a listed miss.
        gave -2.64 mV. The drift goal failed on a figure made by the time step, not the block.
      - medium
      - Every bench keeps 40 time steps a carrier period.
-     - The transfer drift goal at every corner and carrier (-1.04 mV worst).
+     - The transfer drift goal at every corner and carrier (README, results).
    * - B2
      - The step bench's first run at seven corners gave 2.733 ns at ss_rwcs_cwcs (0.9 GHz, a
        falling envelope at a rising crossing), 9% under the row where the sizing aims at 20%,
@@ -301,7 +302,7 @@ timing the benches, and was mended or stands as a listed miss.
      - medium
      - The shaper's bias a quarter higher (Rbias 94 kohm) with Mlp narrowed to 3.2 um so that
        Ml's limit and the clamp stay: 2.519 ns, 16% under the row, for 0.21 mA more supply
-       (1.248 mA worst). Attempt 9 of the sizing report.
+       (1.248 mA worst). The design study's step "bias raise".
      - Step and supply benches at every corner.
    * - B3
      - vy overshoots its new level by 28% to 45% of an A_lo to A_hi step, and the envelope
@@ -309,9 +310,9 @@ timing the benches, and was mended or stands as a listed miss.
        to 3.0 dB of peaking at the quiescent point. No row bounds either, but an envelope edge is
        over-corrected while vy rings.
      - medium
-     - Cc from 150 fF to 300 fF and Rz from 4 kohm to 6 kohm (attempt 10): overshoot 8% to 22%,
-       peaking 1.8 dB to 3.4 dB near 155 MHz, step delay 2.496 ns worst. The loop's phase
-       margin at A_mid has not been simulated.
+     - Cc from 150 fF to 300 fF and Rz from 4 kohm to 6 kohm (the design study's step
+       "overshoot"); the overshoot, peaking and step delay that remain are in the README's
+       results table. The loop's phase margin at A_mid has not been simulated.
      - The step bench prints ``overshoot_pct`` for every step (``tests/test_step.py`` reads 37.2%
        from a second-order stand-in with a damping of 0.3); the envelope bench prints the
        response at each tone.
@@ -323,8 +324,8 @@ timing the benches, and was mended or stands as a listed miss.
      - Not mended. The windows and settling times were set from the measured settling (116 ns
        worst to within 2 mV, 80 ns a transfer level) and the drift goals; the budget is to be set
        again from the first extracted netlist.
-     - The README's table of bench times; ``.ci/run`` on a clean clone held to two cores with
-       taskset (41 min 55 s, 34 min of it in the injector's spec check).
+     - The README's bench times and the time of ``.ci/run`` on a clean clone held to two cores
+       with taskset.
 
 Findings while building the primitives
 --------------------------------------

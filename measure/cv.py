@@ -2,11 +2,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .waves import VY, MeasureError, carrier_hz, drift, mean, read_raw, windows
+from .waves import CARRIERS_MHZ, VY, MeasureError, carrier_hz, drift, mean, read_carrier_run, read_raw, windows
 
 PIN_CURRENT = "i(vpin)"
 PIN_VOLTAGE = "v(inj)"
-RUNS = (1, 2)
 
 # the bias tee must hold vy this close to the level it was set to
 HELD_V = 1e-3
@@ -48,21 +47,22 @@ def end_to_end_ratio(curve):
     return curve[0] / curve[-1]
 
 
-def held_end(folder, end, run, target, carrier):
-    operating = read_raw(folder / f"cv_op_{end}_{run}.raw", "op")
+def held_end(folder, end, megahertz, target, carrier):
+    operating = read_raw(folder / f"cv_op_{end}_{megahertz}mhz.raw", "op")
     held = float(operating[VY][0].real)
     if abs(held - target) > HELD_V:
         raise MeasureError(f"{operating.path.name}: the bias tee holds vy at {held:.4f} V, not at {target:.4f} V")
 
-    frequency, c = capacitance(read_raw(folder / f"cv_ac_{end}_{run}.raw", "ac"))
+    ac = read_raw(folder / f"cv_ac_{end}_{megahertz}mhz.raw", "ac")
+    frequency, c = capacitance(ac)
     if not math.isclose(frequency, carrier, rel_tol=1e-6):
-        raise MeasureError(f"cv_ac_{end}_{run}.raw runs at {frequency / 1e9:.4f} GHz, not at the carrier {carrier / 1e9:.4f} GHz")
+        raise MeasureError(f"{ac.path.name} runs at {frequency / 1e9:.4f} GHz, not at the carrier {carrier / 1e9:.4f} GHz")
     return c
 
 
-def measure_run(folder, run):
+def measure_run(folder, megahertz):
     folder = Path(folder)
-    transient = read_raw(folder / f"cv_tran_{run}.raw", "tran")
+    transient = read_carrier_run(folder / f"cv_tran_{megahertz}mhz.raw")
     carrier = carrier_hz(transient)
     period = 1 / carrier
     time, vy = transient.axis, transient[VY].real
@@ -76,13 +76,13 @@ def measure_run(folder, run):
     vy_q = float(vy[0])
     vy_od = mean(time, vy, window.start, window.end)
     shift = drift(time, vy, window, period)
-    c_q = held_end(folder, "q", run, vy_q, carrier)
-    c_od = held_end(folder, "od", run, vy_od, carrier)
+    c_q = held_end(folder, "q", megahertz, vy_q, carrier)
+    c_od = held_end(folder, "od", megahertz, vy_od, carrier)
     return Ends(carrier, vy_q, vy_od, c_q, c_od, shift * 1e3)
 
 
 def measure(folder):
-    return [measure_run(folder, run) for run in RUNS]
+    return [measure_run(folder, megahertz) for megahertz in CARRIERS_MHZ]
 
 
 def report(runs):

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy
 
-from .waves import ENVELOPE, VY, WHOLE_PERIODS, MeasureError, carrier_hz, read_raw, running_means, windows
+from .waves import ENVELOPE, VY, WHOLE_PERIODS, MeasureError, carrier_hz, carrier_runs, read_carrier_run, running_means, windows
 
-RUNS = ("envelope_1.raw", "envelope_2.raw")
+RUNS = carrier_runs("envelope")
 TONES_MHZ = (5, 15, 25, 35, 45, 65, 85, 115, 155, 205, 255, 305)
 
 # each tone of the stimulus is this share of the mean envelope
@@ -107,7 +107,7 @@ def response(name, carrier, time, envelope, vy, window):
 
 def measure_run(path):
     path = Path(path)
-    waves = read_raw(path, "tran")
+    waves = read_carrier_run(path)
     carrier = carrier_hz(waves)
     found = windows(waves, 1 / carrier)
     if len(found) != 1:

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import numpy
 
-from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, running_means, windows
+from .waves import ENVELOPE, VY, MeasureError, carrier_hz, carrier_runs, drift, mean, read_carrier_run, running_means, windows
 
 INJ = "v(inj)"
-RUNS = ("step_1.raw", "step_2.raw")
+RUNS = carrier_runs("step")
 STEPS = 4
 
 # the deck's INJ feed
@@ -202,7 +202,7 @@ def measure_step(waves, carrier, before, after):
 
 def measure_run(path):
     path = Path(path)
-    waves = read_raw(path, "tran")
+    waves = read_carrier_run(path)
     carrier = carrier_hz(waves)
     period = 1 / carrier
     found = windows(waves, period)

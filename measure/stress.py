@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import CARRIER, VY, WINDOW, MeasureError, carrier_hz, drift, read_raw, windows
+from .waves import CARRIER, VY, WINDOW, MeasureError, carrier_hz, carrier_runs, drift, read_carrier_run, windows
 
 TERMINALS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
@@ -21,7 +21,7 @@ PARASITICS = ("c", "r")
 # block ports and the bench nodes that drive them
 PORTS = {"vdd": "vdd", "vss": "0", "rfin": "rfin", "inj": "inj", "ctl": "ctl"}
 INSTANCE = "xdut"
-RUNS = ("stress_1.raw", "stress_2.raw")
+RUNS = carrier_runs("stress")
 
 
 @dataclass
@@ -156,7 +156,7 @@ def largest(devices, voltage, time, models):
 
 
 def measure_run(path, ports, devices):
-    waves = read_raw(path, "tran")
+    waves = read_carrier_run(path)
     period = 1 / carrier_hz(waves)
     time = waves.axis
     known = {port.lower() for port in ports}

@@ -1,10 +1,10 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, windows
+from .waves import ENVELOPE, VY, MeasureError, carrier_hz, carrier_runs, drift, mean, read_carrier_run, windows
 
 SUPPLY = "i(vsupply)"
-RUNS = ("supply_1.raw", "supply_2.raw")
+RUNS = carrier_runs("supply")
 
 # no input, A_hi and the overdrive
 STATES = 3
@@ -20,7 +20,7 @@ class State:
 
 def measure_run(path):
     path = Path(path)
-    waves = read_raw(path, "tran")
+    waves = read_carrier_run(path)
     carrier = carrier_hz(waves)
     period = 1 / carrier
     time = waves.axis

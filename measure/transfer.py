@@ -5,15 +5,16 @@ from pathlib import Path
 
 import numpy
 
-from .waves import ENVELOPE, VY, MeasureError, carrier_hz, drift, mean, read_raw, running_means, windows
+from .waves import ENVELOPE, VY, MeasureError, carrier_hz, carrier_runs, drift, mean, read_carrier_run, running_means, windows
 
-RUNS = ("transfer_1.raw", "transfer_2.raw")
+RUNS = carrier_runs("transfer")
 
 # the operating point with no input, then eleven amplitudes
 LEVELS = 11
 
-# the no-input window holds the envelope at 0 V; this only absorbs rounding of the mean
-ZERO_V = 1e-9
+# the no-input window reads 0 V to within the rounding of its mean, and each level must clear the
+# one before by as much, because a repeated level can read one ulp higher
+ROUNDING_V = 1e-9
 FLOOR_V = 1e-3
 
 
@@ -42,11 +43,11 @@ class Run:
 
 def levels(amplitudes):
     """The set amplitudes after the no-input window, checked to start at zero and rise."""
-    if abs(amplitudes[0]) > ZERO_V:
+    if abs(amplitudes[0]) > ROUNDING_V:
         raise MeasureError(f"the envelope reads {amplitudes[0]:.6g} V in the no-input window, not 0 V")
     steps = amplitudes[1:]
     for lower, upper in zip(steps, steps[1:]):
-        if not upper > lower:
+        if not upper > lower + ROUNDING_V:
             raise MeasureError(f"the amplitudes do not rise: {upper:.6g} V follows {lower:.6g} V")
     if not steps[0] > 0:
         raise MeasureError(f"the first amplitude reads {steps[0]:.6g} V")
@@ -98,7 +99,7 @@ def ripple(time, values, window, period):
 
 def measure_run(path):
     path = Path(path)
-    waves = read_raw(path, "tran")
+    waves = read_carrier_run(path)
     carrier = carrier_hz(waves)
     period = 1 / carrier
     time = waves.axis

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,10 @@ CARRIER = "v(carrier)"
 ENVELOPE = "v(envelope)"
 VY = "v(ctl)"
 ANALYSES = {"tran": "transient analysis", "ac": "ac analysis", "op": "operating point"}
+
+# carriers of the benches, in the order their reports print them
+CARRIERS_MHZ = (900, 1880)
+CARRIER_NAME = re.compile(r"_(\d+)mhz\.raw$")
 
 # a window holds a whole number of periods to within this share of one period
 WHOLE_PERIODS = 1e-3
@@ -85,6 +90,24 @@ def carrier_hz(waves):
     if frequency <= 0:
         raise MeasureError(f"{waves.path.name}: the carrier marker reads {frequency} Hz")
     return frequency
+
+
+def carrier_runs(stem):
+    """Raw file names of a bench, one a carrier, each named by its frequency (step_900mhz.raw)."""
+    return [f"{stem}_{megahertz}mhz.raw" for megahertz in CARRIERS_MHZ]
+
+
+def read_carrier_run(path):
+    """A transient raw named by its carrier; the marker must read the frequency of the name, so that a swapped carrier fails."""
+    path = Path(path)
+    named = CARRIER_NAME.search(path.name)
+    if not named:
+        raise MeasureError(f"{path.name} does not name its carrier in MHz")
+    waves = read_raw(path, "tran")
+    frequency = carrier_hz(waves)
+    if not math.isclose(frequency, int(named.group(1)) * 1e6, rel_tol=1e-6):
+        raise MeasureError(f"{path.name}: the carrier marker reads {frequency / 1e9:.4g} GHz, not the {named.group(1)} MHz of its name")
+    return waves
 
 
 def crossing(time, values, i):

@@ -89,11 +89,18 @@ impl Subckt {
         }
     }
 
-    /// Copies the devices of `part` as the group `group`: device names and the part's own
-    /// internal nets take the prefix `group_`, and every port of the part is joined to the net
-    /// that `net_map` gives it. A port left out, a net map entry that names no port and a
+    /// Copies the devices of `part` as the group `group`: a device that `names` lists takes the
+    /// name given there, every other device and the part's own internal nets take the prefix
+    /// `group_`, and every port of the part is joined to the net that `net_map` gives it. A port
+    /// left out, a net map entry that names no port, a name for a device the part lacks and a
     /// device name already taken are refused.
-    pub fn place(&mut self, part: &Subckt, group: &str, net_map: &[(&str, &str)]) -> Result<(), Error> {
+    pub fn place(
+        &mut self,
+        part: &Subckt,
+        group: &str,
+        names: &[(&str, &str)],
+        net_map: &[(&str, &str)],
+    ) -> Result<(), Error> {
         for port in &part.ports {
             let joined = net_map.iter().filter(|(from, _)| from == port).count();
             if joined != 1 {
@@ -107,10 +114,17 @@ impl Subckt {
             return Err(Error::Input(format!("{}: {} is not a port of {}", group, from, part.name)));
         }
 
+        if let Some((from, _)) = names.iter().find(|(from, _)| part.devices.iter().all(|device| device.name != *from)) {
+            return Err(Error::Input(format!("{}: {} is not a device of {}", group, from, part.name)));
+        }
+
         let mut placed = Vec::with_capacity(part.devices.len());
         for device in &part.devices {
             let mut device = device.clone();
-            device.name = format!("{}_{}", group, device.name);
+            device.name = match names.iter().find(|(from, _)| *from == device.name) {
+                Some((_, to)) => to.to_string(),
+                None => format!("{}_{}", group, device.name),
+            };
             let taken = |name: &str| {
                 self.devices.iter().chain(&placed).any(|other: &Device| other.name.eq_ignore_ascii_case(name))
             };
@@ -162,8 +176,8 @@ mod tests {
     #[test]
     fn placed_groups_keep_their_internal_nets_apart() {
         let mut top = Subckt::new("top", &["A", "C", "VSS"]);
-        top.place(&string(3), "upper", &[("PLUS", "A"), ("MINUS", "mid"), ("B", "VSS")]).unwrap();
-        top.place(&string(2), "lower", &[("PLUS", "mid"), ("MINUS", "C"), ("B", "VSS")]).unwrap();
+        top.place(&string(3), "upper", &[], &[("PLUS", "A"), ("MINUS", "mid"), ("B", "VSS")]).unwrap();
+        top.place(&string(2), "lower", &[], &[("PLUS", "mid"), ("MINUS", "C"), ("B", "VSS")]).unwrap();
         assert_eq!(
             terminals(&top),
             [
@@ -179,23 +193,36 @@ mod tests {
     #[test]
     fn place_refuses_a_loose_or_unknown_port() {
         let mut top = Subckt::new("top", &["A", "C", "VSS"]);
-        let error = top.place(&string(2), "upper", &[("PLUS", "A"), ("MINUS", "C")]).unwrap_err();
+        let error = top.place(&string(2), "upper", &[], &[("PLUS", "A"), ("MINUS", "C")]).unwrap_err();
         assert_eq!(error.to_string(), "upper: port B of string is joined 0 times, not once");
         let twice = [("PLUS", "A"), ("PLUS", "C"), ("MINUS", "C"), ("B", "VSS")];
-        let error = top.place(&string(2), "upper", &twice).unwrap_err();
+        let error = top.place(&string(2), "upper", &[], &twice).unwrap_err();
         assert_eq!(error.to_string(), "upper: port PLUS of string is joined 2 times, not once");
-        let error =
-            top.place(&string(2), "upper", &[("PLUS", "A"), ("MINUS", "C"), ("B", "VSS"), ("G", "A")]).unwrap_err();
+        let error = top
+            .place(&string(2), "upper", &[], &[("PLUS", "A"), ("MINUS", "C"), ("B", "VSS"), ("G", "A")])
+            .unwrap_err();
         assert_eq!(error.to_string(), "upper: G is not a port of string");
         assert!(top.devices.is_empty());
+    }
+
+    #[test]
+    fn named_devices_take_their_names() {
+        let mut top = Subckt::new("top", &["A", "C", "VSS"]);
+        top.place(&string(2), "upper", &[("R2", "Rtop")], &[("PLUS", "A"), ("MINUS", "C"), ("B", "VSS")]).unwrap();
+        assert_eq!(terminals(&top), ["upper_R1 A upper_N1 VSS", "Rtop upper_N1 C VSS"]);
+
+        let error = top.place(&string(1), "lower", &[("R2", "Rlow")], &[("PLUS", "A"), ("MINUS", "C"), ("B", "VSS")]);
+        assert_eq!(error.unwrap_err().to_string(), "lower: R2 is not a device of string");
+        let error = top.place(&string(1), "lower", &[("R1", "RTOP")], &[("PLUS", "A"), ("MINUS", "C"), ("B", "VSS")]);
+        assert_eq!(error.unwrap_err().to_string(), "lower: device RTOP is already placed");
     }
 
     #[test]
     fn place_refuses_a_group_placed_twice() {
         let mut top = Subckt::new("top", &["A", "C", "VSS"]);
         let nets = [("PLUS", "A"), ("MINUS", "C"), ("B", "VSS")];
-        top.place(&string(2), "upper", &nets).unwrap();
-        let error = top.place(&string(1), "UPPER", &nets).unwrap_err();
+        top.place(&string(2), "upper", &[], &nets).unwrap();
+        let error = top.place(&string(1), "UPPER", &[], &nets).unwrap_err();
         assert_eq!(error.to_string(), "UPPER: device UPPER_R1 is already placed");
         assert_eq!(top.devices.len(), 2);
     }

@@ -10,10 +10,13 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
+SETUP = ROOT / "build" / "benches" / "phase_injector_setup.spice"
 NGSPICE = shutil.which("ngspice")
 PDK_ROOT = os.environ.get("PDK_ROOT")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+RELATIVE_INCLUDE = re.compile(r"^\.include\s+([^/\s]\S*)\s*$", re.IGNORECASE | re.MULTILINE)
+A_HI = re.compile(r"^\.param\s+a_hi\s*=\s*(\S+)\s*$", re.MULTILINE)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 MODELS = (("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
 
@@ -35,10 +38,26 @@ def run_deck(deck, folder):
     return folder
 
 
+def setup_a_hi():
+    """A_hi of the benches, as the sizing wrote it into their setup."""
+    assert SETUP.is_file(), f"{SETUP.relative_to(ROOT)} is missing: run make injector first"
+    found = A_HI.search(SETUP.read_text())
+    assert found, f"{SETUP.relative_to(ROOT)} sets no a_hi"
+    return float(found.group(1))
+
+
+def absolute_include(found):
+    # a deck's includes are relative to benches/, and the tests run it in a folder of their own
+    path = (BENCHES / found.group(1)).resolve()
+    assert path.is_file(), f"{path} is missing: run make injector first"
+    return f".include {path}"
+
+
 def run_bench(bench, standin, folder):
     """A bench deck with a stand-in subcircuit in place of the block, as signoff would run it at 3.3 V."""
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = (BENCHES / f"{bench}.sp").read_text().partition("\n")
+    body = RELATIVE_INCLUDE.sub(absolute_include, body)
     (folder / "run.sp").write_text(f"{title}\n.param vdd=3.3\n.include {CASES / standin}\n{body}")
     ngspice("run.sp", folder)
     return folder
@@ -52,7 +71,7 @@ def copy_raws(bench, run, folder):
 
 
 def run_post(bench, folder, environment=None):
-    command = [sys.executable, "-B", str(BENCHES / f"{bench}.py")]
+    command = [sys.executable, "-B", "-m", "measure.post", bench]
     if folder is not None:
         command.append(str(folder))
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment, timeout=300)

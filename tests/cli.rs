@@ -99,11 +99,17 @@ fn phase_injector_writes_its_subcircuit() {
     let spice = std::fs::read_to_string(out.join("spice/phase_injector.spice")).unwrap();
     assert!(spice.contains("\n.subckt phase_injector VDD VSS RFIN INJ CTL\n"), "{}", spice);
     assert!(spice.ends_with(".ends phase_injector\n"), "{}", spice);
-    assert!(spice.contains("Xdetector_MB vx g1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 m=1\n"), "{}", spice);
-    assert!(spice.contains("Xvaractor_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", spice);
+    assert!(spice.contains("\nXM1 vx g1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 m=1\n"), "{}", spice);
+    assert!(spice.contains("\nXCV_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", spice);
     let cdl = std::fs::read_to_string(out.join("spice/phase_injector.cdl")).unwrap();
-    assert!(cdl.contains("\nMvaractor_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", cdl);
+    assert!(cdl.contains("\nMCV_M6 CTL INJ CTL CTL sg13_hv_pmos w=10u l=1u ng=4 m=1\n"), "{}", cdl);
     assert!(!out.join("gds").exists() && !out.join("lef").exists());
+
+    // the setup every bench includes carries the sized input range
+    let setup = std::fs::read_to_string(out.join("benches/phase_injector_setup.spice")).unwrap();
+    let a_hi = irolay::design::phase_injector::sizing::size(None).unwrap().a_hi;
+    assert!(setup.contains(&format!("\n.param a_hi = {:.2}\n", a_hi)), "{}", setup);
+    assert!(setup.contains("\nxdut vdd 0 rfin inj ctl phase_injector\n"), "{}", setup);
 }
 
 #[test]

@@ -43,7 +43,7 @@ def test_a_floating_far_end_reads_the_series_value(tmp_path):
 def test_a_tee_that_does_not_hold_vy_fails(ideal_run, tmp_path):
     for raw in ideal_run.glob("cv_*.raw"):
         shutil.copy(raw, tmp_path / raw.name)
-    write_raw(tmp_path / "cv_op_od_2.raw", "Operating Point", ["v(ctl)"], [[1.0]])
+    write_raw(tmp_path / "cv_op_od_1880mhz.raw", "Operating Point", ["v(ctl)"], [[1.0]])
     done = run_post("cv", tmp_path)
     assert done.returncode == 1
     assert "the bias tee holds vy at 1.0000 V, not at 1.6500 V" in done.stderr
@@ -69,7 +69,7 @@ def test_a_curve_without_two_positive_ends_fails(curve):
 def ac_waves(current, voltage, frequencies=(0.9e9,)):
     traces = {"frequency": numpy.array(frequencies, dtype=complex), "i(vpin)": numpy.array([current] * len(frequencies)),
               "v(inj)": numpy.array([voltage] * len(frequencies))}
-    return Waves(Path("cv_ac_q_1.raw"), "ac", traces)
+    return Waves(Path("cv_ac_q_900mhz.raw"), "ac", traces)
 
 
 def test_capacitance_is_the_imaginary_admittance_over_omega():

@@ -3,11 +3,11 @@ import math
 import numpy
 import pytest
 
-from bench_runs import copy_raws, figures, run_bench, run_deck, run_post
+from bench_runs import copy_raws, figures, run_bench, run_deck, run_post, setup_a_hi
 from measure.envelope import HALF_POWER_DB, TONES_MHZ, bandwidth, measure, response
 from measure.waves import MeasureError, Window
 
-A_MID = 0.44 / 10 ** (20.5 / 40)
+A_MID = setup_a_hi() / 10 ** (20.5 / 40)
 OHMS = 1e3
 CARRIERS = (0.9e9, 1.88e9)
 PHASES = (math.pi / 2, 0, math.pi / 2, 3 * math.pi / 2, math.pi, 0, math.pi, math.pi, 0, math.pi, math.pi / 2, math.pi / 2)
@@ -87,30 +87,30 @@ def test_a_known_ramp_on_vy_reads_as_its_drift(tmp_path):
 def test_a_missing_raw_file_fails(tmp_path):
     done = run_post("envelope", tmp_path)
     assert done.returncode == 1
-    assert "envelope_1.raw is missing" in done.stderr
+    assert "envelope_900mhz.raw is missing" in done.stderr
 
 
 def test_a_raw_file_cut_short_fails(rc100_run, tmp_path):
     folder = copy_raws("envelope", rc100_run, tmp_path)
-    raw = folder / "envelope_2.raw"
+    raw = folder / "envelope_1880mhz.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("envelope", folder)
     assert done.returncode == 1
-    assert "envelope_2.raw is not a readable raw file" in done.stderr
+    assert "envelope_1880mhz.raw is not a readable raw file" in done.stderr
 
 
 def test_a_garbled_raw_file_fails(rc100_run, tmp_path):
     folder = copy_raws("envelope", rc100_run, tmp_path)
-    (folder / "envelope_1.raw").write_text("Title: envelope\nthis is no raw file\n")
+    (folder / "envelope_900mhz.raw").write_text("Title: envelope\nthis is no raw file\n")
     done = run_post("envelope", folder)
     assert done.returncode == 1
-    assert "envelope_1.raw is not a readable raw file" in done.stderr
+    assert "envelope_900mhz.raw is not a readable raw file" in done.stderr
 
 
 def test_a_missing_vector_fails(tmp_path):
     done = run_post("envelope", run_deck("envelope_without_vy.sp", tmp_path))
     assert done.returncode == 1
-    assert "envelope_1.raw has no vector v(ctl)" in done.stderr
+    assert "envelope_900mhz.raw has no vector v(ctl)" in done.stderr
 
 
 def test_a_tone_missing_from_the_stimulus_fails(tmp_path):
@@ -128,13 +128,7 @@ def test_a_window_that_never_closes_fails(tmp_path):
 def test_two_windows_fail(tmp_path):
     done = run_post("envelope", run_deck("envelope_two_windows.sp", tmp_path))
     assert done.returncode == 1
-    assert "envelope_1.raw holds 2 windows, not one" in done.stderr
-
-
-def test_no_run_folder_fails():
-    done = run_post("envelope", None, {"PATH": "/usr/bin:/bin"})
-    assert done.returncode == 1
-    assert "name the run folder or set SIGNOFF_DIR" in done.stderr
+    assert "envelope_900mhz.raw holds 2 windows, not one" in done.stderr
 
 
 # limits of the measure on made-up waves

@@ -45,7 +45,7 @@ def test_the_clamped_end_is_the_gate_to_well_voltage_nearer_zero(tmp_path):
     found = rows(tmp_path)
     assert found["vgw_od_v"] == pytest.approx(-0.32)
     assert found["vy_q_v"] == pytest.approx(2.364)
-    assert (found["cv_ratio_0"], found["cv_ratio_1"]) == (2.2, 2.3)
+    assert (found["cv_ratio_900mhz"], found["cv_ratio_1880mhz"]) == (2.2, 2.3)
     assert (found["max_v"], found["riso_body_v"]) == (3.5, 4.0)
 
 
@@ -56,8 +56,8 @@ def test_the_least_bandwidth_greatest_residual_and_each_carriers_worst_delay_are
     write_logs(tmp_path, "tt", [0.8] * 6, bw=bw, dev=dev, delays=delays if order == "first" else delays[::-1])
     found = rows(tmp_path)
     assert (found["envelope_bw_mhz"], found["transfer_dev_db"]) == (170, 0.25)
-    assert (found["step_delay_0_ns"], found["step_delay_1_ns"]) == ((2.7, 2.5) if order == "first" else (2.5, 2.7))
-    assert (found["ripple_0_mv"], found["ripple_1_mv"]) == (7.0, 0.8)
+    assert (found["step_delay_900mhz_ns"], found["step_delay_1880mhz_ns"]) == ((2.7, 2.5) if order == "first" else (2.5, 2.7))
+    assert (found["ripple_900mhz_mv"], found["ripple_1880mhz_mv"]) == (7.0, 0.8)
 
 
 def test_a_step_short_of_its_eight_delays_fails(tmp_path):

@@ -4,7 +4,7 @@ import tomllib
 import numpy
 import pytest
 
-from bench_runs import CASES, ROOT, copy_raws, figures, run_bench, run_deck, run_post
+from bench_runs import CASES, ROOT, copy_raws, figures, run_bench, run_deck, run_post, setup_a_hi
 from measure.step import carrier_crossing, first_crossing, largest_deviation, measure, settle_time, window_means
 from measure.waves import MeasureError, Window
 
@@ -12,7 +12,7 @@ LIMITS = ROOT / "signoff" / "phase_injector.limits.toml"
 TWO_POLE = CASES / "step_two_pole.toml"
 
 # the deck's amplitudes, INJ feed and load
-A_HI = 0.44
+A_HI = setup_a_hi()
 A_LO = A_HI / 10 ** (20.5 / 20)
 FEED_OHMS = 50
 LOAD_FARADS = 2e-12
@@ -116,8 +116,8 @@ def test_the_report_prints_each_figure_per_step_and_window(two_pole_run):
         "drift_mv": 10,
     }
     assert found["delay_ns"] == pytest.approx([step.delay_ns for step in steps(two_pole_run)], rel=1e-5)
-    assert "envelope up 0.0415 V to 0.4400 V at a rising zero crossing" in done.stdout
-    assert "envelope down 0.4400 V to 0.0415 V at a falling zero crossing" in done.stdout
+    assert f"envelope up {A_LO:.4f} V to {A_HI:.4f} V at a rising zero crossing" in done.stdout
+    assert f"envelope down {A_HI:.4f} V to {A_LO:.4f} V at a falling zero crossing" in done.stdout
 
 
 # ideal rc with unequal charge and discharge
@@ -213,8 +213,9 @@ def test_a_leaning_vy_drifts_in_every_window(tmp_path):
     done = run_post("step", run_deck("step_leaning.sp", tmp_path))
     assert done.returncode == 0, done.stderr
 
-    # 0.1 V/us over 10 ns windows of 1 ns periods, whose 2-period quarters lie 8 ns apart
-    assert figures(done.stdout)["drift_mv"] == pytest.approx([0.8] * 10, rel=1e-4)
+    # 0.1 V/us over windows of ten carrier periods, whose 2-period quarters lie 8 periods apart
+    drifts = [1e5 * 8 / carrier * 1e3 for carrier in (0.9e9, 1.88e9) for _ in range(5)]
+    assert figures(done.stdout)["drift_mv"] == pytest.approx(drifts, rel=1e-4)
 
 
 # picking the first, largest and last
@@ -294,35 +295,43 @@ def test_a_change_under_twice_the_band_fails(change, timed):
 def test_a_missing_raw_file_fails(tmp_path):
     done = run_post("step", tmp_path)
     assert done.returncode == 1
-    assert "step_1.raw is missing" in done.stderr
+    assert "step_900mhz.raw is missing" in done.stderr
 
 
 def test_a_garbled_raw_file_fails(two_pole_run, tmp_path):
     folder = copy_raws("step", two_pole_run, tmp_path)
-    (folder / "step_2.raw").write_text("Title: step\nthis is no raw file\n")
+    (folder / "step_1880mhz.raw").write_text("Title: step\nthis is no raw file\n")
     done = run_post("step", folder)
     assert done.returncode == 1
-    assert "step_2.raw is not a readable raw file" in done.stderr
+    assert "step_1880mhz.raw is not a readable raw file" in done.stderr
 
 
 def test_a_raw_file_cut_short_fails(two_pole_run, tmp_path):
     folder = copy_raws("step", two_pole_run, tmp_path)
-    raw = folder / "step_1.raw"
+    raw = folder / "step_900mhz.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("step", folder)
     assert done.returncode == 1
-    assert "step_1.raw is not a readable raw file" in done.stderr
+    assert "step_900mhz.raw is not a readable raw file" in done.stderr
+
+
+def test_swapped_carriers_fail(two_pole_run, tmp_path):
+    (tmp_path / "step_900mhz.raw").write_bytes((two_pole_run / "step_1880mhz.raw").read_bytes())
+    (tmp_path / "step_1880mhz.raw").write_bytes((two_pole_run / "step_900mhz.raw").read_bytes())
+    done = run_post("step", tmp_path)
+    assert done.returncode == 1
+    assert "step_900mhz.raw: the carrier marker reads 1.88 GHz, not the 900 MHz of its name" in done.stderr
 
 
 @pytest.mark.parametrize(
     "deck, message",
     [
-        ("step_without_inj.sp", "step_1.raw has no vector v(inj)"),
-        ("step_four_windows.sp", "step_1.raw holds 4 windows, not the 5 around 4 steps"),
-        ("step_off_crossing.sp", "the step at 60.7505 ns lies at 0.7505 of a carrier period, not on a zero crossing"),
-        ("step_inside_window.sp", "the envelope steps at 60.5005 ns, inside the window from 51.000 ns to 61.000 ns"),
-        ("step_flat_envelope.sp", "the envelope changes by +0.0000 mV between the windows ending at 40.000 ns and 60.500 ns"),
-        ("step_early_vy.sp", "vy never crosses 1.7025 V downward between the step at 20.0005 ns and 40.000 ns"),
+        ("step_without_inj.sp", "step_900mhz.raw has no vector v(inj)"),
+        ("step_four_windows.sp", "step_900mhz.raw holds 4 windows, not the 5 around 4 steps"),
+        ("step_off_crossing.sp", "the step at 67.5005 ns lies at 0.7505 of a carrier period, not on a zero crossing"),
+        ("step_inside_window.sp", "the envelope steps at 67.2227 ns, inside the window from 56.667 ns to 67.778 ns"),
+        ("step_flat_envelope.sp", "the envelope changes by +0.0000 mV between the windows ending at 44.444 ns and 67.222 ns"),
+        ("step_early_vy.sp", "vy never crosses 1.7028 V downward between the step at 22.2227 ns and 44.444 ns"),
     ],
 )
 def test_a_failed_measure_fails(deck, message, tmp_path):
@@ -331,8 +340,3 @@ def test_a_failed_measure_fails(deck, message, tmp_path):
     assert message in done.stderr
     assert done.stdout == ""
 
-
-def test_no_run_folder_fails():
-    done = run_post("step", None, {"PATH": "/usr/bin:/bin"})
-    assert done.returncode == 1
-    assert "name the run folder or set SIGNOFF_DIR" in done.stderr

@@ -132,7 +132,6 @@ def test_a_node_missing_from_the_raw_file_fails(tmp_path):
     window = numpy.array([0, 0, 1, 1, 0, 0], dtype=float)
     names = ["time", "v(vdd)", "v(inj)", "v(ctl)", "v(window)", "v(carrier)"]
     columns = [time, numpy.full(6, 3.3), numpy.ones(6), numpy.full(6, 1.65), window, numpy.full(6, 0.9)]
-    for run in ("stress_1.raw", "stress_2.raw"):
-        write_raw(tmp_path / run, "Transient Analysis", names, columns)
+    write_raw(tmp_path / "stress_900mhz.raw", "Transient Analysis", names, columns)
     with pytest.raises(MeasureError, match=r"no vector v\(xdut.net_4_1_2_5\)"):
         measure(tmp_path, CASES / "stress_last.spice", "phase_injector")

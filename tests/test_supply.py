@@ -26,30 +26,30 @@ def test_an_ideal_resistor_draws_v_over_r(resistor_run):
 def test_a_missing_raw_file_fails(tmp_path):
     done = run_post("supply", tmp_path)
     assert done.returncode == 1
-    assert "supply_1.raw is missing" in done.stderr
+    assert "supply_900mhz.raw is missing" in done.stderr
 
 
 def test_a_raw_file_cut_short_fails(resistor_run, tmp_path):
     folder = copy_raws("supply", resistor_run, tmp_path)
-    raw = folder / "supply_2.raw"
+    raw = folder / "supply_1880mhz.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("supply", folder)
     assert done.returncode == 1
-    assert "supply_2.raw is not a readable raw file" in done.stderr
+    assert "supply_1880mhz.raw is not a readable raw file" in done.stderr
 
 
 def test_a_garbled_raw_file_fails(resistor_run, tmp_path):
     folder = copy_raws("supply", resistor_run, tmp_path)
-    (folder / "supply_1.raw").write_text("Title: supply\nthis is no raw file\n")
+    (folder / "supply_900mhz.raw").write_text("Title: supply\nthis is no raw file\n")
     done = run_post("supply", folder)
     assert done.returncode == 1
-    assert "supply_1.raw is not a readable raw file" in done.stderr
+    assert "supply_900mhz.raw is not a readable raw file" in done.stderr
 
 
 def test_a_missing_vector_fails(tmp_path):
     done = run_post("supply", run_deck("supply_without_current.sp", tmp_path))
     assert done.returncode == 1
-    assert "supply_1.raw has no vector i(vsupply)" in done.stderr
+    assert "supply_900mhz.raw has no vector i(vsupply)" in done.stderr
 
 
 def test_a_failed_measure_fails(tmp_path):
@@ -58,14 +58,7 @@ def test_a_failed_measure_fails(tmp_path):
     assert "never closes" in done.stderr
 
 
-def test_no_run_folder_fails():
-    environment = {"PATH": "/usr/bin:/bin"}
-    done = run_post("supply", None, environment)
-    assert done.returncode == 1
-    assert "name the run folder or set SIGNOFF_DIR" in done.stderr
-
-
 def test_a_state_missing_fails(tmp_path):
     done = run_post("supply", run_deck("supply_two_windows.sp", tmp_path))
     assert done.returncode == 1
-    assert "supply_1.raw holds 2 windows, not the 3 states" in done.stderr
+    assert "supply_900mhz.raw holds 2 windows, not the 3 states" in done.stderr

@@ -5,12 +5,12 @@ import shutil
 import numpy
 import pytest
 
-from bench_runs import copy_raws, figures, run_bench, run_deck, run_post
+from bench_runs import copy_raws, figures, run_bench, run_deck, run_post, setup_a_hi
 from measure.transfer import changes, fit, levels, range_db
 from measure.waves import MeasureError
 
 # the deck's staircase
-A_HI = 0.44
+A_HI = setup_a_hi()
 A_LO = A_HI / 10 ** (20.5 / 20)
 AMPLITUDES = [A_LO * 10 ** (2.05 * step / 20) for step in range(11)]
 
@@ -138,7 +138,8 @@ def test_a_carrier_on_ctl_reads_as_the_ripple_at_a_hi(tmp_path):
 
 
 def test_drift_is_read_in_each_window(tmp_path):
-    # vy rises 4 mV over the seventh window of 8 ns; the 2 ns quarters' middles lie 6 ns apart
+    # vy rises 4 mV over the seventh window of eight carrier periods; the 2-period quarters' middles
+    # lie 6 periods apart
     done = run_post("transfer", run_deck("transfer_ramp.sp", tmp_path))
     assert done.returncode == 0, done.stderr
     drifts = [0.0] * 6 + [4 * 6 / 8] + [0.0] * 5
@@ -148,46 +149,40 @@ def test_drift_is_read_in_each_window(tmp_path):
 def test_a_dead_path_fails(tmp_path):
     done = run_post("transfer", run_bench("transfer", "transfer_dead.spice", tmp_path))
     assert done.returncode == 1
-    assert "mV at 0.041539 V, under the 1 mV floor" in done.stderr
+    assert f"mV at {A_LO:.5g} V, under the 1 mV floor" in done.stderr
 
 
 def test_a_repeated_level_fails(tmp_path):
     done = run_post("transfer", run_deck("transfer_repeated_level.sp", tmp_path))
     assert done.returncode == 1
-    assert "transfer_1.raw: the amplitudes do not rise: 0.2 V follows 0.2 V" in done.stderr
+    assert "transfer_900mhz.raw: the amplitudes do not rise: 0.2 V follows 0.2 V" in done.stderr
 
 
 def test_a_missing_raw_file_fails(power_run, tmp_path):
-    shutil.copy(power_run / "transfer_1.raw", tmp_path / "transfer_1.raw")
+    shutil.copy(power_run / "transfer_900mhz.raw", tmp_path / "transfer_900mhz.raw")
     done = run_post("transfer", tmp_path)
     assert done.returncode == 1
-    assert "transfer_2.raw is missing" in done.stderr
+    assert "transfer_1880mhz.raw is missing" in done.stderr
 
 
 def test_a_missing_vector_fails(tmp_path):
     done = run_post("transfer", run_deck("transfer_without_ctl.sp", tmp_path))
     assert done.returncode == 1
-    assert "transfer_1.raw has no vector v(ctl)" in done.stderr
+    assert "transfer_900mhz.raw has no vector v(ctl)" in done.stderr
 
 
 def test_a_raw_file_cut_short_fails(power_run, tmp_path):
     folder = copy_raws("transfer", power_run, tmp_path)
-    raw = folder / "transfer_2.raw"
+    raw = folder / "transfer_1880mhz.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     done = run_post("transfer", folder)
     assert done.returncode == 1
-    assert "transfer_2.raw is not a readable raw file" in done.stderr
+    assert "transfer_1880mhz.raw is not a readable raw file" in done.stderr
 
 
 def test_a_garbled_raw_file_fails(power_run, tmp_path):
     folder = copy_raws("transfer", power_run, tmp_path)
-    (folder / "transfer_1.raw").write_text("Title: transfer\nthis is no raw file\n")
+    (folder / "transfer_900mhz.raw").write_text("Title: transfer\nthis is no raw file\n")
     done = run_post("transfer", folder)
     assert done.returncode == 1
-    assert "transfer_1.raw is not a readable raw file" in done.stderr
-
-
-def test_no_run_folder_fails():
-    done = run_post("transfer", None, {"PATH": "/usr/bin:/bin"})
-    assert done.returncode == 1
-    assert "name the run folder or set SIGNOFF_DIR" in done.stderr
+    assert "transfer_900mhz.raw is not a readable raw file" in done.stderr

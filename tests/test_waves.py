@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from bench_runs import write_raw
-from measure.waves import MeasureError, Waves, Window, drift, mean, read_raw, windows
+from measure.waves import MeasureError, Waves, Window, drift, mean, read_carrier_run, read_raw, windows
 
 CARRIER = 0.9e9
 PERIOD = 1 / CARRIER
@@ -112,3 +112,14 @@ def test_a_missing_vector_fails(tmp_path):
     write_raw(path, "Transient Analysis", ["time", "v(ctl)"], [numpy.linspace(0, 1e-9, 4), numpy.ones(4)])
     with pytest.raises(MeasureError, match=r"no vector i\(vsupply\)"):
         read_raw(path, "tran")["i(vsupply)"]
+
+
+@pytest.mark.parametrize("ghz, fails", [(0.9, False), (1.88, True)])
+def test_a_raw_named_900mhz_must_hold_the_900mhz_carrier(tmp_path, ghz, fails):
+    path = tmp_path / "step_900mhz.raw"
+    write_raw(path, "Transient Analysis", ["time", "v(carrier)"], [numpy.linspace(0, 1e-9, 4), numpy.full(4, ghz)])
+    if fails:
+        with pytest.raises(MeasureError, match="step_900mhz.raw: the carrier marker reads 1.88 GHz, not the 900 MHz of its name"):
+            read_carrier_run(path)
+    else:
+        assert read_carrier_run(path).path == path

@@ -49,8 +49,8 @@ def corner_rows(spec, corner):
     log = spec / "cv" / corner / "post.log"
     found = figures(log)
     ratios = values(found, "ratio", 2, log)
-    rows.append(("cv_ratio_0", ratios[0]))
-    rows.append(("cv_ratio_1", ratios[1]))
+    rows.append(("cv_ratio_900mhz", ratios[0]))
+    rows.append(("cv_ratio_1880mhz", ratios[1]))
     rows.append(("vgw_od_v", max(1.0 - vy for vy in values(found, "vy_od", 2, log))))
 
     log = spec / "stress" / corner / "command.log"
@@ -58,22 +58,22 @@ def corner_rows(spec, corner):
     rows.append(("max_v", max(values(found, "max_v", 2, log))))
     rows.append(("riso_body_v", max(values(found, "rppd_body_v", 2, log))))
 
-    # the envelope, step and transfer benches print per carrier; the worse carrier is kept for
-    # the bandwidth and the residual, each carrier for the delay and the ripple
+    # the envelope, step and transfer benches print per carrier, 0.9 GHz first; the worse carrier
+    # is kept for the bandwidth and the residual, each carrier for the delay and the ripple
     log = spec / "envelope" / corner / "post.log"
     rows.append(("envelope_bw_mhz", min(values(figures(log), "bw_mhz", 2, log))))
 
     log = spec / "step" / corner / "post.log"
     delays = values(figures(log), "delay_ns", 8, log)
-    rows.append(("step_delay_0_ns", max(delays[:4])))
-    rows.append(("step_delay_1_ns", max(delays[4:])))
+    rows.append(("step_delay_900mhz_ns", max(delays[:4])))
+    rows.append(("step_delay_1880mhz_ns", max(delays[4:])))
 
     log = spec / "transfer" / corner / "post.log"
     found = figures(log)
     rows.append(("transfer_dev_db", max(values(found, "dev_db", 2, log))))
     ripples = values(found, "ripple_mv", 2, log)
-    rows.append(("ripple_0_mv", ripples[0]))
-    rows.append(("ripple_1_mv", ripples[1]))
+    rows.append(("ripple_900mhz_mv", ripples[0]))
+    rows.append(("ripple_1880mhz_mv", ripples[1]))
 
     log = spec / "quiescent" / corner / "post.log"
     found = figures(log)

@@ -18,7 +18,7 @@ const USAGE: &str = "usage:
       and DIR/spice/phase_injector.cdl, the same subcircuit for the kit's KLayout LVS,
       DIR/sizing/phase_injector.md, the sizing report (with the simulated figures of
       FILE, a name,corner,value table, beside the predictions), and
-      DIR/sizing/amplitudes.txt, the input range the benches carry
+      DIR/benches/phase_injector_setup.spice, the setup every bench of the block includes
   irolay check-rings FILE.gds ...
       the guard-ring rule on each written GDS";
 
@@ -89,11 +89,13 @@ fn phase_injector(out: &Path, simulated: Option<&Path>) -> Result<(), Error> {
     let sized = size(simulated.as_ref())?;
     make_folder(out.join("sizing"))?;
     write(out.join("sizing").join("phase_injector.md"), sized.report)?;
-    write(out.join("sizing").join("amplitudes.txt"), format!("a_hi = {:.2}\na_lo = {:.6}\n", sized.a_hi, sized.a_lo))?;
+    make_folder(out.join("benches"))?;
+    write(out.join("benches").join("phase_injector_setup.spice"), sized.bench_setup)?;
     println!(
-        "irolay: sizing report and input range (A_hi {:.2} V) written to {}",
+        "irolay: sizing report written to {} and the bench setup (A_hi {:.2} V) to {}",
+        out.join("sizing").display(),
         sized.a_hi,
-        out.join("sizing").display()
+        out.join("benches").display()
     );
     Ok(())
 }

@@ -220,6 +220,14 @@ impl CentroidPair {
         Ok(CentroidPair { kind, finger_width, length, unit_fingers, units, dummies, sharing, rows })
     }
 
+    pub fn kind(&self) -> DeviceKind {
+        self.kind
+    }
+
+    pub fn length(&self) -> Nm {
+        self.length
+    }
+
     /// Unit order of each row from left to right, the lower row first.
     pub fn rows(&self) -> &[Vec<Member>] {
         &self.rows

@@ -7,7 +7,7 @@ mod ring;
 mod varactor_array;
 
 pub use cap_array::CapArray;
-pub use centroid_pair::{CentroidPair, Pattern, Sharing};
+pub use centroid_pair::{CentroidPair, Member, Pattern, Sharing};
 pub use mirror::Mirror;
 pub use mos_array::{MosArray, Straps};
 pub use res_string::{Connection, ResString};

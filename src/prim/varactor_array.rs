@@ -170,6 +170,11 @@ impl VaractorArray {
         self.row.width() * self.rows as Nm
     }
 
+    /// One row of fingers.
+    pub fn row(&self) -> &MosArray {
+        &self.row
+    }
+
     /// Rows that have an n+ tie strip below them.
     pub fn tied_rows(&self) -> Vec<u32> {
         (0..self.rows).filter(|k| self.ties[*k as usize]).collect()

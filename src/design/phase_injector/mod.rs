@@ -1,11 +1,16 @@
+mod setup;
 pub mod sizing;
 mod values;
 
+pub use setup::bench_setup;
 pub use values::{Capacitor, Fingers, Resistor, Units, Values, Varactor};
 
-use crate::design::passives;
+use crate::design::passives::{self, string_resistance};
 use crate::netlist::{DeviceKind, Subckt};
-use crate::prim::{CapArray, CentroidPair, Mirror, MosArray, Pattern, ResString, Sharing, Straps, VaractorArray};
+use crate::prim::{
+    Block, CapArray, CentroidPair, Member, Mirror, MosArray, Pattern, ResString, RingKind, Sharing, Straps,
+    VaractorArray,
+};
 use crate::Error;
 
 pub const NAME: &str = "phase_injector";
@@ -13,57 +18,179 @@ pub const NAME: &str = "phase_injector";
 /// Ports in the subcircuit's order; CTL is the output node vy.
 pub const PORTS: [&str; 5] = ["VDD", "VSS", "RFIN", "INJ", "CTL"];
 
-/// Nets between groups. Every other net belongs to one group and carries its prefix.
-pub const NETS: [&str; 13] = ["vx", "m", "g1", "vb", "n2", "gl", "vbp", "tail", "vref", "d1", "g2", "g3", "nz"];
+/// Nets between groups and what they carry. Every other net belongs to one group and carries
+/// its name as a prefix.
+pub const NETS: [(&str, &str); 13] = [
+    ("vx", "detector output, M1's drain, across CF"),
+    ("m", "summing node of the shaper"),
+    ("g1", "detector gate"),
+    ("vb", "gate and drain of Mb, the detector's bias reference"),
+    ("n2", "Ml's source, between the limiter and RF"),
+    ("gl", "gate of Ml and Mlr"),
+    ("vbp", "bias line, the gate of Mr, Mt and Mlp and one end of Rb3"),
+    ("tail", "source of Mp1 and Mp2, fed by Mt"),
+    ("vref", "V_ref from Rv1 and Rv2, the gate of Mp2"),
+    ("d1", "drain of Mp1 and of the load diode Mn1"),
+    ("g2", "gain stage output, the gate of M2"),
+    ("g3", "M3's gate"),
+    ("nz", "between Cc and Rz"),
+];
 
-/// The envelope-driven phase injector as the primitives that make it up.
+/// One primitive of the injector.
 #[derive(Clone, Debug, PartialEq)]
-pub struct Injector {
-    pub input_cap: CapArray,
-    pub isolation: ResString,
-    pub reference: ResString,
-    pub detector: CentroidPair,
-    pub filter_cap: CapArray,
-    pub filter_res: ResString,
-    pub limit: CentroidPair,
-    pub limit_feed: MosArray,
-    pub bias_res: ResString,
-    pub bias: Mirror,
-    pub divider_top: ResString,
-    pub divider_bottom: ResString,
-    pub pair: CentroidPair,
-    pub load: Mirror,
-    pub pull_down: MosArray,
-    pub pull_up: MosArray,
-    pub coupling: CapArray,
-    pub pull_up_bias: ResString,
-    pub miller: CapArray,
-    pub zero: ResString,
-    pub feedback: ResString,
-    pub feedback_cap: Option<CapArray>,
-    pub ground_res: ResString,
-    pub varactor: VaractorArray,
-    pub bypass: CapArray,
+pub enum Part {
+    Mos(MosArray),
+    Pair(CentroidPair),
+    Mirror(Mirror),
+    Resistor(ResString),
+    Capacitor(CapArray),
+    Varactor(VaractorArray),
+}
+
+impl Part {
+    pub fn build(&self, name: &str) -> Block {
+        match self {
+            Part::Mos(part) => part.build(name),
+            Part::Pair(part) => part.build(name),
+            Part::Mirror(part) => part.build(name),
+            Part::Resistor(part) => part.build(name),
+            Part::Capacitor(part) => part.build(name),
+            Part::Varactor(part) => part.build(name),
+        }
+    }
+
+    /// The ring the part needs around it; the varactor array carries its own.
+    pub fn ring(&self) -> Option<RingKind> {
+        let kind = match self {
+            Part::Mos(part) => part.kind(),
+            Part::Pair(part) => part.kind(),
+            Part::Mirror(part) => part.pair().kind(),
+            Part::Resistor(_) | Part::Capacitor(_) => return Some(RingKind::Substrate),
+            Part::Varactor(_) => return None,
+        };
+        Some(match kind {
+            DeviceKind::HvPmos => RingKind::Nwell,
+            _ => RingKind::Substrate,
+        })
+    }
+
+    pub fn primitive(&self) -> &'static str {
+        match self {
+            Part::Mos(_) => "MosArray",
+            Part::Pair(_) => "CentroidPair",
+            Part::Mirror(_) => "Mirror",
+            Part::Resistor(_) => "ResString",
+            Part::Capacitor(_) => "CapArray",
+            Part::Varactor(_) => "VaractorArray",
+        }
+    }
 }
 
 type NetMap = Vec<(&'static str, &'static str)>;
 
-fn resistor(group: &str, value: Resistor) -> Result<ResString, Error> {
-    passives::resistor(value.ohms, value.width).map_err(|error| error.within(group))
+/// A primitive of the block: its name, its devices under their schematic names with their
+/// roles (a pair or mirror A or the reference first), and the block nets of its ports.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub name: &'static str,
+    pub devices: Vec<(&'static str, &'static str)>,
+    pub part: Part,
+    pub nets: NetMap,
 }
 
-fn capacitor(group: &str, value: Capacitor) -> Result<CapArray, Error> {
-    passives::capacitor(value.farads).map_err(|error| error.within(group))
+impl Group {
+    fn net(&self, port: &str) -> &'static str {
+        self.nets.iter().find(|(from, _)| *from == port).map(|(_, to)| *to).unwrap_or("?")
+    }
+
+    /// The part's device names and the schematic names they take in the block.
+    fn names(&self, part: &Subckt) -> Vec<(String, &'static str)> {
+        match (&self.part, self.devices.as_slice()) {
+            (Part::Pair(_) | Part::Mirror(_), [a, b]) => vec![("MA".to_string(), a.0), ("MB".to_string(), b.0)],
+            (_, [only]) if part.devices.len() == 1 => vec![(part.devices[0].name.clone(), only.0)],
+            _ => Vec::new(),
+        }
+    }
+
+    /// The nets of each device, d g s for a MOS device, the two ends of a passive and g and
+    /// well for the varactor.
+    fn device_nets(&self) -> Vec<String> {
+        let net = |port| self.net(port);
+        match &self.part {
+            Part::Mos(_) => vec![format!("{} {} {}", net("D"), net("G"), net("S"))],
+            Part::Pair(_) => vec![
+                format!("{} {} {}", net("DA"), net("GA"), net("S")),
+                format!("{} {} {}", net("DB"), net("GB"), net("S")),
+            ],
+            Part::Mirror(_) => vec![
+                format!("{} {} {}", net("IN"), net("IN"), net("S")),
+                format!("{} {} {}", net("OUT"), net("IN"), net("S")),
+            ],
+            Part::Resistor(_) | Part::Capacitor(_) => vec![format!("{} {}", net("PLUS"), net("MINUS"))],
+            Part::Varactor(_) => vec![format!("{} {}", net("G"), net("W"))],
+        }
+    }
+
+    /// Each device's drawn value.
+    fn device_values(&self) -> Vec<String> {
+        let um = |nm: i64| nm as f64 / 1000.0;
+        let mos = |width: i64, length: i64, fingers: u32| {
+            format!("{} um / {} um, {} finger{}", um(width), um(length), fingers, if fingers == 1 { "" } else { "s" })
+        };
+        match &self.part {
+            Part::Mos(part) => vec![mos(part.width(), part.length(), part.fingers())],
+            Part::Pair(part) => pair_values(part, &mos),
+            Part::Mirror(part) => pair_values(part.pair(), &mos),
+            Part::Resistor(part) => {
+                vec![format!("{} (w {} um)", significant(string_resistance(part), "ohm", "kohm"), um(part.width()))]
+            }
+            Part::Capacitor(part) => vec![significant(part.capacitance(), "fF", "pF")],
+            Part::Varactor(part) => {
+                let row = part.row();
+                vec![format!("{} rows of {}", part.rows(), mos(row.width(), row.length(), row.fingers()))]
+            }
+        }
+    }
 }
 
-fn fingers(group: &str, kind: DeviceKind, value: Fingers) -> Result<MosArray, Error> {
-    MosArray::new(kind, value.finger_width, value.length, value.fingers, Straps::SourceOnMetal1)
-        .map_err(|error| error.within(group))
+fn pair_values(pair: &CentroidPair, mos: &dyn Fn(i64, i64, u32) -> String) -> Vec<String> {
+    [Member::A, Member::B].iter().map(|member| mos(pair.width(*member), pair.length(), pair.fingers(*member))).collect()
 }
 
-fn centroid(group: &str, kind: DeviceKind, value: Units) -> Result<CentroidPair, Error> {
+/// A value to three significant digits in the larger of two units.
+fn significant(value: f64, small: &str, large: &str) -> String {
+    let (value, unit) = if value >= 999.5 { (value / 1000.0, large) } else { (value, small) };
+    let decimals = if value >= 99.95 {
+        0
+    } else if value >= 9.995 {
+        1
+    } else {
+        2
+    };
+    format!("{:.*} {}", decimals, value, unit)
+}
+
+/// The envelope-driven phase injector as the primitives that make it up, in netlist order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Injector {
+    pub groups: Vec<Group>,
+}
+
+fn resistor(value: Resistor) -> Result<Part, Error> {
+    Ok(Part::Resistor(passives::resistor(value.ohms, value.width)?))
+}
+
+fn capacitor(value: Capacitor) -> Result<Part, Error> {
+    Ok(Part::Capacitor(passives::capacitor(value.farads)?))
+}
+
+fn fingers(kind: DeviceKind, value: Fingers) -> Result<Part, Error> {
+    Ok(Part::Mos(MosArray::new(kind, value.finger_width, value.length, value.fingers, Straps::SourceOnMetal1)?))
+}
+
+fn centroid(kind: DeviceKind, value: Units) -> Result<Part, Error> {
     let [a, b] = value.units;
-    CentroidPair::new(
+    Ok(Part::Pair(CentroidPair::new(
         kind,
         value.finger_width,
         value.length,
@@ -73,13 +200,12 @@ fn centroid(group: &str, kind: DeviceKind, value: Units) -> Result<CentroidPair,
         value.dummies,
         Pattern::Line,
         Sharing::Source,
-    )
-    .map_err(|error| error.within(group))
+    )?))
 }
 
-fn mirror(group: &str, kind: DeviceKind, value: Units) -> Result<Mirror, Error> {
+fn mirror(kind: DeviceKind, value: Units) -> Result<Part, Error> {
     let [reference, output] = value.units;
-    Mirror::new(
+    Ok(Part::Mirror(Mirror::new(
         kind,
         value.finger_width,
         value.length,
@@ -88,12 +214,11 @@ fn mirror(group: &str, kind: DeviceKind, value: Units) -> Result<Mirror, Error> 
         output,
         value.dummies,
         Pattern::Line,
-    )
-    .map_err(|error| error.within(group))
+    )?))
 }
 
-fn varactor(group: &str, value: Varactor) -> Result<VaractorArray, Error> {
-    VaractorArray::new(value.finger_width, value.length, value.fingers, value.rows).map_err(|error| error.within(group))
+fn varactor(value: Varactor) -> Result<Part, Error> {
+    Ok(Part::Varactor(VaractorArray::new(value.finger_width, value.length, value.fingers, value.rows)?))
 }
 
 fn two(plus: &'static str, minus: &'static str) -> NetMap {
@@ -115,33 +240,79 @@ fn mirrored(input: &'static str, output: &'static str, source: &'static str, bul
 impl Injector {
     pub fn new(values: &Values) -> Result<Injector, Error> {
         use DeviceKind::{HvNmos, HvPmos};
-        Ok(Injector {
-            input_cap: capacitor("input_cap", values.input_cap)?,
-            isolation: resistor("isolation", values.isolation)?,
-            reference: resistor("reference", values.reference)?,
-            detector: centroid("detector", HvPmos, values.detector)?,
-            filter_cap: capacitor("filter_cap", values.filter_cap)?,
-            filter_res: resistor("filter_res", values.filter_res)?,
-            limit: centroid("limit", HvNmos, values.limit)?,
-            limit_feed: fingers("limit_feed", HvPmos, values.limit_feed)?,
-            bias_res: resistor("bias_res", values.bias_res)?,
-            bias: mirror("bias", HvPmos, values.bias)?,
-            divider_top: resistor("divider_top", values.divider_top)?,
-            divider_bottom: resistor("divider_bottom", values.divider_bottom)?,
-            pair: centroid("pair", HvPmos, values.pair)?,
-            load: mirror("load", HvNmos, values.load)?,
-            pull_down: fingers("pull_down", HvNmos, values.pull_down)?,
-            pull_up: fingers("pull_up", HvPmos, values.pull_up)?,
-            coupling: capacitor("coupling", values.coupling)?,
-            pull_up_bias: resistor("pull_up_bias", values.pull_up_bias)?,
-            miller: capacitor("miller", values.miller)?,
-            zero: resistor("zero", values.zero)?,
-            feedback: resistor("feedback", values.feedback)?,
-            feedback_cap: values.feedback_cap.map(|value| capacitor("feedback_cap", value)).transpose()?,
-            ground_res: resistor("ground_res", values.ground_res)?,
-            varactor: varactor("varactor", values.varactor)?,
-            bypass: capacitor("bypass", values.bypass)?,
-        })
+        let group = |name: &'static str, devices: &[(&'static str, &'static str)], part: Result<Part, Error>, nets| {
+            Ok(Group { name, devices: devices.to_vec(), part: part.map_err(|error| error.within(name))?, nets })
+        };
+        let groups = vec![
+            group("Cin", &[("Cin", "couples RFIN onto g1")], capacitor(values.cin), two("RFIN", "g1"))?,
+            group(
+                "Riso",
+                &[("Riso", "brings Mb's gate voltage to g1 and keeps the carrier off vb")],
+                resistor(values.riso),
+                two("vb", "g1"),
+            )?,
+            group("Rref", &[("Rref", "sets the current of Mb")], resistor(values.rref), two("vb", "VSS"))?,
+            group(
+                "Mb_M1",
+                &[("Mb", "diode that biases M1 near class B"), ("M1", "common-source envelope detector")],
+                centroid(HvPmos, values.mb_m1),
+                pair(["vb", "vb"], ["vx", "g1"], "VDD", "VDD"),
+            )?,
+            group("CF", &[("CF", "detector filter capacitor")], capacitor(values.cf), two("vx", "VSS"))?,
+            group("RF", &[("RF", "detector filter resistor into m")], resistor(values.rf), two("n2", "m"))?,
+            group(
+                "Ml_Mlr",
+                &[
+                    ("Ml", "limiter: passes M1's current from vx to n2, at most 10 times that of Mlr"),
+                    ("Mlr", "diode reference of Ml"),
+                ],
+                centroid(HvNmos, values.ml_mlr),
+                pair(["vx", "gl"], ["gl", "gl"], "n2", "VSS"),
+            )?,
+            group(
+                "Mlp",
+                &[("Mlp", "feeds Mlr from the bias line")],
+                fingers(HvPmos, values.mlp),
+                mos("gl", "vbp", "VDD", "VDD"),
+            )?,
+            group("Rbias", &[("Rbias", "sets the shaper's bias current")], resistor(values.rbias), two("vbp", "VSS"))?,
+            group(
+                "Mr_Mt",
+                &[("Mr", "diode of the bias line"), ("Mt", "tail current of Mp1 and Mp2")],
+                mirror(HvPmos, values.mr_mt),
+                mirrored("vbp", "tail", "VDD", "VDD"),
+            )?,
+            group("Rv1", &[("Rv1", "upper leg of the V_ref divider")], resistor(values.rv1), two("VDD", "vref"))?,
+            group("Rv2", &[("Rv2", "lower leg of the V_ref divider")], resistor(values.rv2), two("vref", "VSS"))?,
+            group(
+                "Mp1_Mp2",
+                &[("Mp1", "input device on m"), ("Mp2", "input device on V_ref")],
+                centroid(HvPmos, values.mp1_mp2),
+                pair(["d1", "m"], ["g2", "vref"], "tail", "VDD"),
+            )?,
+            group(
+                "Mn1_Mn2",
+                &[("Mn1", "diode of the mirror load"), ("Mn2", "output of the mirror load")],
+                mirror(HvNmos, values.mn1_mn2),
+                mirrored("d1", "g2", "VSS", "VSS"),
+            )?,
+            group("M2", &[("M2", "pull-down of vy")], fingers(HvNmos, values.m2), mos("CTL", "g2", "VSS", "VSS"))?,
+            group("M3", &[("M3", "pull-up of vy")], fingers(HvPmos, values.m3), mos("CTL", "g3", "VDD", "VDD"))?,
+            group("Cac", &[("Cac", "couples g2 onto M3's gate")], capacitor(values.cac), two("g2", "g3"))?,
+            group("Rb3", &[("Rb3", "biases M3's gate from the bias line")], resistor(values.rb3), two("vbp", "g3"))?,
+            group("Cc", &[("Cc", "Miller compensation from g2")], capacitor(values.cc), two("g2", "nz"))?,
+            group("Rz", &[("Rz", "nulling resistor in series with Cc")], resistor(values.rz), two("nz", "CTL"))?,
+            group("RT", &[("RT", "transimpedance feedback from vy to m")], resistor(values.rt), two("CTL", "m"))?,
+            group("Rq", &[("Rq", "from m to VSS, sets vy_q with RT by ratio")], resistor(values.rq), two("m", "VSS"))?,
+            group(
+                "CV",
+                &[("CV", "varactor, gate on INJ, source, drain and well on vy")],
+                varactor(values.cv),
+                vec![("G", "INJ"), ("W", "CTL")],
+            )?,
+            group("Cbyp", &[("Cbyp", "RF ground of vy")], capacitor(values.cbyp), two("CTL", "VSS"))?,
+        ];
+        Ok(Injector { groups })
     }
 
     /// The present design point.
@@ -149,50 +320,65 @@ impl Injector {
         Injector::new(&Values::reference())
     }
 
-    /// Every group's subcircuit with the block nets of its ports, in netlist order.
-    fn groups(&self) -> Vec<(&'static str, Subckt, NetMap)> {
-        let mut groups = vec![
-            ("input_cap", self.input_cap.build("input_cap").subckt, two("RFIN", "g1")),
-            ("isolation", self.isolation.build("isolation").subckt, two("vb", "g1")),
-            ("reference", self.reference.build("reference").subckt, two("vb", "VSS")),
-            ("detector", self.detector.build("detector").subckt, pair(["vb", "vb"], ["vx", "g1"], "VDD", "VDD")),
-            ("filter_cap", self.filter_cap.build("filter_cap").subckt, two("vx", "VSS")),
-            ("filter_res", self.filter_res.build("filter_res").subckt, two("n2", "m")),
-            ("limit", self.limit.build("limit").subckt, pair(["vx", "gl"], ["gl", "gl"], "n2", "VSS")),
-            ("limit_feed", self.limit_feed.build("limit_feed").subckt, mos("gl", "vbp", "VDD", "VDD")),
-            ("bias_res", self.bias_res.build("bias_res").subckt, two("vbp", "VSS")),
-            ("bias", self.bias.build("bias").subckt, mirrored("vbp", "tail", "VDD", "VDD")),
-            ("divider_top", self.divider_top.build("divider_top").subckt, two("VDD", "vref")),
-            ("divider_bottom", self.divider_bottom.build("divider_bottom").subckt, two("vref", "VSS")),
-            ("pair", self.pair.build("pair").subckt, pair(["d1", "m"], ["g2", "vref"], "tail", "VDD")),
-            ("load", self.load.build("load").subckt, mirrored("d1", "g2", "VSS", "VSS")),
-            ("pull_down", self.pull_down.build("pull_down").subckt, mos("CTL", "g2", "VSS", "VSS")),
-            ("pull_up", self.pull_up.build("pull_up").subckt, mos("CTL", "g3", "VDD", "VDD")),
-            ("coupling", self.coupling.build("coupling").subckt, two("g2", "g3")),
-            ("pull_up_bias", self.pull_up_bias.build("pull_up_bias").subckt, two("vbp", "g3")),
-            ("miller", self.miller.build("miller").subckt, two("g2", "nz")),
-            ("zero", self.zero.build("zero").subckt, two("nz", "CTL")),
-            ("feedback", self.feedback.build("feedback").subckt, two("CTL", "m")),
-        ];
-        if let Some(cap) = &self.feedback_cap {
-            groups.push(("feedback_cap", cap.build("feedback_cap").subckt, two("CTL", "m")));
-        }
-        groups.extend([
-            ("ground_res", self.ground_res.build("ground_res").subckt, two("m", "VSS")),
-            ("varactor", self.varactor.build("varactor").subckt, vec![("G", "INJ"), ("W", "CTL")]),
-            ("bypass", self.bypass.build("bypass").subckt, two("CTL", "VSS")),
-        ]);
-        groups
+    pub fn group(&self, name: &str) -> Result<&Group, Error> {
+        self.groups
+            .iter()
+            .find(|group| group.name == name)
+            .ok_or_else(|| Error::Input(format!("the injector has no group {}", name)))
     }
 
-    /// The flat subcircuit of kit devices, each group's devices and internal nets under the
-    /// group's name.
+    /// Drawn resistance in ohms of a resistor group at the typical corner.
+    pub fn resistance(&self, name: &str) -> Result<f64, Error> {
+        match &self.group(name)?.part {
+            Part::Resistor(string) => Ok(string_resistance(string)),
+            other => Err(Error::Input(format!("{} is a {}, not a resistor", name, other.primitive()))),
+        }
+    }
+
+    /// Drawn capacitance in farads of a capacitor group at the typical corner.
+    pub fn capacitance(&self, name: &str) -> Result<f64, Error> {
+        match &self.group(name)?.part {
+            Part::Capacitor(array) => Ok(array.capacitance() * 1e-15),
+            other => Err(Error::Input(format!("{} is a {}, not a capacitor", name, other.primitive()))),
+        }
+    }
+
+    /// The flat subcircuit of kit devices. Named devices keep their schematic names; a string's
+    /// segments, the varactor's rows, dummies and internal nets carry their group's name.
     pub fn subckt(&self) -> Result<Subckt, Error> {
         let mut subckt = Subckt::new(NAME, &PORTS);
-        for (group, part, nets) in self.groups() {
-            subckt.place(&part, group, &nets)?;
+        for group in &self.groups {
+            let part = group.part.build(group.name).subckt;
+            let names = group.names(&part);
+            let names: Vec<(&str, &str)> = names.iter().map(|(from, to)| (from.as_str(), *to)).collect();
+            subckt.place(&part, group.name, &names, &group.nets)?;
         }
         Ok(subckt)
+    }
+
+    /// Every device as a Markdown table: name, primitive, nets, drawn value and role.
+    pub fn device_table(&self) -> String {
+        let mut lines =
+            vec!["| Device | Primitive | Nets | Value | Role |".to_string(), "|---|---|---|---|---|".to_string()];
+        for group in &self.groups {
+            let primitive = match group.devices.len() {
+                1 => group.part.primitive().to_string(),
+                _ => format!("{} {}", group.part.primitive(), group.name),
+            };
+            let nets = group.device_nets();
+            let values = group.device_values();
+            for (k, (device, role)) in group.devices.iter().enumerate() {
+                lines.push(format!("| {} | {} | {} | {} | {} |", device, primitive, nets[k], values[k], role));
+            }
+        }
+        lines.join("\n") + "\n"
+    }
+
+    /// The nets between groups as a Markdown table.
+    pub fn net_table() -> String {
+        let mut lines = vec!["| Net | Carries |".to_string(), "|---|---|".to_string()];
+        lines.extend(NETS.iter().map(|(net, meaning)| format!("| {} | {} |", net, meaning)));
+        lines.join("\n") + "\n"
     }
 }
 

@@ -5,12 +5,12 @@ mod device_table;
 mod formulas;
 mod report;
 
-pub use block::{attempts, choose_a_hi, design_of, size, Sized, LIMIT_MARGIN};
+pub use block::{choose_a_hi, design_of, size, Sized, LIMIT_MARGIN};
 pub use cv_table::CvTable;
-pub use design::{predict, Conditions, Design, Figure, Predictions, Primitive, Section, REPORT_CORNERS};
+pub use design::{megahertz, predict, Conditions, Design, Figure, Predictions, Primitive, Section, REPORT_CORNERS};
 pub use device_table::{DeviceTable, Mos, MosKind, Passives, WellJunction};
 pub use formulas::*;
-pub use report::{read_simulated, report, Attempt, Simulated};
+pub use report::{read_simulated, report, Simulated};
 
 use std::path::Path;
 

@@ -1,62 +1,55 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::*;
-use crate::design::passives::{string_resistance, CAPACITOR_TOLERANCE, RESISTOR_TOLERANCE};
+use crate::design::passives::{CAPACITOR_TOLERANCE, RESISTOR_TOLERANCE};
 use crate::export::spice;
 use crate::netlist::Device;
 
 /// Nets of every group: the chain ends and bulk of a resistor string, the plates of a
-/// capacitor, d g s b of each MOS that is not a dummy.
+/// capacitor, d g s b of each MOS that is not a dummy, each under its device's name where the
+/// block names it.
 const GROUPS: [(&str, &[&str]); 24] = [
-    ("input_cap", &["RFIN g1"]),
-    ("isolation", &["vb g1 VSS"]),
-    ("reference", &["vb VSS VSS"]),
-    ("detector", &["vb vb VDD VDD", "vx g1 VDD VDD"]),
-    ("filter_cap", &["vx VSS"]),
-    ("filter_res", &["n2 m VSS"]),
-    ("limit", &["vx gl n2 VSS", "gl gl n2 VSS"]),
-    ("limit_feed", &["gl vbp VDD VDD"]),
-    ("bias_res", &["vbp VSS VSS"]),
-    ("bias", &["vbp vbp VDD VDD", "tail vbp VDD VDD"]),
-    ("divider_top", &["VDD vref VSS"]),
-    ("divider_bottom", &["vref VSS VSS"]),
-    ("pair", &["d1 m tail VDD", "g2 vref tail VDD"]),
-    ("load", &["d1 d1 VSS VSS", "g2 d1 VSS VSS"]),
-    ("pull_down", &["CTL g2 VSS VSS"]),
-    ("pull_up", &["CTL g3 VDD VDD"]),
-    ("coupling", &["g2 g3"]),
-    ("pull_up_bias", &["vbp g3 VSS"]),
-    ("miller", &["g2 nz"]),
-    ("zero", &["nz CTL VSS"]),
-    ("feedback", &["CTL m VSS"]),
-    ("ground_res", &["m VSS VSS"]),
-    ("varactor", &["CTL INJ CTL CTL"]),
-    ("bypass", &["CTL VSS"]),
+    ("Cin", &["Cin: RFIN g1"]),
+    ("Riso", &["vb g1 VSS"]),
+    ("Rref", &["vb VSS VSS"]),
+    ("Mb_M1", &["Mb: vb vb VDD VDD", "M1: vx g1 VDD VDD"]),
+    ("CF", &["CF: vx VSS"]),
+    ("RF", &["RF: n2 m VSS"]),
+    ("Ml_Mlr", &["Ml: vx gl n2 VSS", "Mlr: gl gl n2 VSS"]),
+    ("Mlp", &["Mlp: gl vbp VDD VDD"]),
+    ("Rbias", &["vbp VSS VSS"]),
+    ("Mr_Mt", &["Mr: vbp vbp VDD VDD", "Mt: tail vbp VDD VDD"]),
+    ("Rv1", &["VDD vref VSS"]),
+    ("Rv2", &["vref VSS VSS"]),
+    ("Mp1_Mp2", &["Mp1: d1 m tail VDD", "Mp2: g2 vref tail VDD"]),
+    ("Mn1_Mn2", &["Mn1: d1 d1 VSS VSS", "Mn2: g2 d1 VSS VSS"]),
+    ("M2", &["M2: CTL g2 VSS VSS"]),
+    ("M3", &["M3: CTL g3 VDD VDD"]),
+    ("Cac", &["Cac: g2 g3"]),
+    ("Rb3", &["Rb3: vbp g3 VSS"]),
+    ("Cc", &["Cc: g2 nz"]),
+    ("Rz", &["Rz: nz CTL VSS"]),
+    ("RT", &["CTL m VSS"]),
+    ("Rq", &["Rq: m VSS VSS"]),
+    ("CV", &["CV_M1: CTL INJ CTL CTL"]),
+    ("Cbyp", &["Cbyp: CTL VSS"]),
 ];
 
 fn reference() -> Subckt {
     Injector::reference().unwrap().subckt().unwrap()
 }
 
-/// Group of a placed device: its name up to the last underscore.
-fn group_of(device: &Device) -> &str {
-    device.name.rsplit_once('_').map(|(group, _)| group).unwrap_or("")
-}
-
-fn by_group(subckt: &Subckt) -> Vec<(String, Vec<&Device>)> {
-    let mut groups: Vec<(String, Vec<&Device>)> = Vec::new();
-    for device in &subckt.devices {
-        let group = group_of(device);
-        match groups.last_mut() {
-            Some((name, devices)) if name == group => devices.push(device),
-            _ => groups.push((group.to_string(), vec![device])),
-        }
-    }
-    groups
+/// Each group placed alone, as the whole subcircuit places it.
+fn placed(injector: &Injector) -> Vec<(&'static str, Subckt)> {
+    injector
+        .groups
+        .iter()
+        .map(|group| (group.name, Injector { groups: vec![group.clone()] }.subckt().unwrap()))
+        .collect()
 }
 
 /// What a group connects to, in the form of the table above.
-fn connections(group: &str, devices: &[&Device]) -> Vec<String> {
+fn connections(group: &str, devices: &[Device]) -> Vec<String> {
     let own = format!("{}_", group);
     if devices[0].kind == DeviceKind::Rppd {
         for (this, next) in devices.iter().zip(&devices[1..]) {
@@ -65,21 +58,25 @@ fn connections(group: &str, devices: &[&Device]) -> Vec<String> {
         }
         let bulk = &devices[0].terminals[2];
         assert!(devices.iter().all(|device| &device.terminals[2] == bulk), "{}", group);
-        let last = devices[devices.len() - 1];
-        return vec![format!("{} {} {}", devices[0].terminals[0], last.terminals[1], bulk)];
+        let ends = format!("{} {} {}", devices[0].terminals[0], devices[devices.len() - 1].terminals[1], bulk);
+        return vec![if devices.len() == 1 { format!("{}: {}", devices[0].name, ends) } else { ends }];
     }
 
-    let mut lines = Vec::new();
+    let mut lines: Vec<String> = Vec::new();
     for device in devices {
-        let line = device.terminals.join(" ");
         if device.name.starts_with(&format!("{}MD", own)) {
             let terminals = &device.terminals;
-            let tied = terminals[0] == terminals[1] && terminals[1] == terminals[2];
-            assert!(tied, "{}: dummy {} is not tied", group, line);
+            assert!(
+                terminals[0] == terminals[1] && terminals[1] == terminals[2],
+                "{}: dummy {} is not tied",
+                group,
+                device.name
+            );
             continue;
         }
-        if !lines.contains(&line) {
-            lines.push(line);
+        let line = device.terminals.join(" ");
+        if !lines.iter().any(|known| known.ends_with(&format!(": {}", line))) {
+            lines.push(format!("{}: {}", device.name, line));
         }
     }
     lines
@@ -98,7 +95,7 @@ fn ports_in_order() {
 fn named_nets_keep_their_names() {
     let subckt = reference();
     let nets: BTreeSet<&str> = subckt.devices.iter().flat_map(|d| d.terminals.iter().map(String::as_str)).collect();
-    for net in ["vx", "m", "g1", "vb"].iter().chain(&NETS).chain(&PORTS) {
+    for net in NETS.iter().map(|(net, _)| net).chain(&PORTS) {
         assert!(nets.contains(net), "{} is missing", net);
     }
     assert!(!nets.contains("vy"));
@@ -106,50 +103,82 @@ fn named_nets_keep_their_names() {
 
 #[test]
 fn every_group_has_its_nets() {
-    let subckt = reference();
-    let found = by_group(&subckt);
-    let names: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
+    let injector = Injector::reference().unwrap();
+    let names: Vec<&str> = injector.groups.iter().map(|group| group.name).collect();
     let expected: Vec<&str> = GROUPS.iter().map(|(name, _)| *name).collect();
     assert_eq!(names, expected);
-    for ((group, devices), (_, nets)) in found.iter().zip(GROUPS) {
-        assert_eq!(connections(group, devices), nets, "{}", group);
+    for ((group, alone), (_, nets)) in placed(&injector).iter().zip(GROUPS) {
+        assert_eq!(connections(group, &alone.devices), nets, "{}", group);
     }
-}
 
-#[test]
-fn the_feedback_capacitor_joins_when_given() {
-    let mut sizing = Values::reference();
-    sizing.feedback_cap = Some(Capacitor { farads: 40e-15 });
-    let subckt = Injector::new(&sizing).unwrap().subckt().unwrap();
-    let found = by_group(&subckt);
-    let (group, devices) = found.iter().find(|(name, _)| name == "feedback_cap").unwrap();
-    assert_eq!(connections(group, devices), ["CTL m"]);
-    assert_eq!(found.len(), GROUPS.len() + 1);
+    // the groups placed one by one make the whole subcircuit, in its order
+    let whole: Vec<Device> = placed(&injector).into_iter().flat_map(|(_, alone)| alone.devices).collect();
+    assert_eq!(whole, reference().devices);
 }
 
 #[test]
 fn no_internal_net_is_shared() {
+    let injector = Injector::reference().unwrap();
     let subckt = reference();
-    let mut users: BTreeMap<String, BTreeSet<&str>> = BTreeMap::new();
-    for device in &subckt.devices {
-        for net in &device.terminals {
-            users.entry(net.to_lowercase()).or_default().insert(group_of(device));
-        }
-    }
     let spelled: BTreeSet<&str> = subckt.devices.iter().flat_map(|d| d.terminals.iter().map(String::as_str)).collect();
-    assert_eq!(spelled.len(), users.len(), "two nets differ only in case");
+    let lower: BTreeSet<String> = spelled.iter().map(|net| net.to_lowercase()).collect();
+    assert_eq!(spelled.len(), lower.len(), "two nets differ only in case");
 
-    let block: BTreeSet<String> = PORTS.iter().chain(&NETS).map(|net| net.to_lowercase()).collect();
-    for (net, groups) in &users {
-        if block.contains(net) {
-            continue;
+    let block: BTreeSet<&str> = PORTS.iter().copied().chain(NETS.iter().map(|(net, _)| *net)).collect();
+    let mut owners: BTreeMap<String, &str> = BTreeMap::new();
+    for (group, alone) in placed(&injector) {
+        for net in alone.devices.iter().flat_map(|device| &device.terminals) {
+            if block.contains(net.as_str()) {
+                continue;
+            }
+            assert!(net.starts_with(&format!("{}_", group)), "{} does not carry the prefix of {}", net, group);
+            if let Some(other) = owners.insert(net.to_lowercase(), group) {
+                assert_eq!(other, group, "{} is shared", net);
+            }
         }
-        assert_eq!(groups.len(), 1, "{} is shared by {:?}", net, groups);
-        let group = groups.iter().next().unwrap();
-        assert!(net.starts_with(&format!("{}_", group)), "{} does not carry the prefix of {}", net, group);
     }
-    let joints = users.keys().filter(|net| !block.contains(*net)).count();
-    assert!(joints > 0, "no series joint was found");
+    assert!(!owners.is_empty(), "no series joint was found");
+}
+
+#[test]
+fn every_named_device_is_a_device_of_the_netlist() {
+    let injector = Injector::reference().unwrap();
+    let subckt = reference();
+    let mut named = BTreeSet::new();
+    for group in &injector.groups {
+        for (device, role) in &group.devices {
+            assert!(named.insert(device.to_lowercase()), "{} is named twice", device);
+            assert!(!role.is_empty(), "{} has no role", device);
+            let drawn_alone = group.devices.len() == 1 && subckt.devices.iter().all(|d| d.name != *device);
+            // a string of several segments or the varactor's rows carry the name as a prefix
+            if drawn_alone {
+                assert!(subckt.devices.iter().any(|d| d.name.starts_with(&format!("{}_", device))), "{}", device);
+            }
+        }
+    }
+    let table = injector.device_table();
+    assert_eq!(table.lines().count(), 2 + named.len());
+    assert!(table.contains("| Ml | CentroidPair Ml_Mlr | vx gl n2 | 40 um / 1 um, 40 fingers |"), "{}", table);
+    assert!(table.contains("| Riso | ResString | vb g1 | 50.0 kohm (w 0.5 um) |"), "{}", table);
+    assert!(table.contains("| CV | VaractorArray | INJ CTL | 6 rows of 10 um / 1 um, 4 fingers |"), "{}", table);
+}
+
+#[test]
+fn a_group_is_found_by_its_name_and_kind() {
+    let injector = Injector::reference().unwrap();
+    assert!((injector.capacitance("Cbyp").unwrap() / 1.62e-12 - 1.0).abs() <= CAPACITOR_TOLERANCE);
+    assert!(injector.group("nokit").unwrap_err().to_string().contains("no group nokit"));
+    assert!(injector.resistance("Cbyp").unwrap_err().to_string().contains("Cbyp is a CapArray, not a resistor"));
+    assert!(injector.capacitance("RT").unwrap_err().to_string().contains("RT is a ResString, not a capacitor"));
+}
+
+#[test]
+fn the_readme_holds_the_device_and_net_tables_as_written() {
+    let readme = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md")).unwrap();
+    let injector = Injector::reference().unwrap();
+    for (name, table) in [("device", injector.device_table()), ("net", Injector::net_table())] {
+        assert!(readme.contains(&table), "the README's {} table differs from the one irolay writes:\n{}", name, table);
+    }
 }
 
 #[test]
@@ -173,56 +202,53 @@ fn reference_sizes_are_the_design_point() {
     let sizes: BTreeMap<&str, (i64, i64, u32)> =
         subckt.devices.iter().map(|d| (d.name.as_str(), (d.width, d.length, d.fingers))).collect();
     let expected = [
-        ("detector_MA", (40_000, 500, 8)),
-        ("detector_MB", (40_000, 500, 8)),
-        ("limit_MA", (40_000, 1000, 40)),
-        ("limit_MB", (4000, 1000, 4)),
-        ("limit_feed_M1", (3200, 500, 1)),
-        ("bias_MA", (8000, 500, 2)),
-        ("bias_MB", (128_000, 500, 32)),
-        ("pair_MA", (40_000, 500, 8)),
-        ("pair_MB", (40_000, 500, 8)),
-        ("load_MA", (10_000, 1000, 4)),
-        ("load_MB", (10_000, 1000, 4)),
-        ("pull_down_M1", (120_000, 500, 12)),
-        ("pull_up_M1", (160_000, 500, 40)),
+        ("Mb", (40_000, 500, 8)),
+        ("M1", (40_000, 500, 8)),
+        ("Ml", (40_000, 1000, 40)),
+        ("Mlr", (4000, 1000, 4)),
+        ("Mlp", (3200, 500, 1)),
+        ("Mr", (8000, 500, 2)),
+        ("Mt", (128_000, 500, 32)),
+        ("Mp1", (40_000, 500, 8)),
+        ("Mp2", (40_000, 500, 8)),
+        ("Mn1", (10_000, 1000, 4)),
+        ("Mn2", (10_000, 1000, 4)),
+        ("M2", (120_000, 500, 12)),
+        ("M3", (160_000, 500, 40)),
     ];
     for (name, size) in expected {
         assert_eq!(sizes.get(name), Some(&size), "{}", name);
     }
     for row in 1..=6 {
-        assert_eq!(sizes[format!("varactor_M{}", row).as_str()], (10_000, 1000, 4));
+        assert_eq!(sizes[format!("CV_M{}", row).as_str()], (10_000, 1000, 4));
     }
-    assert!(!sizes.contains_key("varactor_M7"));
+    assert!(!sizes.contains_key("CV_M7"));
 
     let injector = Injector::reference().unwrap();
     let resistors = [
-        (&injector.isolation, 50e3),
-        (&injector.reference, 270e3),
-        (&injector.filter_res, 1.5e3),
-        (&injector.bias_res, 94e3),
-        (&injector.divider_top, 230e3),
-        (&injector.divider_bottom, 100e3),
-        (&injector.pull_up_bias, 25e3),
-        (&injector.zero, 6e3),
-        (&injector.feedback, 10e3),
-        (&injector.ground_res, 6.25e3),
+        ("Riso", 50e3),
+        ("Rref", 270e3),
+        ("RF", 1.5e3),
+        ("Rbias", 94e3),
+        ("Rv1", 230e3),
+        ("Rv2", 100e3),
+        ("Rb3", 25e3),
+        ("Rz", 6e3),
+        ("RT", 10e3),
+        ("Rq", 6.25e3),
     ];
-    for (string, ohms) in resistors {
-        assert!((string_resistance(string) / ohms - 1.0).abs() <= RESISTOR_TOLERANCE, "{}", ohms);
+    for (name, ohms) in resistors {
+        assert!((injector.resistance(name).unwrap() / ohms - 1.0).abs() <= RESISTOR_TOLERANCE, "{}", name);
     }
-    assert_eq!((injector.filter_res.width(), injector.zero.width(), injector.reference.width()), (1000, 500, 1000));
-    let capacitors = [
-        (&injector.input_cap, 0.5e-12),
-        (&injector.filter_cap, 50e-15),
-        (&injector.coupling, 1.5e-12),
-        (&injector.miller, 300e-15),
-        (&injector.bypass, 1.62e-12),
-    ];
-    for (array, farads) in capacitors {
-        assert!((array.capacitance() * 1e-15 / farads - 1.0).abs() <= CAPACITOR_TOLERANCE, "{}", farads);
+    let width = |name| match &injector.group(name).unwrap().part {
+        Part::Resistor(string) => string.width(),
+        _ => panic!("{} is not a resistor", name),
+    };
+    assert_eq!((width("RF"), width("Rz"), width("Rref")), (1000, 500, 1000));
+    let capacitors = [("Cin", 0.5e-12), ("CF", 50e-15), ("Cac", 1.5e-12), ("Cc", 300e-15), ("Cbyp", 1.62e-12)];
+    for (name, farads) in capacitors {
+        assert!((injector.capacitance(name).unwrap() / farads - 1.0).abs() <= CAPACITOR_TOLERANCE, "{}", name);
     }
-    assert!(injector.feedback_cap.is_none());
 }
 
 type Change = fn(&mut Values);
@@ -230,21 +256,21 @@ type Change = fn(&mut Values);
 #[test]
 fn illegal_values_name_the_group_and_parameter() {
     let cases: [(Change, &str); 7] = [
-        (|s| s.zero = Resistor { ohms: 60.0, width: 2000 }, "zero.length = "),
-        (|s| s.filter_res.width = 495, "filter_res.width = 495 nm"),
-        (|s| s.input_cap.farads = 0.0, "input_cap.capacitance = 0 F"),
-        (|s| s.varactor.rows = 0, "varactor.rows = 0"),
-        (|s| s.bias.units = [1, 0], "bias.output_units = 0"),
-        (|s| s.pair.units = [0, 2], "pair.units_a = 0"),
-        (|s| s.pull_down.fingers = 0, "pull_down.fingers = 0"),
+        (|s| s.rz = Resistor { ohms: 60.0, width: 2000 }, "Rz.length = "),
+        (|s| s.rf.width = 495, "RF.width = 495 nm"),
+        (|s| s.cin.farads = 0.0, "Cin.capacitance = 0 F"),
+        (|s| s.cv.rows = 0, "CV.rows = 0"),
+        (|s| s.mr_mt.units = [1, 0], "Mr_Mt.output_units = 0"),
+        (|s| s.mp1_mp2.units = [0, 2], "Mp1_Mp2.units_a = 0"),
+        (|s| s.m2.fingers = 0, "M2.fingers = 0"),
     ];
     for (change, expected) in cases {
-        let mut sizing = Values::reference();
-        change(&mut sizing);
-        let text = Injector::new(&sizing).unwrap_err().to_string();
+        let mut values = Values::reference();
+        change(&mut values);
+        let text = Injector::new(&values).unwrap_err().to_string();
         assert!(text.starts_with(expected), "{}", text);
     }
-    let mut sizing = Values::reference();
-    sizing.zero.ohms = 60.0;
-    assert!(Injector::new(&sizing).unwrap_err().to_string().contains("Rppd.e"));
+    let mut values = Values::reference();
+    values.rz.ohms = 60.0;
+    assert!(Injector::new(&values).unwrap_err().to_string().contains("Rppd.e"));
 }

@@ -42,34 +42,34 @@ pub struct Varactor {
     pub rows: u32,
 }
 
-/// Values of every device of the injector, one field per group.
+/// Values of every group of the injector under its schematic name; a pair or mirror names its
+/// two devices, A (or the reference) first.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Values {
-    pub input_cap: Capacitor,
-    pub isolation: Resistor,
-    pub reference: Resistor,
-    pub detector: Units,
-    pub filter_cap: Capacitor,
-    pub filter_res: Resistor,
-    pub limit: Units,
-    pub limit_feed: Fingers,
-    pub bias_res: Resistor,
-    pub bias: Units,
-    pub divider_top: Resistor,
-    pub divider_bottom: Resistor,
-    pub pair: Units,
-    pub load: Units,
-    pub pull_down: Fingers,
-    pub pull_up: Fingers,
-    pub coupling: Capacitor,
-    pub pull_up_bias: Resistor,
-    pub miller: Capacitor,
-    pub zero: Resistor,
-    pub feedback: Resistor,
-    pub feedback_cap: Option<Capacitor>,
-    pub ground_res: Resistor,
-    pub varactor: Varactor,
-    pub bypass: Capacitor,
+    pub cin: Capacitor,
+    pub riso: Resistor,
+    pub rref: Resistor,
+    pub mb_m1: Units,
+    pub cf: Capacitor,
+    pub rf: Resistor,
+    pub ml_mlr: Units,
+    pub mlp: Fingers,
+    pub rbias: Resistor,
+    pub mr_mt: Units,
+    pub rv1: Resistor,
+    pub rv2: Resistor,
+    pub mp1_mp2: Units,
+    pub mn1_mn2: Units,
+    pub m2: Fingers,
+    pub m3: Fingers,
+    pub cac: Capacitor,
+    pub rb3: Resistor,
+    pub cc: Capacitor,
+    pub rz: Resistor,
+    pub rt: Resistor,
+    pub rq: Resistor,
+    pub cv: Varactor,
+    pub cbyp: Capacitor,
 }
 
 const NARROW: Nm = 500;
@@ -86,37 +86,36 @@ impl Values {
     /// The present design point.
     ///
     /// A centroid unit needs an even finger count and a row cannot centre two odd counts, so
-    /// the bias mirror takes units of two 4 um fingers, 1 : 16 of them, which keeps the
-    /// fingers of the pull-up it also biases. The limiter's units are two 1 um fingers, 20 : 2
-    /// of them, and the load is two units of two 2.5 um fingers per side. The pull-down takes
-    /// 12 fingers of 10 um, the kit's widest hv finger.
+    /// Mr and Mt take units of two 4 um fingers, 1 : 16 of them, which keeps the fingers of M3,
+    /// which they also bias. Ml and Mlr take units of two 1 um fingers, 20 : 2 of them, and Mn1
+    /// and Mn2 two units of two 2.5 um fingers each. M2 takes 12 fingers of 10 um, the kit's
+    /// widest hv finger.
     pub fn reference() -> Values {
         Values {
-            input_cap: farads(0.5e-12),
-            isolation: ohms(50e3),
-            reference: Resistor { ohms: 270e3, width: 1000 },
-            detector: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
-            filter_cap: farads(50e-15),
-            filter_res: Resistor { ohms: 1.5e3, width: 1000 },
-            limit: Units { finger_width: 1000, length: 1000, unit_fingers: 2, units: [20, 2], dummies: 1 },
-            limit_feed: Fingers { finger_width: 3200, length: 500, fingers: 1 },
-            bias_res: Resistor { ohms: 94e3, width: 1000 },
-            bias: Units { finger_width: 4000, length: 500, unit_fingers: 2, units: [1, 16], dummies: 1 },
-            divider_top: ohms(230e3),
-            divider_bottom: ohms(100e3),
-            pair: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
-            load: Units { finger_width: 2500, length: 1000, unit_fingers: 2, units: [2, 2], dummies: 1 },
-            pull_down: Fingers { finger_width: 10_000, length: 500, fingers: 12 },
-            pull_up: Fingers { finger_width: 4000, length: 500, fingers: 40 },
-            coupling: farads(1.5e-12),
-            pull_up_bias: ohms(25e3),
-            miller: farads(300e-15),
-            zero: ohms(6e3),
-            feedback: Resistor { ohms: 10e3, width: 2000 },
-            feedback_cap: None,
-            ground_res: Resistor { ohms: 6.25e3, width: 2000 },
-            varactor: Varactor { finger_width: 2500, length: 1000, fingers: 4, rows: 6 },
-            bypass: farads(1.62e-12),
+            cin: farads(0.5e-12),
+            riso: ohms(50e3),
+            rref: Resistor { ohms: 270e3, width: 1000 },
+            mb_m1: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
+            cf: farads(50e-15),
+            rf: Resistor { ohms: 1.5e3, width: 1000 },
+            ml_mlr: Units { finger_width: 1000, length: 1000, unit_fingers: 2, units: [20, 2], dummies: 1 },
+            mlp: Fingers { finger_width: 3200, length: 500, fingers: 1 },
+            rbias: Resistor { ohms: 94e3, width: 1000 },
+            mr_mt: Units { finger_width: 4000, length: 500, unit_fingers: 2, units: [1, 16], dummies: 1 },
+            rv1: ohms(230e3),
+            rv2: ohms(100e3),
+            mp1_mp2: Units { finger_width: 5000, length: 500, unit_fingers: 2, units: [4, 4], dummies: 1 },
+            mn1_mn2: Units { finger_width: 2500, length: 1000, unit_fingers: 2, units: [2, 2], dummies: 1 },
+            m2: Fingers { finger_width: 10_000, length: 500, fingers: 12 },
+            m3: Fingers { finger_width: 4000, length: 500, fingers: 40 },
+            cac: farads(1.5e-12),
+            rb3: ohms(25e3),
+            cc: farads(300e-15),
+            rz: ohms(6e3),
+            rt: Resistor { ohms: 10e3, width: 2000 },
+            rq: Resistor { ohms: 6.25e3, width: 2000 },
+            cv: Varactor { finger_width: 2500, length: 1000, fingers: 4, rows: 6 },
+            cbyp: farads(1.62e-12),
         }
     }
 }

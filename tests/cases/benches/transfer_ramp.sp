@@ -1,6 +1,8 @@
-transfer raw files with vy rising 4 mV across the seventh window, 1 GHz marker
-.param window = 8n
-.param segment = 12n
+transfer raw files at both carriers with vy rising 4 mV across the seventh window
+.param fc = 0.9e9
+.param period = {1/fc}
+.param window = {8*period}
+.param segment = {12*period}
 .param edge = 1n
 .param half = 0.5p
 .param t0 = {window}
@@ -16,6 +18,7 @@ transfer raw files with vy rising 4 mV across the seventh window, 1 GHz marker
 .param t10 = {t9 + segment}
 .param t11 = {t10 + segment}
 .csparam t_stop = {t11 + 1n}
+.csparam step_max = {period/100}
 
 venvelope envelope 0 pwl(0 0 {t0} 0 {t0+edge} 0.04 {t1} 0.04 {t1+edge} 0.08 {t2} 0.08 {t2+edge} 0.12
 + {t3} 0.12 {t3+edge} 0.16 {t4} 0.16 {t4+edge} 0.20 {t5} 0.20 {t5+edge} 0.24
@@ -35,12 +38,15 @@ vwindow window 0 pwl(0 1 {t0-half} 1 {t0+half} 0
 + {t9-window-half} 0 {t9-window+half} 1 {t9-half} 1 {t9+half} 0
 + {t10-window-half} 0 {t10-window+half} 1 {t10-half} 1 {t10+half} 0
 + {t11-window-half} 0 {t11-window+half} 1 {t11-half} 1 {t11+half} 0)
-vcarrier carrier 0 dc 1
+vcarrier carrier 0 dc {fc/1e9}
 
 .control
 set num_threads=1
-tran 10p $&t_stop
-write transfer_1.raw v(ctl) v(envelope) v(window) v(carrier)
-write transfer_2.raw v(ctl) v(envelope) v(window) v(carrier)
+tran $&step_max $&t_stop 0 $&step_max
+write transfer_900mhz.raw v(ctl) v(envelope) v(window) v(carrier)
+alterparam fc = 1.88e9
+reset
+tran $&step_max $&t_stop 0 $&step_max
+write transfer_1880mhz.raw v(ctl) v(envelope) v(window) v(carrier)
 .endc
 .end

@@ -1,6 +1,4 @@
-use std::path::Path;
-
-use super::{fields, finite, number, positive, read_text};
+use super::{fields, finite, number, positive};
 use crate::Error;
 
 const COLUMNS: &str = "corner,carrier_ghz,v_gw,c_ff";
@@ -22,11 +20,6 @@ pub struct CvTable {
 }
 
 impl CvTable {
-    pub fn read(path: &Path) -> Result<Self, Error> {
-        let text = read_text(path)?;
-        CvTable::parse(&text, &path.display().to_string())
-    }
-
     pub fn parse(text: &str, source: &str) -> Result<Self, Error> {
         let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line.trim()));
         let mut header = None;
@@ -278,19 +271,12 @@ mod tests {
 
     #[test]
     fn reads_the_committed_table() {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("src/design/phase_injector/varactor_cv.csv");
-        let cv = CvTable::read(&path).unwrap();
+        let cv = CvTable::parse(include_str!("../varactor_cv.csv"), "varactor_cv.csv").unwrap();
 
         assert_eq!(cv.corners().len(), 7);
         assert_eq!(cv.range(), (-2.5, 0.5));
         // tt at 1.88 GHz and -0.45 V, as the table lists it
         assert!((cv.capacitance("tt", 1.88, -0.45).unwrap() - 18.227e-15).abs() < 0.01e-15);
-    }
-
-    #[test]
-    fn a_missing_table_fails_with_its_path() {
-        let text = CvTable::read(Path::new("no/such/varactor_cv.csv")).unwrap_err().to_string();
-        assert!(text.contains("cannot read no/such/varactor_cv.csv"), "{}", text);
     }
 
     #[test]

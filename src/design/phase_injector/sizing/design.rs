@@ -11,6 +11,7 @@ pub const REPORT_CORNERS: [&str; 4] = ["tt", "ss_rwcs_cwcs", "ss_rbcs_cbcs", "ff
 #[derive(Clone, Debug, PartialEq)]
 pub struct Conditions {
     pub vdd: f64,
+    pub rfin_resistance: f64,
     pub v_inj: f64,
     pub inj_resistance: f64,
     pub gate_capacitance: f64,
@@ -29,6 +30,7 @@ impl Conditions {
     pub fn reference() -> Conditions {
         Conditions {
             vdd: 3.3,
+            rfin_resistance: 50.0,
             v_inj: 1.0,
             inj_resistance: 50.0,
             gate_capacitance: 2e-12,
@@ -59,9 +61,9 @@ pub struct Primitive {
     pub area_um2: f64,
 }
 
-/// A design point. Resistances and capacitances are typical values, scaled at each corner by
-/// the corner's rppd sheet resistance and cap_cmim capacitance per area; widths and lengths
-/// are in um.
+/// A design point under the devices' schematic names. Resistances and capacitances are typical
+/// values, scaled at each corner by the corner's rppd sheet resistance and cap_cmim capacitance
+/// per area; widths and lengths are in um, and a matched pair's width is that of each device.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Design {
     // detector and its bias
@@ -69,29 +71,30 @@ pub struct Design {
     pub riso: f64,
     pub w_m1: f64,
     pub w_mb: f64,
-    pub l_detector: f64,
+    pub l_mb_m1: f64,
     pub rref: f64,
     pub cf: f64,
     pub rf: f64,
     pub limit_ratio: f64,
     pub w_mlr: f64,
-    pub l_limit: f64,
+    pub l_ml_mlr: f64,
 
-    // second reference and its mirror
+    // bias line
     pub rbias: f64,
     pub w_mr: f64,
     pub w_mlp: f64,
-    pub w_tail: f64,
-    pub l_mirror: f64,
+    pub w_mt: f64,
+    pub l_mr_mt: f64,
 
     // shaper
-    pub w_pair: f64,
-    pub l_pair: f64,
-    pub w_load: f64,
-    pub l_load: f64,
+    pub w_mp: f64,
+    pub l_mp: f64,
+    pub w_mn: f64,
+    pub l_mn: f64,
     pub w_m2: f64,
+    pub l_m2: f64,
     pub w_m3: f64,
-    pub l_output: f64,
+    pub l_m3: f64,
     pub cac: f64,
     pub rb3: f64,
     pub cc: f64,
@@ -102,7 +105,7 @@ pub struct Design {
     pub rv2: f64,
 
     // varactor and bypass
-    pub units: u32,
+    pub cv_units: u32,
     pub cbyp: f64,
     pub well_area_um2: f64,
     pub well_perimeter_um: f64,
@@ -182,6 +185,11 @@ impl Predictions {
     }
 }
 
+/// A carrier in whole MHz, the form that keys and raw file names carry.
+pub fn megahertz(ghz: f64) -> u32 {
+    (ghz * 1000.0).round() as u32
+}
+
 /// Current I that satisfies I = (VDD - V_SG(I)) / R for a diode-connected device.
 fn diode_current(mos: &Mos, w_um: f64, vdd: f64, resistance: f64) -> Result<f64, Error> {
     let mut current = (vdd - 0.7) / resistance;
@@ -199,7 +207,7 @@ fn diode_current(mos: &Mos, w_um: f64, vdd: f64, resistance: f64) -> Result<f64,
 fn pair_bias(pair: &Mos, design: &Design, current: f64, vdd: f64, v_ref: f64) -> Result<f64, Error> {
     let mut vsb = 0.0;
     for _ in 0..100 {
-        let next = (vdd - v_ref - pair.vgs(current, design.w_pair, vsb)?).max(0.0);
+        let next = (vdd - v_ref - pair.vgs(current, design.w_mp, vsb)?).max(0.0);
         if (next - vsb).abs() < 1e-9 {
             return Ok(next);
         }
@@ -218,8 +226,8 @@ pub fn predict(
 ) -> Result<Predictions, Error> {
     let mut out = Predictions { corner: corner.to_string(), figures: Vec::new() };
     let vdd = positive("vdd", conditions.vdd)?;
-    if design.units == 0 {
-        return Err(Error::parameter("units", design.units, "must be at least 1"));
+    if design.cv_units == 0 {
+        return Err(Error::parameter("cv_units", design.cv_units, "must be at least 1"));
     }
 
     // corner values of the passives
@@ -232,13 +240,13 @@ pub fn predict(
 
     let pmos = |l: f64| devices.mos(corner, MosKind::HvPmos, l);
     let nmos = |l: f64| devices.mos(corner, MosKind::HvNmos, l);
-    let detector = pmos(design.l_detector)?;
-    let mirror = pmos(design.l_mirror)?;
-    let pair = pmos(design.l_pair)?;
-    let output_p = pmos(design.l_output)?;
-    let output_n = nmos(design.l_output)?;
-    let load = nmos(design.l_load)?;
-    let limiter = nmos(design.l_limit)?;
+    let detector = pmos(design.l_mb_m1)?;
+    let mirror = pmos(design.l_mr_mt)?;
+    let pair = pmos(design.l_mp)?;
+    let output_p = pmos(design.l_m3)?;
+    let output_n = nmos(design.l_m2)?;
+    let load = nmos(design.l_mn)?;
+    let limiter = nmos(design.l_ml_mlr)?;
 
     // bias currents
     let i_ref = diode_current(&detector, design.w_mb, vdd, r(design.rref))?;
@@ -260,8 +268,8 @@ pub fn predict(
     let i_m1 = modulated(&detector, ideal_m1, design.w_m1, vsd_b, vdd - v_ref - ideal_m1 * rf)?;
     let i_lr = modulated(&mirror, ideal_lr, design.w_mlp, vsd_r, vdd - gl)?;
     let i_m3 = modulated(&output_p, per_um * design.w_m3, design.w_m3, vsd_r, vdd - vy_ideal)?;
-    let tail_vsd = pair_bias(&pair, design, per_um * design.w_tail / 2.0, vdd, v_ref)?;
-    let i_tail = modulated(&mirror, per_um * design.w_tail, design.w_tail, vsd_r, tail_vsd)?;
+    let tail_vsd = pair_bias(&pair, design, per_um * design.w_mt / 2.0, vdd, v_ref)?;
+    let i_tail = modulated(&mirror, per_um * design.w_mt, design.w_mt, vsd_r, tail_vsd)?;
     let i_limit = design.limit_ratio * i_lr;
     let w_ml = design.limit_ratio * design.w_mlr;
 
@@ -269,10 +277,10 @@ pub fn predict(
     let vy_q = quiescent_output(v_ref, rt, rq, &[i_m1, i_lr])?;
     out.add(Section::Bias, "i_ref_ua", "I_ref (Mb, Rref)", "uA", i_ref * 1e6);
     out.add(Section::Bias, "i_bias_ua", "I_bias (Mr, Rbias)", "uA", i_bias * 1e6);
-    out.add(Section::Bias, "i_tail_ua", "tail current", "uA", i_tail * 1e6);
+    out.add(Section::Bias, "i_tail_ua", "I_tail, Mt", "uA", i_tail * 1e6);
     out.add(Section::Bias, "i_m3_ua", "M3 current", "uA", i_m3 * 1e6);
     out.add(Section::Bias, "i_m1_ua", "M1 quiescent current", "uA", i_m1 * 1e6);
-    out.add(Section::Bias, "i_lr_ua", "I_lr, Mlr feed", "uA", i_lr * 1e6);
+    out.add(Section::Bias, "i_lr_ua", "I_lr, Mlp into Mlr", "uA", i_lr * 1e6);
     out.add(Section::Bias, "i_limit_ua", "Ml limit, N I_lr", "uA", i_limit * 1e6);
     out.add(Section::Bias, "v_ref_v", "V_ref", "V", v_ref);
     out.add(Section::Bias, "vy_q_v", "vy_q", "V", vy_q);
@@ -316,7 +324,7 @@ pub fn predict(
         max_units: 200,
     };
     let varactor = |carrier_ghz: f64| Varactor { table: cv, corner, carrier_ghz };
-    let bought = degrees_for_units(varactor(upper_ghz), window, target, design.units)?;
+    let bought = degrees_for_units(varactor(upper_ghz), window, target, design.cv_units)?;
     out.add(
         Section::Phase,
         "change_per_unit_ff",
@@ -342,27 +350,39 @@ pub fn predict(
         }
         Err(error) => return Err(error),
     }
-    out.add(Section::Phase, "degrees_bought_deg", "degrees bought by the design's units", "deg", bought.degrees);
+    out.add(
+        Section::Phase,
+        &format!("degrees_bought_{}mhz_deg", megahertz(upper_ghz)),
+        &format!("degrees bought by the design's units, {} GHz", upper_ghz),
+        "deg",
+        bought.degrees,
+    );
     let lower_carrier = degrees_for_units(
         varactor(conditions.carriers_ghz[0]),
         window,
         PhaseTarget { frequency: conditions.carriers_ghz[0] * 1e9, ..target },
-        design.units,
+        design.cv_units,
     )?;
-    out.add(Section::Phase, "degrees_bought_lower_deg", "the same at the lower carrier", "deg", lower_carrier.degrees);
+    out.add(
+        Section::Phase,
+        &format!("degrees_bought_{}mhz_deg", megahertz(conditions.carriers_ghz[0])),
+        &format!("the same at {} GHz", conditions.carriers_ghz[0]),
+        "deg",
+        lower_carrier.degrees,
+    );
     out.add(Section::Phase, "cbyp_ratio", "Cbyp over CV,max", "", cbyp / bought.cv_max);
 
-    for (k, carrier) in conditions.carriers_ghz.iter().enumerate() {
-        let ratio = port_ratio(varactor(*carrier), design.units, cbyp, conditions.inj_wiring, window)?;
-        let key = format!("cv_ratio_{}", k);
+    for carrier in &conditions.carriers_ghz {
+        let ratio = port_ratio(varactor(*carrier), design.cv_units, cbyp, conditions.inj_wiring, window)?;
+        let key = format!("cv_ratio_{}mhz", megahertz(*carrier));
         out.add(Section::PortRatio, &key, &format!("C(INJ) no input over overdrive, {} GHz", carrier), "", ratio);
     }
 
     // devices of the loop
     let half_tail = i_tail / 2.0;
     let pair_vsb = pair_bias(&pair, design, half_tail, vdd, v_ref)?;
-    let gm1 = pair.gm(half_tail, design.w_pair, pair_vsb)?;
-    let gm_load = load.gm(half_tail, design.w_load, 0.0)?;
+    let gm1 = pair.gm(half_tail, design.w_mp, pair_vsb)?;
+    let gm_load = load.gm(half_tail, design.w_mn, 0.0)?;
     let i_rt_q = (vy_q - v_ref) / rt;
     let i_m2 = i_m3 - i_rt_q;
     let i_m2_hi = i_m3 - (vy_hi - v_ref) / rt;
@@ -375,8 +395,8 @@ pub fn predict(
     let drains = output_n.drain_junction(design.w_m2)? + output_p.drain_junction(design.w_m3)?;
     let c1 = output_n.cgg(i_m2, design.w_m2, 0.0)?
         + series(cac, cg3)
-        + pair.drain_junction(design.w_pair)?
-        + load.drain_junction(design.w_load)?;
+        + pair.drain_junction(design.w_mp)?
+        + load.drain_junction(design.w_mn)?;
 
     // detector node capacitances and Ml's resistance at its limit
     let ml_vsb = n2;
@@ -384,12 +404,13 @@ pub fn predict(
     let cgg_ml = limiter.cgg(i_limit, w_ml, ml_vsb)?;
     let cdb_m1 = detector.drain_junction(design.w_m1)?;
     let c_n2 = limiter.drain_junction(w_ml)? + cgg_ml / 2.0;
-    let c_m = pair.cgg(half_tail, design.w_pair, pair_vsb)? / 2.0
+    let c_m = pair.cgg(half_tail, design.w_mp, pair_vsb)? / 2.0
         + cgg_ml
         + limiter.drain_junction(2.0 * w_ml + design.w_mlr)?;
 
     // well on vy and the envelope-rate load, INJ at AC ground
-    let cv_max_envelope = design.units as f64 * cv.capacitance(corner, conditions.carriers_ghz[0], window.quiescent)?;
+    let cv_max_envelope =
+        design.cv_units as f64 * cv.capacitance(corner, conditions.carriers_ghz[0], window.quiescent)?;
     let well_kit = devices.well(corner)?.capacitance(design.well_area_um2, design.well_perimeter_um, vy_q)?;
     let (estimate_low, estimate_high) = well_estimate(cv_max_envelope)?;
     out.add(Section::Well, "well_area_um2", "varactor well area", "um2", design.well_area_um2);
@@ -424,7 +445,7 @@ pub fn predict(
     let shaper = Shaper { gm1, cc, rz, cc_eff, gm_out, c1, c_vy, rt, rq, c_m };
     let figures = shaper.loop_figures()?;
     let loop_bandwidth = shaper.bandwidth()?;
-    out.add(Section::Loop, "gm1_ms", "gm1, pair", "mS", gm1 * 1e3);
+    out.add(Section::Loop, "gm1_ms", "gm1, Mp1 and Mp2", "mS", gm1 * 1e3);
     out.add(Section::Loop, "gm_out_ms", "gm_out, M2 and M3 through Cac", "mS", gm_out * 1e3);
     out.add(Section::Loop, "cc_eff_ff", "Cc_eff", "fF", cc_eff * 1e15);
     out.add(Section::Loop, "c_vy_pf", "C_vy at envelope rates", "pF", c_vy * 1e12);
@@ -482,12 +503,12 @@ pub fn predict(
         "ns",
         step_delay(&poles)? * 1e9,
     );
-    for (k, carrier) in conditions.carriers_ghz.iter().enumerate() {
+    for carrier in &conditions.carriers_ghz {
         let delays = step_delays(&poles, carrier * 1e9, from, to)?;
         let (name, value) = worst(&delays)?;
         out.add(
             Section::Delay,
-            &format!("step_delay_{}_ns", k),
+            &format!("step_delay_{}mhz_ns", megahertz(*carrier)),
             &format!("worst at {} GHz ({})", carrier, name),
             "ns",
             value * 1e9,
@@ -519,8 +540,8 @@ pub fn predict(
             ("Mb and Rref".to_string(), i_ref),
             ("M1".to_string(), m1),
             ("Mr and Rbias".to_string(), i_bias),
-            ("Mlr feed".to_string(), i_lr),
-            ("tail".to_string(), i_tail),
+            ("Mlp".to_string(), i_lr),
+            ("Mt".to_string(), i_tail),
             ("M3".to_string(), i_m3),
             ("Rv1 and Rv2".to_string(), vdd / (r(design.rv1) + r(design.rv2))),
         ]
@@ -530,13 +551,13 @@ pub fn predict(
     out.add(Section::Supply, "idd_od_ma", "overdrive, detector at Ml's limit", "mA", supply(&branches(i_limit))? * 1e3);
 
     // ripple at A_hi, vy loaded at the carrier by Cbyp and CV to an RF-grounded INJ
-    for (k, carrier) in conditions.carriers_ghz.iter().enumerate() {
-        let cv_hi = design.units as f64 * cv.capacitance(corner, *carrier, window.upper)?;
+    for carrier in &conditions.carriers_ghz {
+        let cv_hi = design.cv_units as f64 * cv.capacitance(corner, *carrier, window.upper)?;
         let at_carrier = Shaper { c_vy: cbyp + cv_hi + well + drains, ..shaper };
         let ripple = carrier_ripple(fundamental_hi, carrier * 1e9, f_d, &at_carrier)?;
         out.add(
             Section::Ripple,
-            &format!("ripple_{}_mv", k),
+            &format!("ripple_{}mhz_mv", megahertz(*carrier)),
             &format!("peak at A_hi, {} GHz", carrier),
             "mV",
             ripple * 1e3,
@@ -597,8 +618,8 @@ pub fn predict(
         })
     };
     let offset = pair_offset_sigma(
-        matched(&pair, half_tail, design.w_pair, pair_vsb)?,
-        matched(&load, half_tail, design.w_load, 0.0)?,
+        matched(&pair, half_tail, design.w_mp, pair_vsb)?,
+        matched(&load, half_tail, design.w_mn, 0.0)?,
         gm_load / gm1,
     )?;
     let sigma_m1 =
@@ -608,7 +629,7 @@ pub fn predict(
     out.add(
         Section::Mismatch,
         "offset_sigma_mv",
-        "pair offset sigma, the kit's Pelgrom coefficients",
+        "Mp1 and Mp2 offset sigma, the kit's Pelgrom coefficients",
         "mV",
         offset * 1e3,
     );
@@ -642,7 +663,6 @@ mod tests {
     use super::*;
     use crate::design::phase_injector::sizing::design_of;
     use crate::design::phase_injector::{Injector, Values};
-    use std::path::Path;
 
     /// The block's own design point, the one the report sizes.
     fn block() -> Design {
@@ -651,8 +671,10 @@ mod tests {
     }
 
     fn tables() -> (DeviceTable, CvTable) {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("src/design/phase_injector");
-        (DeviceTable::read(&root.join("devices.csv")).unwrap(), CvTable::read(&root.join("varactor_cv.csv")).unwrap())
+        (
+            DeviceTable::parse(include_str!("../devices.csv"), "devices.csv").unwrap(),
+            CvTable::parse(include_str!("../varactor_cv.csv"), "varactor_cv.csv").unwrap(),
+        )
     }
 
     #[test]
@@ -696,7 +718,7 @@ mod tests {
         let text = predict(&block(), &Conditions::reference(), &devices, &cv, "nokit").unwrap_err().to_string();
         assert!(text.contains("no rows for corner nokit"), "{}", text);
 
-        let zero = Design { units: 0, ..block() };
+        let zero = Design { cv_units: 0, ..block() };
         assert!(predict(&zero, &Conditions::reference(), &devices, &cv, "tt").is_err());
     }
 }

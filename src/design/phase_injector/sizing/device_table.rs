@@ -1,7 +1,6 @@
 use std::collections::BTreeMap;
-use std::path::Path;
 
-use super::{fields, finite, non_negative, number, positive, read_text};
+use super::{fields, finite, non_negative, number, positive};
 use crate::Error;
 
 const COLUMNS: &str = "corner,device,l_um,bias_v,i_sq_ua,quantity,value";
@@ -154,13 +153,6 @@ impl Mos {
         Ok(if share == 0.0 { low } else { low + (self.biases[k + 1].kp - low) * share })
     }
 
-    /// Square-law current at gate overdrive `vov` above the extrapolated threshold.
-    pub fn square_law(&self, w_um: f64, vov: f64, vsb: f64) -> Result<f64, Error> {
-        let w_um = positive("width", w_um)?;
-        let vov = non_negative("overdrive", vov)?;
-        Ok(self.current_factor(vsb)? / 2.0 * w_um / self.l_um * vov * vov)
-    }
-
     pub fn drain_junction(&self, w_um: f64) -> Result<f64, Error> {
         Ok(self.cjd * positive("width", w_um)?)
     }
@@ -245,11 +237,6 @@ fn label(value: f64) -> String {
 }
 
 impl DeviceTable {
-    pub fn read(path: &Path) -> Result<Self, Error> {
-        let text = read_text(path)?;
-        DeviceTable::parse(&text, &path.display().to_string())
-    }
-
     pub fn parse(text: &str, source: &str) -> Result<Self, Error> {
         let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line.trim()));
         let header = lines.by_ref().find(|(_, line)| !line.starts_with('#'));
@@ -493,7 +480,6 @@ pub(crate) mod tests {
         assert!(close(nmos.sigma_vt(10.0).unwrap(), 7e-3 / 5f64.sqrt(), 1e-9));
 
         // kp 100 uA/V2, 20 squares, 0.2 V: 50e-6 * 20 * 0.04
-        assert!(close(nmos.square_law(10.0, 0.2, 0.0).unwrap(), 40e-6, 1e-9));
     }
 
     #[test]
@@ -528,7 +514,6 @@ pub(crate) mod tests {
 
     #[test]
     fn missing_and_garbled_tables_fail() {
-        assert!(DeviceTable::read(Path::new("no/devices.csv")).unwrap_err().to_string().contains("cannot read"));
         assert!(DeviceTable::parse("", "d.csv").unwrap_err().to_string().contains("no column line"));
         assert!(DeviceTable::parse(COLUMNS, "d.csv").unwrap_err().to_string().contains("holds no rows"));
 
@@ -553,8 +538,7 @@ pub(crate) mod tests {
 
     #[test]
     fn reads_the_committed_table() {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("src/design/phase_injector/devices.csv");
-        let table = DeviceTable::read(&path).unwrap();
+        let table = DeviceTable::parse(include_str!("../devices.csv"), "devices.csv").unwrap();
 
         for corner in ["tt", "ss_rwcs_cwcs", "ss_rbcs_cbcs", "ff_rwcs_cwcs", "ff_rbcs_cbcs", "sf", "fs"] {
             for kind in [MosKind::HvNmos, MosKind::HvPmos] {

@@ -1,4 +1,4 @@
-use std::f64::consts::{LN_2, PI, SQRT_2};
+use std::f64::consts::{PI, SQRT_2};
 
 use super::{finite, non_negative, positive, CvTable, Mos};
 use crate::Error;
@@ -771,16 +771,12 @@ pub fn power_law_fit(amplitudes: &[f64], changes: &[f64]) -> Result<(f64, f64), 
     Ok((exponent, deviation))
 }
 
-/// ln 2 times tau, the 50% delay of one pole.
-pub fn single_pole_delay(pole: f64) -> Result<f64, Error> {
-    Ok(LN_2 / (2.0 * PI * positive("pole", pole)?))
-}
-
 #[cfg(test)]
 mod tests {
     use super::super::device_table::tests::small_table;
     use super::super::{DeviceTable, MosKind};
     use super::*;
+    use std::f64::consts::LN_2;
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance * b.abs()
@@ -977,7 +973,6 @@ mod tests {
         // one pole: ln 2 tau
         let tau = 1.0 / (2.0 * PI * 100e6);
         assert!(close(step_delay(&[100e6]).unwrap(), LN_2 * tau, 1e-5));
-        assert!(close(single_pole_delay(100e6).unwrap(), LN_2 * tau, 1e-12));
         assert!(step_delay(&[]).is_err());
         assert!(step_delay(&[1e6, 2e6, 3e6]).is_err());
         assert!(step_delay(&[0.0]).is_err());

@@ -49,13 +49,6 @@ pub fn read_simulated(path: &Path) -> Result<Simulated, Error> {
     Simulated::parse(&read_text(path)?, &path.display().to_string())
 }
 
-/// A design attempt: what changed and the figures it gave.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Attempt {
-    pub change: String,
-    pub figures: Vec<(String, String)>,
-}
-
 fn format_value(value: f64) -> String {
     let magnitude = value.abs();
     if value.is_nan() {
@@ -73,13 +66,9 @@ fn format_value(value: f64) -> String {
     }
 }
 
-/// Markdown report: a table per quantity with the corners in columns, a simulated column beside
-/// each prediction when simulated figures are given, and the design attempts.
-pub fn report(
-    predictions: &[Predictions],
-    simulated: Option<&Simulated>,
-    attempts: &[Attempt],
-) -> Result<String, Error> {
+/// Markdown tables, one per quantity with the corners in columns and a simulated column beside
+/// each prediction when simulated figures are given.
+pub fn report(predictions: &[Predictions], simulated: Option<&Simulated>) -> Result<String, Error> {
     let first = predictions.first().ok_or_else(|| Error::Input("no predictions to report".to_string()))?;
     for other in predictions {
         let keys = |p: &Predictions| p.figures.iter().map(|f| f.key.clone()).collect::<Vec<_>>();
@@ -104,8 +93,7 @@ pub fn report(
         }
     }
 
-    let mut text = String::from("# Phase injector sizing\n\n");
-    text += "Hand-analysis predictions of the phase injector at the report corners";
+    let mut text = String::from("Hand-analysis predictions at the report corners");
     text += if simulated.is_some() { ", each beside its simulated value where one is given.\n" } else { ".\n" };
 
     let mut sections: Vec<Section> = first.figures.iter().map(|f| f.section).collect();
@@ -139,17 +127,6 @@ pub fn report(
         }
     }
 
-    text += "\n## Design attempts\n\n";
-    if attempts.is_empty() {
-        text += "No attempt is recorded.\n";
-    } else {
-        text += "| # | Change | Figures |\n|---:|---|---|\n";
-        for (k, attempt) in attempts.iter().enumerate() {
-            let figures: Vec<String> =
-                attempt.figures.iter().map(|(name, value)| format!("{} {}", name, value)).collect();
-            let _ = writeln!(text, "| {} | {} | {} |", k + 1, attempt.change, figures.join(", "));
-        }
-    }
     Ok(text)
 }
 
@@ -178,11 +155,10 @@ mod tests {
 
     #[test]
     fn a_table_per_quantity_with_corners_in_columns() {
-        let text = report(&[predictions("tt", 1.0), predictions("ss_rwcs_cwcs", 1.1)], None, &[]).unwrap();
+        let text = report(&[predictions("tt", 1.0), predictions("ss_rwcs_cwcs", 1.1)], None).unwrap();
 
         assert!(text.contains("## Bias and quiescent point\n\n| Figure | Unit | tt | ss_rwcs_cwcs |\n|---|---|---:|---:|\n| vy_q | V | 2.400 | 2.640 |\n"), "{}", text);
         assert!(text.contains("| no input | mA | 0.8700 | 0.9570 |\n| at A_hi | mA | 0.9600 | 1.056 |\n"), "{}", text);
-        assert!(text.contains("No attempt is recorded."));
     }
 
     #[test]
@@ -190,7 +166,7 @@ mod tests {
         let simulated =
             Simulated::parse("name,corner,value\nvy_q_v,tt,2.357\nidd_q_ma,ss_rwcs_cwcs,0.91\n", "sim.csv").unwrap();
 
-        let text = report(&[predictions("tt", 1.0), predictions("ss_rwcs_cwcs", 1.1)], Some(&simulated), &[]).unwrap();
+        let text = report(&[predictions("tt", 1.0), predictions("ss_rwcs_cwcs", 1.1)], Some(&simulated)).unwrap();
 
         assert!(
             text.contains("| Figure | Unit | tt | tt simulated | ss_rwcs_cwcs | ss_rwcs_cwcs simulated |"),
@@ -202,42 +178,20 @@ mod tests {
     }
 
     #[test]
-    fn attempts_are_listed_in_order() {
-        let attempts = vec![
-            Attempt {
-                change: "14 units, Cbyp 5 CV,max".to_string(),
-                figures: vec![("supply".to_string(), "1.9 mA".to_string())],
-            },
-            Attempt { change: "6 units".to_string(), figures: vec![("degrees".to_string(), "1.4".to_string())] },
-        ];
-
-        let text = report(&[predictions("tt", 1.0)], None, &attempts).unwrap();
-
-        assert!(
-            text.contains("| 1 | 14 units, Cbyp 5 CV,max | supply 1.9 mA |\n| 2 | 6 units | degrees 1.4 |\n"),
-            "{}",
-            text
-        );
-    }
-
-    #[test]
     fn bad_inputs_fail() {
-        assert!(report(&[], None, &[]).is_err());
+        assert!(report(&[], None).is_err());
 
         let mut odd = predictions("ss_rwcs_cwcs", 1.0);
         odd.figures.pop();
-        assert!(report(&[predictions("tt", 1.0), odd], None, &[]).unwrap_err().to_string().contains("other figures"));
+        assert!(report(&[predictions("tt", 1.0), odd], None).unwrap_err().to_string().contains("other figures"));
 
         let unknown = Simulated::parse("name,corner,value\nbandwidth,tt,40\n", "sim.csv").unwrap();
-        assert!(report(&[predictions("tt", 1.0)], Some(&unknown), &[])
+        assert!(report(&[predictions("tt", 1.0)], Some(&unknown))
             .unwrap_err()
             .to_string()
             .contains("not a predicted figure"));
         let elsewhere = Simulated::parse("name,corner,value\nvy_q_v,fs,2.3\n", "sim.csv").unwrap();
-        assert!(report(&[predictions("tt", 1.0)], Some(&elsewhere), &[])
-            .unwrap_err()
-            .to_string()
-            .contains("corner fs"));
+        assert!(report(&[predictions("tt", 1.0)], Some(&elsewhere)).unwrap_err().to_string().contains("corner fs"));
     }
 
     #[test]

@@ -13,7 +13,7 @@ Applications* (section 3.6.2, Phase (Capacitance) Injection).
 |---|---|
 | `make` | sets up the Python environment, builds the crate, writes every primitive case and the injector into `build/`, places the kit PCell twins and runs `signoff run` on `signoff/primitives.toml` and `signoff/phase_injector.toml` |
 | `make test` | cargo tests, pytest, the guard-ring rule on every written GDS, `signoff run` on both configurations whole, the extracted-geometry comparison of every primitive with its twin, then the injector's sizing report with the simulated figures beside the predictions |
-| `make injector` | writes the injector's subcircuit, its sizing report and its input range into `build/` |
+| `make injector` | writes the injector's subcircuit, its sizing report and the setup its benches include into `build/` |
 | `make sizing-report` | the sizing report again, with the figures of the last signoff run on the injector beside the predictions |
 | `make device-table` | runs the hv MOS unit devices at every corner and rewrites the device table the sizing reads |
 | `make check-rings` | the guard-ring rule alone, on a fresh build of the cases |
@@ -159,54 +159,121 @@ statement that its table holds within 2% at 0.9 GHz does not.
 
 ## Phase injector
 
-The injector is built from primitives by `irolay build phase_injector`, which writes
-`build/spice/phase_injector.spice` (kit devices only, ports VDD VSS RFIN INJ CTL, the probe nets
-vx, m, g1 and vb) and its CDL view `build/spice/phase_injector.cdl`,
-`build/sizing/phase_injector.md` and `build/sizing/amplitudes.txt`. The layout is not drawn yet.
+`irolay build phase_injector` writes the injector's subcircuit `build/spice/phase_injector.spice`
+(kit devices only, ports VDD VSS RFIN INJ CTL) with its CDL view, the sizing report
+`build/sizing/phase_injector.md` and the bench setup `build/benches/phase_injector_setup.spice`.
+The layout is not drawn yet.
 
-RFIN is coupled by Cin onto g1, the gate of M1, a class-B sg13_hv_pmos detector biased from the
-diode Mb and Rref through Riso. M1's current charges CF at vx and passes Ml, an sg13_hv_nmos whose
-limit is 10 times the current of its diode-connected twin Mlr, and RF into the summing node m of a
-two-stage transimpedance shaper: a PMOS input pair with an NMOS mirror load, then the class-AB
-output stage M2 (driven directly) and M3 (through Cac onto its mirror bias), with Cc and Rz across
-M2 and RT from vy to m, Rq from m to VSS. The quiescent point is set by ratios, vy_q = V_ref (1 +
-RT/Rq) - RT I_m with V_ref from an rppd divider, and Ml's limit is the clamp under overdrive. The
-varactor is 6 units of sg13_hv_pmos (w 10 um, l 1 um, 4 fingers) in their own n-well, gate on INJ
-and well on vy (the port CTL), with Cbyp of 1.62 pF on vy.
+RFIN is coupled by Cin onto g1, the gate of the class-B detector M1, which Mb and Rref bias
+through Riso. M1's current charges CF at vx and passes the limiter Ml and RF into m, the summing
+node of a two-stage transimpedance shaper. Its gain stage is the pair Mp1 and Mp2 with the mirror
+load Mn1 and Mn2, and its class-AB output stage is M2 (driven from g2) and M3 (driven through
+Cac, biased from the bias line by Rb3), with Cc and Rz from g2 to vy. RT feeds vy back to m and
+Rq returns m to VSS, so vy_q = V_ref (1 + RT/Rq) - RT I_m with V_ref from Rv1 and Rv2. Ml passes
+at most 10 times the current of its diode Mlr, which Mlp feeds from the bias line of Mr, Rbias
+and Mt, and that limit is the clamp under the overdrive. The varactor CV has its gate on INJ and
+its well on vy (the port CTL), and Cbyp is the RF ground of vy.
+
+Every device has one name, used in the netlist, the sizing code and the documents. A matched
+pair or mirror is one primitive (a group) named after both of its devices, for example Mb_M1,
+and its dummies, a string's segments and the varactor's rows carry the group's name as a prefix
+(`XRiso_R1`, `XCV_M1`). The table below is written by `irolay build phase_injector` into the
+sizing report, and a unit test holds this copy to it. Nets are drain, gate and source for a MOS
+device, the two ends of a passive, and gate and well of the varactor. A pmos device's bulk is
+VDD and an nmos device's VSS, except Ml and Mlr, whose bulk is VSS and source n2.
+
+| Device | Primitive | Nets | Value | Role |
+|---|---|---|---|---|
+| Cin | CapArray | RFIN g1 | 500 fF | couples RFIN onto g1 |
+| Riso | ResString | vb g1 | 50.0 kohm (w 0.5 um) | brings Mb's gate voltage to g1 and keeps the carrier off vb |
+| Rref | ResString | vb VSS | 270 kohm (w 1 um) | sets the current of Mb |
+| Mb | CentroidPair Mb_M1 | vb vb VDD | 40 um / 0.5 um, 8 fingers | diode that biases M1 near class B |
+| M1 | CentroidPair Mb_M1 | vx g1 VDD | 40 um / 0.5 um, 8 fingers | common-source envelope detector |
+| CF | CapArray | vx VSS | 50.0 fF | detector filter capacitor |
+| RF | ResString | n2 m | 1.50 kohm (w 1 um) | detector filter resistor into m |
+| Ml | CentroidPair Ml_Mlr | vx gl n2 | 40 um / 1 um, 40 fingers | limiter: passes M1's current from vx to n2, at most 10 times that of Mlr |
+| Mlr | CentroidPair Ml_Mlr | gl gl n2 | 4 um / 1 um, 4 fingers | diode reference of Ml |
+| Mlp | MosArray | gl vbp VDD | 3.2 um / 0.5 um, 1 finger | feeds Mlr from the bias line |
+| Rbias | ResString | vbp VSS | 94.0 kohm (w 1 um) | sets the shaper's bias current |
+| Mr | Mirror Mr_Mt | vbp vbp VDD | 8 um / 0.5 um, 2 fingers | diode of the bias line |
+| Mt | Mirror Mr_Mt | tail vbp VDD | 128 um / 0.5 um, 32 fingers | tail current of Mp1 and Mp2 |
+| Rv1 | ResString | VDD vref | 230 kohm (w 0.5 um) | upper leg of the V_ref divider |
+| Rv2 | ResString | vref VSS | 100 kohm (w 0.5 um) | lower leg of the V_ref divider |
+| Mp1 | CentroidPair Mp1_Mp2 | d1 m tail | 40 um / 0.5 um, 8 fingers | input device on m |
+| Mp2 | CentroidPair Mp1_Mp2 | g2 vref tail | 40 um / 0.5 um, 8 fingers | input device on V_ref |
+| Mn1 | Mirror Mn1_Mn2 | d1 d1 VSS | 10 um / 1 um, 4 fingers | diode of the mirror load |
+| Mn2 | Mirror Mn1_Mn2 | g2 d1 VSS | 10 um / 1 um, 4 fingers | output of the mirror load |
+| M2 | MosArray | CTL g2 VSS | 120 um / 0.5 um, 12 fingers | pull-down of vy |
+| M3 | MosArray | CTL g3 VDD | 160 um / 0.5 um, 40 fingers | pull-up of vy |
+| Cac | CapArray | g2 g3 | 1.50 pF | couples g2 onto M3's gate |
+| Rb3 | ResString | vbp g3 | 25.0 kohm (w 0.5 um) | biases M3's gate from the bias line |
+| Cc | CapArray | g2 nz | 300 fF | Miller compensation from g2 |
+| Rz | ResString | nz CTL | 6.00 kohm (w 0.5 um) | nulling resistor in series with Cc |
+| RT | ResString | CTL m | 10.0 kohm (w 2 um) | transimpedance feedback from vy to m |
+| Rq | ResString | m VSS | 6.25 kohm (w 2 um) | from m to VSS, sets vy_q with RT by ratio |
+| CV | VaractorArray | INJ CTL | 6 rows of 10 um / 1 um, 4 fingers | varactor, gate on INJ, source, drain and well on vy |
+| Cbyp | CapArray | CTL VSS | 1.62 pF | RF ground of vy |
+
+The nets between groups are named, and every other net belongs to one group and carries its
+name as a prefix.
+
+| Net | Carries |
+|---|---|
+| vx | detector output, M1's drain, across CF |
+| m | summing node of the shaper |
+| g1 | detector gate |
+| vb | gate and drain of Mb, the detector's bias reference |
+| n2 | Ml's source, between the limiter and RF |
+| gl | gate of Ml and Mlr |
+| vbp | bias line, the gate of Mr, Mt and Mlp and one end of Rb3 |
+| tail | source of Mp1 and Mp2, fed by Mt |
+| vref | V_ref from Rv1 and Rv2, the gate of Mp2 |
+| d1 | drain of Mp1 and of the load diode Mn1 |
+| g2 | gain stage output, the gate of M2 |
+| g3 | M3's gate |
+| nz | between Cc and Rz |
 
 The sizing code (`src/design/phase_injector/sizing/`) reads the committed device table and the
-varactor's C-V table, derives every figure of the plan's hand analysis at tt, ss_rwcs_cwcs,
-ss_rbcs_cbcs and ff_rbcs_cbcs, chooses A_hi (0.44 V, the highest on a 10 mV grid at which Ml passes
-1.3 times the detector current at every corner; A_lo is 20.5 dB below) and records the design
-attempts. The unit count for 3 degrees is not reached inside the window at most report corners,
-and the 6 units buy 0.23 to 0.55 degrees over the top 10 dB at the report corners, because the
-limit margin leaves V_GW at A_hi near -0.8 V, halfway along the inversion edge. The count was
-lowered from 14 because the step delay did not close, and the shaper's bias was raised by a quarter
-(Rbias 94 kohm, with Mlp narrowed to 3.2 um so that Ml's limit and the clamp stay) to bring the
-step delay from 2.73 ns to 2.52 ns at the slow corner. Cc and Rz were then raised to 300 fF and
-6 kohm, which cut vy's overshoot on a step from up to 45% to up to 22% and left the delay at
-2.50 ns (the attempts in the report). The benches
-carry the sized A_hi, which a cargo test holds.
+varactor's C-V table, derives every figure of the hand analysis at tt, ss_rwcs_cwcs,
+ss_rbcs_cbcs and ff_rbcs_cbcs, and chooses A_hi (0.44 V, the highest on a 10 mV grid at which Ml
+passes 1.3 times the detector current at every corner; A_lo is 20.5 dB below). The steps that
+led to the design point, and how its predictions compare with simulation, are in
+`doc/phase_injector_study.rst`.
 
-| Bench | Figures | Worst on the schematic (run below) |
+### Benches
+
+Every bench includes `build/benches/phase_injector_setup.spice`, which `irolay build
+phase_injector` writes from the sizing: the input range (a_hi, a_lo, a_mid, a_od), the lower
+carrier fc, the supply, the block, RFIN's 50 ohm source, INJ's 1.0 V feed behind 50 ohm with the
+2 pF gate load and the 0 V source vpin through which the pin current is taken, and the carrier
+marker. A deck adds its envelope, its window marker and its control block, which runs the deck
+at 0.9 GHz and again at 1.88 GHz and writes one raw file per carrier, named by its frequency
+(`step_900mhz.raw`, `step_1880mhz.raw`). The measurement code reads each raw file under that name
+and refuses one whose carrier marker disagrees. `python -m measure.post NAME` prints a bench's
+figures from its run folder, and the configuration names it as each bench's post script.
+
+| Bench | Stimulus | Figures |
 |---|---|---|
-| supply | `idd_ma` at no input, A_hi and the overdrive, both carriers | 1.248 mA at ff_rbcs_cbcs, overdrive |
-| cv | `ratio` = C(no input) / C(overdrive) at INJ through a bias tee on CTL, both carriers | 2.183 at ss_rbcs_cbcs |
-| quiescent | `vy_mv`, `vgw_v` | V_GW -1.369 V to -1.349 V; sigma 11.8 mV over 30 samples at tt (stretch limit 10 mV) |
-| stress | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it | 3.578 V at ff_rwcs_cwcs (CF plates, vx to VSS); rppd bodies up to 4.0 V (Riso) |
-| envelope | `bw_mhz`, twelve 1% tones at A_mid, -3 dB by projection over 200 ns | 213 MHz at ss_rwcs_cwcs; the response peaks by 1.8 dB to 3.4 dB near 155 MHz |
-| step | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct`, for both edges at both zero crossings | 2.496 ns (ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing); V_GW 2.508 ns; INJ kick 5.9 mV; settling within 2 mV 116 ns (ff_rwcs_cwcs); overshoot 8% to 22% of the step |
-| transfer | `dev_db` against a least-squares power law over eleven levels, `range_db`, `ripple_mv` at A_hi | 0.280 dB at ss_rbcs_cbcs; 20.5 dB; ripple 13.8 mV at ff_rbcs_cbcs, 0.9 GHz |
+| supply | no input, A_hi and the overdrive | `idd_ma` for each state |
+| cv | the overdrive, then AC at INJ with CTL held through a bias tee at each end | `ratio` = C(no input) / C(overdrive), `vy_od` |
+| quiescent | no input, 30 mismatch samples at tt | `vy_mv`, `vgw_v` |
+| stress | A_lo, A_hi and the overdrive, on the netlist signoff hands it | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it |
+| envelope | twelve 1% tones at A_mid | `bw_mhz`, -3 dB by projection over 200 ns |
+| step | A_lo to A_hi and back at both zero crossings | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct` |
+| transfer | eleven levels from A_lo to A_hi | `dev_db` against a least-squares power law, `range_db`, `ripple_mv` at A_hi |
 
-Every bench prints the drift of vy over each window, held within 2 mV by goals (worst -1.19 mV,
-cv bench at ss_rwcs_cwcs), and goals hold the V_GW delay at 3 ns and the settling time at 150 ns.
-Goals read only the figures of checks, so each bound figure comes from a stretch row of the
-project's configuration with the same bounds; the goals name `spec.ROW.schematic` while the
-block has no layout. The figures above come from `signoff run signoff/phase_injector.toml -v`
-on 2026-12-20 at all seven corners, which ends in SIGNOFF OPEN: the rows that need a layout, an
-extraction or a bench not built yet stand on the pending list. With RF four times longer
-(6 kohm) the envelope bench gives 207 MHz at tt and 178 MHz at ss_rwcs_cwcs, so the fault
-rf_length_x4 would not break the 40 MHz row (pending list).
+The step bench's envelope steps are the stepped envelope of the specification, and the Verilog-A
+model's bench (not built yet) will drive the same steps. Every bench prints the drift of vy over
+each window, held within 2 mV by goals, and goals hold the V_GW delay at 3 ns and the settling
+time at 150 ns. Goals read only the figures of checks, so each bound figure comes from a stretch
+row of the project's configuration with the same bounds, and the goals name
+`spec.ROW.schematic` while the block has no layout.
+
+### Results
+
+RESULTS
+
+### Run time
 
 Each bench at tt, on one core, on the schematic before Cc and Rz were raised (seven `signoff
 sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core machine):
@@ -222,16 +289,16 @@ sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core 
 | transfer | 1.36 us | 217 s |
 
 That is 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for the
-whole configuration; the run above took 72.9 CPU minutes (10 min 14 s on eight cores). On two
-cores the injector's spec check alone takes about 31 minutes against the plan's 20-minute budget,
-before any extraction: `.ci/run` on a clean clone held to two cores with taskset took
-44 min 10 s at the commit that added the varactor's tie strips (2026-12-20), 31 min 26 s of it in
-the injector's spec check and under 5 minutes in the primitives' signoff run. An extracted
-netlist runs slower again by a factor not yet measured (the plan estimates about three), so the
-extracted run at seven corners on two cores would take 60 to 120 minutes at 1.5 to 3 times. Both
-budgets, 20 minutes for the injector and 45 minutes for CI, are missed as the benches stand.
+whole configuration. On two cores the injector's spec check alone takes about 31 minutes against
+the plan's 20-minute budget, before any extraction: `.ci/run` on a clean clone held to two cores
+with taskset took 44 min 10 s at the commit that added the varactor's tie strips (2026-12-20),
+31 min 26 s of it in the injector's spec check and under 5 minutes in the primitives' signoff
+run. An extracted netlist runs slower again by a factor not yet measured (the plan estimates about
+three), so the extracted run at seven corners on two cores would take 60 to 120 minutes at 1.5 to
+3 times. Both budgets, 20 minutes for the injector and 45 minutes for CI, are missed as the
+benches stand.
 
-## Results
+## Primitive results
 
 From `signoff run signoff/primitives.toml` on the cases above (`.ci/run` on a clean clone,
 2026-12-20): DRC, LVS, extraction and the LEF checks pass on all 26 primitive cells and 20 twins,
@@ -286,12 +353,12 @@ agrees.
 |---|---|
 | `src/` | the crate and the `irolay` binary |
 | `src/design/phase_injector/` | the injector's description, its sizing code, and the device and C-V tables (generated) |
-| `benches/` | the parity bench and its deck generator, the varactor C-V deck, the injector's supply, cv, quiescent and stress benches |
-| `benches/study/` | ngspice decks of the design studies in `doc/design_review.rst` |
-| `measure/` | Python measurement code: parity figures, extracted-geometry comparison, raw-file windows and drift, supply, C-V and stress figures |
+| `benches/` | the parity bench and its deck generator, the varactor C-V deck, the injector's seven benches |
+| `benches/study/` | ngspice decks of the studies in `doc/design_review.rst` and `doc/phase_injector_study.rst` |
+| `measure/` | Python measurement code: parity figures, extracted-geometry comparison, raw-file windows and drift, the figures of every injector bench, and `measure.post`, the benches' post entry |
 | `tools/` | generators of committed files |
 | `flows/` | KLayout Python (PCell twins, one module per kind in `flows/twins/`) |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review table |
+| `doc/` | design review table, the injector's design study |
 | `tests/cases/` | inputs the project writes |
 | `tests/faults/` | deliberate test bugs, planted by signoff |
