@@ -108,7 +108,7 @@ table of their own.
        1.0 V to 1.4 V.
      - ``tests/test_cv.py``: a curve that turns back up at its end lowers the end-to-end ratio.
        The cv bench prints vy under the overdrive at seven corners and both carriers, and
-       Ml's limit holds it inside 1.0 V to 1.4 V on the schematic (README, results).
+       Ml's limit holds it inside the window of row 15 on the schematic (README, results).
    * - 9
      - With a 1 V quiescent drop across RF, four times RF pushes the detector into triode, its
        drain resistance shunts RF and the output pole rises; a toy circuit kept 66 MHz, so

@@ -271,7 +271,37 @@ row of the project's configuration with the same bounds, and the goals name
 
 ### Results
 
-RESULTS
+The figures below come from the `signoff run signoff/phase_injector.toml` inside `.ci/run` on a
+clean clone at commit bf14925 (2026-12-20), on the schematic at all seven corners and both
+carriers, with 30 mismatch samples at tt. The run ends in SIGNOFF OPEN, because the rows that
+need a layout, an extraction or a bench not built yet stand on the pending list. Other documents
+point to this table instead of repeating its figures. A row of the specification is named by its
+key, a bound of the project's configuration by its figure.
+
+| Figure | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| envelope_bw | at least 40 MHz | 212.59 MHz | ss_rwcs_cwcs, 1.88 GHz |
+| step_delay | at most 3 ns | 2.496 ns | ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing |
+| cv_ratio | at least 2.0 | 2.183 | ss_rbcs_cbcs, 0.9 GHz |
+| transfer_dev | at most 1 dB | 0.280 dB | ss_rbcs_cbcs |
+| transfer_range | at least 20 dB | 20.5 dB | every corner |
+| supply | at most 1.5 mA | 1.248 mA | ff_rbcs_cbcs, 1.88 GHz, overdrive |
+| shaper_q_sigma (stretch) | at most 10 mV | 11.79 mV, unmet | tt, 30 samples |
+| `stress.max_v` (goal) | at most 3.6 V | 3.578 V, across CF | ff_rwcs_cwcs, 1.88 GHz |
+| `quiescent.vgw_v` (goal) | -1.6 V to -1.2 V | -1.369 V to -1.349 V | seven corners |
+| `step.vgw_delay_ns` (goal) | at most 3 ns | 2.508 ns | ss_rwcs_cwcs, 0.9 GHz |
+| `step.settle_ns` (goal) | at most 150 ns | 115.7 ns | ff_rwcs_cwcs |
+| drift of vy, every bench (goals) | within 2 mV | -1.19 mV | cv, ss_rwcs_cwcs |
+| `step.overshoot_pct` | none | 8.1% to 21.6% of the step | seven corners |
+| `step.inj_kick_mv` | none | 3.8 mV to 5.9 mV | seven corners |
+| `cv.vy_od`, the clamp | 1.2 V to 1.45 V in the plan | 1.248 V to 1.402 V | ff_rwcs_cwcs to ss_rbcs_cbcs |
+| `transfer.ripple_mv` at A_hi | none | 13.8 mV | ff_rbcs_cbcs, 0.9 GHz |
+| `stress.rppd_body_v` | none | 4.00 V, Riso | ff_rwcs_cwcs, 1.88 GHz |
+
+In the same run the envelope response peaks by 1.8 dB to 3.4 dB near 155 MHz (205 MHz at
+ff_rbcs_cbcs). With RF four times longer the
+envelope bench gives too high a bandwidth to catch rf_length_x4 (design study, predictions
+against simulation).
 
 ### Run time
 
