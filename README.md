@@ -299,9 +299,8 @@ key, a bound of the project's configuration by its figure.
 | `stress.rppd_body_v` | none | 4.00 V, Riso | ff_rwcs_cwcs, 1.88 GHz |
 
 In the same run the envelope response peaks by 1.8 dB to 3.4 dB near 155 MHz (205 MHz at
-ff_rbcs_cbcs). With RF four times longer the
-envelope bench gives too high a bandwidth to catch rf_length_x4 (design study, predictions
-against simulation).
+ff_rbcs_cbcs). With RF four times longer the envelope bench gives too high a bandwidth to catch
+rf_length_x4 (design study, predictions against simulation).
 
 ### Run time
 
