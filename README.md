@@ -179,8 +179,8 @@ pair or mirror is one primitive (a group) named after both of its devices, for e
 and its dummies, a string's segments and the varactor's rows carry the group's name as a prefix
 (`XRiso_R1`, `XCV_M1`). The table below is written by `irolay build phase_injector` into the
 sizing report, and a unit test holds this copy to it. Nets are drain, gate and source for a MOS
-device, the two ends of a passive, and gate and well of the varactor. A pmos device's bulk is
-VDD and an nmos device's VSS, except Ml and Mlr, whose bulk is VSS and source n2.
+device, the two ends of a passive, and gate and well of the varactor. The bulk of every pmos
+device is VDD and that of every nmos device VSS.
 
 | Device | Primitive | Nets | Value | Role |
 |---|---|---|---|---|
