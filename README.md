@@ -318,14 +318,17 @@ sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core 
 | transfer | 1.36 us | 217 s |
 
 That is 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for the
-whole configuration. On two cores the injector's spec check alone takes about 31 minutes against
-the plan's 20-minute budget, before any extraction: `.ci/run` on a clean clone held to two cores
-with taskset took 44 min 10 s at the commit that added the varactor's tie strips (2026-12-20),
-31 min 26 s of it in the injector's spec check and under 5 minutes in the primitives' signoff
-run. An extracted netlist runs slower again by a factor not yet measured (the plan estimates about
-three), so the extracted run at seven corners on two cores would take 60 to 120 minutes at 1.5 to
-3 times. Both budgets, 20 minutes for the injector and 45 minutes for CI, are missed as the
-benches stand.
+whole configuration. On two cores the injector's spec check alone takes 31 to 37 minutes against
+the plan's 20-minute budget, before any extraction. `.ci/run` on a clean clone held to two cores
+with taskset took 44 min 10 s at the commit that added the varactor's tie strips, 31 min 26 s of
+it in the injector's spec check, and 46 min 31 s at f846c68, the commit that wrote the bench setup
+once (36 min 31 s in the injector's spec check, 2026-12-20). The primitives' signoff run takes
+under 5 minutes. The simulated time is the same in both, and the summed run times of the
+injector's benches, read from the run folders' file times, differed by 11% to 12% between runs
+of the same benches on this machine. An extracted
+netlist runs slower again by a factor not yet measured (the plan estimates about three), so the
+extracted run at seven corners on two cores would take 60 to 120 minutes at 1.5 to 3 times. Both
+budgets, 20 minutes for the injector and 45 minutes for CI, are missed as the benches stand.
 
 ## Primitive results
 
