@@ -325,10 +325,10 @@ it in the injector's spec check, and 46 min 31 s at f846c68, the commit that wro
 once (36 min 31 s in the injector's spec check, 2026-12-20). The primitives' signoff run takes
 under 5 minutes. The simulated time is the same in both, and the summed run times of the
 injector's benches, read from the run folders' file times, differed by 11% to 12% between runs
-of the same benches on this machine. An extracted
-netlist runs slower again by a factor not yet measured (the plan estimates about three), so the
-extracted run at seven corners on two cores would take 60 to 120 minutes at 1.5 to 3 times. Both
-budgets, 20 minutes for the injector and 45 minutes for CI, are missed as the benches stand.
+of the same benches on this machine. An extracted netlist runs slower again by a factor not yet
+measured (the plan estimates about three), so the extracted run at seven corners on two cores
+would take 60 to 120 minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and
+45 minutes for CI, are missed as the benches stand.
 
 ## Primitive results
 
