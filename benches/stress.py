@@ -9,26 +9,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import stress  # noqa: E402
+from measure.deck import absolute_includes  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "stress.sp"
 DECK = "stress.sp"
 LOG = "stress.log"
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
-RELATIVE_INCLUDE = re.compile(r"^\.include\s+([^/\s]\S*)\s*$", re.IGNORECASE | re.MULTILINE)
-
-
-def absolute_include(found):
-    # the template's includes are relative to benches/, and its deck runs in the run folder
-    path = (TEMPLATE.parent / found.group(1)).resolve()
-    if not path.is_file():
-        raise MeasureError(f"{TEMPLATE.name} includes {path}, which is missing; run make injector first")
-    return f".include {path}"
 
 
 def write_deck(folder, header, netlist, saved):
     title, _, body = TEMPLATE.read_text().partition("\n")
-    body = RELATIVE_INCLUDE.sub(absolute_include, body)
+    body = absolute_includes(body, TEMPLATE.parent)
     includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
     save = "".join(f"+ {name}\n" for name in saved)
     (folder / DECK).write_text(f"{title}\n{includes}.save\n{save}{body}")

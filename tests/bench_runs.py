@@ -15,12 +15,13 @@ NGSPICE = shutil.which("ngspice")
 PDK_ROOT = os.environ.get("PDK_ROOT")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
-RELATIVE_INCLUDE = re.compile(r"^\.include\s+([^/\s]\S*)\s*$", re.IGNORECASE | re.MULTILINE)
 A_HI = re.compile(r"^\.param\s+a_hi\s*=\s*(\S+)\s*$", re.MULTILINE)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 MODELS = (("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
 
 sys.path.insert(0, str(ROOT))
+
+from measure.deck import absolute_includes  # noqa: E402
 
 
 def ngspice(deck, folder):
@@ -46,18 +47,11 @@ def setup_a_hi():
     return float(found.group(1))
 
 
-def absolute_include(found):
-    # a deck's includes are relative to benches/, and the tests run it in a folder of their own
-    path = (BENCHES / found.group(1)).resolve()
-    assert path.is_file(), f"{path} is missing: run make injector first"
-    return f".include {path}"
-
-
 def run_bench(bench, standin, folder):
     """A bench deck with a stand-in subcircuit in place of the block, as signoff would run it at 3.3 V."""
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = (BENCHES / f"{bench}.sp").read_text().partition("\n")
-    body = RELATIVE_INCLUDE.sub(absolute_include, body)
+    body = absolute_includes(body, BENCHES)
     (folder / "run.sp").write_text(f"{title}\n.param vdd=3.3\n.include {CASES / standin}\n{body}")
     ngspice("run.sp", folder)
     return folder
