@@ -1,16 +1,39 @@
+mod area;
+mod bias;
 mod block;
+mod common;
 mod cv_table;
+mod delay;
 mod design;
+mod detector;
 mod device_table;
-mod formulas;
 mod report;
+mod ripple;
+mod shaper;
+mod stress;
+mod supply;
+mod window;
 
+pub use area::area;
+pub use bias::{mirror_sigma, pair_offset_sigma, quiescent_output, quiescent_sigma, Matched};
 pub use block::{choose_a_hi, design_of, size, Sized, LIMIT_MARGIN};
+pub use common::{least, series, worst};
 pub use cv_table::CvTable;
+pub use delay::{rectified_step_delay, slew, square_law_peak, step_delay, step_delays, Crossing, Slew};
 pub use design::{megahertz, predict, Conditions, Design, Figure, Predictions, Primitive, Section, REPORT_CORNERS};
+pub use detector::{
+    detector_current, detector_pole, detector_pole_ladder, device_current, envelope_bandwidth, two_pole_bandwidth,
+};
 pub use device_table::{DeviceTable, Mos, MosKind, Passives, WellJunction};
-pub use formulas::*;
 pub use report::{read_simulated, report, Simulated};
+pub use ripple::{carrier_ripple, power_law_fit};
+pub use shaper::{LoopFigures, Shaper};
+pub use stress::settling_time;
+pub use supply::supply;
+pub use window::{
+    change_for_phase, degrees_for_change, degrees_for_units, phase_deg, port_ratio, units_for_phase, well_estimate,
+    PhaseTarget, UnitCount, Varactor, Window,
+};
 
 use std::path::Path;
 
