@@ -28,7 +28,7 @@ vwindow window 0 pwl(0 0 {t1-window-half} 0 {t1-window+half} 1 {t1-half} 1 {t1+h
 + {t4-window-half} 0 {t4-window+half} 1 {t4-half} 1 {t4+half} 0
 + {t_end-window-half} 0 {t_end-window+half} 1 {t_end-half} 1 {t_end+half} 0)
 
-.save v(ctl) v(inj) v(envelope) v(window) v(carrier)
+.save v(ctl) v(inj) v(envelope) v(window) v(carrier) v(xdut.vx) v(rfin)
 
 .control
 set num_threads=1

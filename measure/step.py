@@ -6,6 +6,8 @@ import numpy
 from .waves import ENVELOPE, VY, MeasureError, carrier_hz, carrier_runs, drift, mean, read_carrier_run, running_means, windows
 
 INJ = "v(inj)"
+VX = "v(xdut.vx)"
+RFIN = "v(rfin)"
 RUNS = carrier_runs("step")
 STEPS = 4
 
@@ -35,6 +37,9 @@ class Step:
     inj_kick_mv: float
     settle_ns: float
     overshoot_pct: float
+    rectifier_ns: float | None = None
+    filter_ns: float | None = None
+    loop_ns: float | None = None
 
 
 @dataclass
@@ -161,6 +166,64 @@ def delay(time, values, before_after, start, end, what, name):
     return at - start
 
 
+def conduction_start(time, rfin, start, period, name):
+    """First downward zero crossing of rfin at or after the step, where M1 starts a conducting half-cycle."""
+    # the envelope's edge begins on the carrier's crossing, so an unloaded rfin crosses half an edge
+    # before the step's midpoint; a crossing within the step's own tolerance counts as at the step
+    early = ON_CROSSING * period
+    at = first_crossing(time, rfin, 0.0, False, start - early, start + period)
+    if at is None:
+        raise MeasureError(
+            f"{name}: v(rfin) does not cross zero downward within one carrier period after the step at {start * 1e9:.4f} ns"
+        )
+    return max(at, start)
+
+
+def mean_crossing(time, values, levels, period, start, end, what, name):
+    """First time the one-period sliding mean crosses halfway between levels, searched from half a period before start."""
+    low, high = levels
+    middle = (low + high) / 2
+    centres, _ = span(time, values, start - period / 2, end - period / 2)
+    averaged = running_means(time, values, centres, period)
+    at = first_crossing(centres, averaged, middle, high > low, centres[0], centres[-1])
+    if at is None:
+        raise MeasureError(
+            f"{name}: the one-period mean of {what} never crosses {middle:.4f} V {'upward' if high > low else 'downward'}"
+            f" between {centres[0] * 1e9:.4f} ns and {centres[-1] * 1e9:.3f} ns, around the step at {start * 1e9:.4f} ns"
+        )
+    return at
+
+
+def split_delay(waves, carrier, before, after, step):
+    """Rectifier, filter and loop parts of the step's delay in ns, from labelled nets only."""
+    name = waves.path.name
+    time = waves.axis
+    period = 1 / carrier
+    start = step.time
+    vx = waves[VX].real
+    rfin = waves[RFIN].real
+
+    conducting = conduction_start(time, rfin, start, period, name)
+    try:
+        vx_levels = window_means(time, vx, before, after, "vx", name)
+    except MeasureError as error:
+        raise MeasureError(f"{error}, so the step at {start * 1e9:.4f} ns cannot be split") from None
+
+    # the centred mean sees half a period ahead, so a fast detector can reach 50% before its first
+    # conducting half-cycle and the filter part comes out negative; it stays signed so that the loop
+    # part does not carry the carrier's half period
+    vx_at = mean_crossing(time, vx, vx_levels, period, start, after.end, "vx", name)
+    rectifier_ns = (conducting - start) * 1e9
+    filter_ns = (vx_at - conducting) * 1e9
+    loop_ns = step.delay_ns - rectifier_ns - filter_ns
+    if loop_ns < 0:
+        raise MeasureError(
+            f"{name}: vy crosses its 50% level at {start * 1e9 + step.delay_ns:.4f} ns, {-loop_ns * 1e3:.1f} ps before the"
+            f" one-period mean of vx does at {vx_at * 1e9:.4f} ns, after the step at {start * 1e9:.4f} ns"
+        )
+    return rectifier_ns, filter_ns, loop_ns
+
+
 def measure_step(waves, carrier, before, after):
     name = waves.path.name
     time = waves.axis
@@ -209,7 +272,14 @@ def measure_run(path):
     if len(found) != STEPS + 1:
         raise MeasureError(f"{path.name} holds {len(found)} windows, not the {STEPS + 1} around {STEPS} steps")
 
-    steps = [measure_step(waves, carrier, before, after) for before, after in zip(found, found[1:])]
+    pairs = list(zip(found, found[1:]))
+    steps = [measure_step(waves, carrier, before, after) for before, after in pairs]
+
+    # split every delay only once all steps are measured, so that a run without vx or rfin still
+    # reports a step's own fault first
+    for step, (before, after) in zip(steps, pairs):
+        step.rectifier_ns, step.filter_ns, step.loop_ns = split_delay(waves, carrier, before, after, step)
+
     vy = waves[VY].real
     levels = [Level(carrier, window.start, window.end, drift(waves.axis, vy, window, period) * 1e3) for window in found]
     return Run(carrier, steps, levels)
@@ -228,13 +298,17 @@ def report(runs):
                 f" {step.envelope[0]:.4f} V to {step.envelope[1]:.4f} V at a {step.crossing} zero crossing,"
                 f" vy {step.vy[0]:.4f} V to {step.vy[1]:.4f} V; delay {step.delay_ns:.4f} ns,"
                 f" V_GW delay {step.vgw_delay_ns:.4f} ns, INJ kick {step.inj_kick_mv:.3f} mV, settle {step.settle_ns:.3f} ns,"
-                f" overshoot {step.overshoot_pct:.2f}%"
+                f" overshoot {step.overshoot_pct:.2f}%; rectifier {step.rectifier_ns:.4f} ns, filter {step.filter_ns:.4f} ns,"
+                f" loop {step.loop_ns:.4f} ns"
             )
             lines.append(f"delay_ns = {step.delay_ns:.6g}")
             lines.append(f"vgw_delay_ns = {step.vgw_delay_ns:.6g}")
             lines.append(f"inj_kick_mv = {step.inj_kick_mv:.6g}")
             lines.append(f"settle_ns = {step.settle_ns:.6g}")
             lines.append(f"overshoot_pct = {step.overshoot_pct:.6g}")
+            lines.append(f"rectifier_ns = {step.rectifier_ns:.6g}")
+            lines.append(f"filter_ns = {step.filter_ns:.6g}")
+            lines.append(f"loop_ns = {step.loop_ns:.6g}")
         for level in run.levels:
             lines.append(
                 f"vy drift at {level.carrier_hz / 1e9:.3f} GHz over {level.start * 1e9:.3f} ns to {level.end * 1e9:.3f} ns:"

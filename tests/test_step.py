@@ -1,10 +1,11 @@
 import math
+import re
 import tomllib
 
 import numpy
 import pytest
 
-from bench_runs import CASES, ROOT, copy_raws, figures, run_bench, run_deck, run_post, setup_a_hi
+from bench_runs import CASES, ROOT, copy_raws, figures, run_bench, run_deck, run_post, setup_a_hi, write_raw
 from measure.step import carrier_crossing, first_crossing, largest_deviation, measure, settle_time, window_means
 from measure.waves import MeasureError, Window
 
@@ -23,6 +24,21 @@ COUPLING_FARADS = 2e-12
 COUPLED_OHMS = 1e3
 BAND = 2e-3
 
+# stand-in run with known delay parts, in carrier periods unless in seconds
+STEP_PERIODS = (20, 40, 60.5, 80.5)
+LAST_WINDOW_END = 100.5
+RUN_PERIODS = 110
+WINDOW_PERIODS = 10
+SAMPLES_PER_PERIOD = 200
+ENVELOPE_LEVELS = (0.1, 0.2)
+VX_LEVELS = (1.03, 1.25)
+VY_LEVELS = (2.35, 1.78)
+VY_EDGE = 0.2e-9
+RIPPLE_V = 10e-3
+RFIN_LAG = 5e-12
+EDGE = 1e-12
+NAMES = ("time", "v(ctl)", "v(inj)", "v(envelope)", "v(window)", "v(carrier)", "v(xdut.vx)", "v(rfin)")
+
 
 def vy_level(amplitude):
     return 3.0 - 4 * amplitude
@@ -34,28 +50,37 @@ def step_limit():
     return next(row["max"] for row in rows if row["name"] == "step_delay")
 
 
-def stand_in_run(name, tmp_path_factory):
-    return run_bench("step", f"step_{name}.spice", tmp_path_factory.mktemp(f"step_{name}"))
+def with_vx(name, node, folder):
+    # the stand-ins have no detector, so each gets a vx that copies one of its nodes
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (CASES / f"step_{name}.spice").read_text().replace(".ends", f"bvx vx VSS v = v({node}, VSS)\n.ends")
+    standin = folder / f"step_{name}.spice"
+    standin.write_text(text)
+    return standin
+
+
+def stand_in_run(name, node, folder):
+    return run_bench("step", with_vx(name, node, folder), folder)
 
 
 @pytest.fixture(scope="module")
 def two_pole_run(tmp_path_factory):
-    return stand_in_run("two_pole", tmp_path_factory)
+    return stand_in_run("two_pole", "first", tmp_path_factory.mktemp("step_two_pole"))
 
 
 @pytest.fixture(scope="module")
 def slow_rise_run(tmp_path_factory):
-    return stand_in_run("slow_rise", tmp_path_factory)
+    return stand_in_run("slow_rise", "target", tmp_path_factory.mktemp("step_slow_rise"))
 
 
 @pytest.fixture(scope="module")
 def slow_fall_run(tmp_path_factory):
-    return stand_in_run("slow_fall", tmp_path_factory)
+    return stand_in_run("slow_fall", "target", tmp_path_factory.mktemp("step_slow_fall"))
 
 
 @pytest.fixture(scope="module")
 def coupled_run(tmp_path_factory):
-    return stand_in_run("coupled", tmp_path_factory)
+    return stand_in_run("coupled", "target", tmp_path_factory.mktemp("step_coupled"))
 
 
 def steps(folder):
@@ -113,11 +138,23 @@ def test_the_report_prints_each_figure_per_step_and_window(two_pole_run):
         "inj_kick_mv": 8,
         "settle_ns": 8,
         "overshoot_pct": 8,
+        "rectifier_ns": 8,
+        "filter_ns": 8,
+        "loop_ns": 8,
         "drift_mv": 10,
     }
     assert found["delay_ns"] == pytest.approx([step.delay_ns for step in steps(two_pole_run)], rel=1e-5)
     assert f"envelope up {A_LO:.4f} V to {A_HI:.4f} V at a rising zero crossing" in done.stdout
     assert f"envelope down {A_HI:.4f} V to {A_LO:.4f} V at a falling zero crossing" in done.stdout
+
+
+def test_two_pole_rectifier_parts_follow_the_crossing(two_pole_run):
+    # rfin is the source itself here, crossing half an envelope edge before the step's midpoint
+    for step in steps(two_pole_run):
+        half = 0.5 / step.carrier_hz * 1e9
+        assert step.rectifier_ns == pytest.approx(half if step.crossing == "rising" else 0.0, abs=1e-3)
+        assert step.rectifier_ns + step.filter_ns + step.loop_ns == pytest.approx(step.delay_ns, abs=1e-9)
+        assert step.loop_ns > 0
 
 
 # ideal rc with unequal charge and discharge
@@ -161,7 +198,7 @@ def test_a_ringing_step_overshoots_by_the_hand_share_on_both_edges(tmp_path):
     # less takes under 0.5% off a 20 ns ring
     damping = 0.3
     share = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
-    found = steps(run_bench("step", "step_ringing.spice", tmp_path))
+    found = steps(stand_in_run("ringing", "target", tmp_path))
     assert sorted(step.edge for step in found) == ["down"] * 4 + ["up"] * 4
     assert [step.overshoot_pct for step in found] == pytest.approx([share] * 8, abs=0.5)
 
@@ -210,12 +247,140 @@ def test_vy_coupled_into_inj_kicks_it_by_hand(coupled_run):
 
 
 def test_a_leaning_vy_drifts_in_every_window(tmp_path):
-    done = run_post("step", run_deck("step_leaning.sp", tmp_path))
+    done = run_post("step", run_deck("step_leaning_detector.sp", tmp_path))
     assert done.returncode == 0, done.stderr
 
     # 0.1 V/us over windows of ten carrier periods, whose 2-period quarters lie 8 periods apart
     drifts = [1e5 * 8 / carrier * 1e3 for carrier in (0.9e9, 1.88e9) for _ in range(5)]
     assert figures(done.stdout)["drift_mv"] == pytest.approx(drifts, rel=1e-4)
+
+
+# delay parts from hand-made raw files
+
+
+def split_columns(carrier, filter_s, loop_s, lag):
+    """Columns of a step run whose delay parts are known, with the parts of each step."""
+    period = 1 / carrier
+    crossings = [k * period for k in STEP_PERIODS]
+    ends = [*crossings, LAST_WINDOW_END * period]
+    half = EDGE / 2
+
+    # each envelope edge begins on its crossing, as in the deck; vx ramps over one period centred on
+    # its 50% time, where its one-period mean crosses 50% while the ripple moves the raw crossing
+    parts = []
+    envelope_corners, vx_corners, vy_corners = [(0.0, ENVELOPE_LEVELS[0])], [(0.0, VX_LEVELS[0])], [(0.0, VY_LEVELS[0])]
+    for k, crossing in enumerate(crossings):
+        at = crossing + half
+        rectifier = max(crossing + (period / 2 if k < 2 else 0.0) + lag - at, 0.0)
+        vx_at = at + rectifier + filter_s
+        vy_at = vx_at + loop_s
+        parts.append((rectifier, filter_s, loop_s))
+        old, new = k % 2, 1 - k % 2
+        envelope_corners += [(crossing, ENVELOPE_LEVELS[old]), (crossing + EDGE, ENVELOPE_LEVELS[new])]
+        vx_corners += [(vx_at - period / 2, VX_LEVELS[old]), (vx_at + period / 2, VX_LEVELS[new])]
+        vy_corners += [(vy_at - VY_EDGE / 2, VY_LEVELS[old]), (vy_at + VY_EDGE / 2, VY_LEVELS[new])]
+
+    # window marker
+    window_corners = [(0.0, 0.0)]
+    for end in ends:
+        opens = end - WINDOW_PERIODS * period
+        window_corners += [(opens - half, 0.0), (opens + half, 1.0), (end - half, 1.0), (end + half, 0.0)]
+
+    corners = [at for group in (vx_corners, vy_corners, envelope_corners, window_corners) for at, _ in group]
+    time = numpy.union1d(numpy.arange(RUN_PERIODS * SAMPLES_PER_PERIOD + 1) * period / SAMPLES_PER_PERIOD, corners)
+
+    def through(group):
+        at, values = zip(*group)
+        return numpy.interp(time, at, values)
+
+    phase = 2 * math.pi * carrier * time
+    envelope = through(envelope_corners)
+    columns = {
+        "time": time,
+        "v(ctl)": through(vy_corners),
+        "v(inj)": numpy.full_like(time, 1.0),
+        "v(envelope)": envelope,
+        "v(window)": through(window_corners),
+        "v(carrier)": numpy.full_like(time, carrier / 1e9),
+        "v(xdut.vx)": through(vx_corners) + RIPPLE_V * numpy.cos(phase),
+        "v(rfin)": envelope * numpy.sin(phase - 2 * math.pi * carrier * lag),
+    }
+    return columns, parts
+
+
+def write_split_run(folder, filter_s, loop_s, lag=RFIN_LAG, change=None):
+    """Both carriers' raw files in folder, the columns of each passed through change first."""
+    for megahertz in (900, 1880):
+        columns, _ = split_columns(megahertz * 1e6, filter_s, loop_s, lag)
+        if change:
+            change(columns)
+        names = [name for name in NAMES if name in columns]
+        write_raw(folder / f"step_{megahertz}mhz.raw", "Transient Analysis", names, [columns[name] for name in names])
+    return folder
+
+
+def expected_parts(filter_s, loop_s, lag):
+    return [parts for megahertz in (900, 1880) for parts in split_columns(megahertz * 1e6, filter_s, loop_s, lag)[1]]
+
+
+@pytest.mark.parametrize(
+    "filter_s, loop_s, lag", [(1.5e-9, 0.3e-9, RFIN_LAG), (0.3e-9, 1.5e-9, RFIN_LAG), (0.8e-9, 0.5e-9, 0.0)]
+)
+def test_the_delay_splits_into_its_known_parts(filter_s, loop_s, lag, tmp_path):
+    found = steps(write_split_run(tmp_path, filter_s, loop_s, lag))
+    assert [step.crossing for step in found] == ["rising", "rising", "falling", "falling"] * 2
+    for step, parts in zip(found, expected_parts(filter_s, loop_s, lag), strict=True):
+        got = (step.rectifier_ns, step.filter_ns, step.loop_ns)
+        assert got == pytest.approx([part * 1e9 for part in parts], abs=2e-3)
+        assert sum(got) == pytest.approx(step.delay_ns, abs=1e-9)
+
+
+def test_the_report_prints_the_parts_after_the_other_figures(tmp_path):
+    done = run_post("step", write_split_run(tmp_path, 1.5e-9, 0.3e-9))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    parts = expected_parts(1.5e-9, 0.3e-9, RFIN_LAG)
+    for i, name in enumerate(("rectifier_ns", "filter_ns", "loop_ns")):
+        assert found[name] == pytest.approx([part[i] * 1e9 for part in parts], abs=2e-3)
+    order = ["delay_ns", "vgw_delay_ns", "inj_kick_mv", "settle_ns", "overshoot_pct", "rectifier_ns", "filter_ns", "loop_ns"]
+    assert re.findall(r"^(\w+) = ", done.stdout, re.MULTILINE)[:9] == [*order, "delay_ns"]
+    assert re.search(r"overshoot \S+%; rectifier 0\.5601 ns, filter 1\.5000 ns, loop 0\.3000 ns$", done.stdout, re.MULTILINE)
+
+
+def without(name):
+    return lambda columns: columns.pop(name)
+
+
+def flat_vx(columns):
+    columns["v(xdut.vx)"] = numpy.full_like(columns["time"], VX_LEVELS[0])
+
+
+def early_vx(columns):
+    # four periods ahead, vx's one-period mean is past 50% half a period before each step
+    period = 1 / (columns["v(carrier)"][0] * 1e9)
+    columns["v(xdut.vx)"] = numpy.interp(columns["time"] + 4 * period, columns["time"], columns["v(xdut.vx)"])
+
+
+def silent_rfin(columns):
+    columns["v(rfin)"] = numpy.zeros_like(columns["time"])
+
+
+@pytest.mark.parametrize(
+    "change, loop_s, messages",
+    [
+        (without("v(xdut.vx)"), 0.3e-9, ["step_900mhz.raw has no vector v(xdut.vx)"]),
+        (without("v(rfin)"), 0.3e-9, ["step_900mhz.raw has no vector v(rfin)"]),
+        (silent_rfin, 0.3e-9, ["step_900mhz.raw: v(rfin) does not cross zero downward", "after the step at 22.2227 ns"]),
+        (flat_vx, 0.3e-9, ["step_900mhz.raw: vx changes by +0.0000 mV", "so the step at 22.2227 ns cannot be split"]),
+        (early_vx, 0.3e-9, ["step_900mhz.raw: the one-period mean of vx never crosses", "around the step at 22.2227 ns"]),
+        (None, -0.2e-9, ["step_900mhz.raw: vy crosses its 50% level at 24.0828 ns, 200.0 ps before", "step at 22.2227 ns"]),
+    ],
+)
+def test_a_delay_that_cannot_be_split_fails(change, loop_s, messages, tmp_path):
+    with pytest.raises(MeasureError) as failed:
+        measure(write_split_run(tmp_path, 1.5e-9, loop_s, change=change))
+    for message in messages:
+        assert message in str(failed.value)
 
 
 # picking the first, largest and last
