@@ -10,6 +10,9 @@ PIN_VOLTAGE = "v(inj)"
 # the bias tee must hold vy this close to the level it was set to
 HELD_V = 1e-3
 
+# INJ wiring that extraction adds at both ends, the design review's allowance for the port ratio
+WIRING_F = 15e-15
+
 
 @dataclass
 class Ends:
@@ -23,6 +26,10 @@ class Ends:
     @property
     def ratio(self):
         return end_to_end_ratio([self.c_q, self.c_od])
+
+    @property
+    def ratio_wired(self):
+        return end_to_end_ratio([self.c_q + WIRING_F, self.c_od + WIRING_F])
 
 
 def capacitance(waves):
@@ -93,6 +100,7 @@ def report(runs):
             f"cv at {ends.carrier_hz / 1e9:.3f} GHz: {ends.c_q * 1e15:.3f} fF at vy {ends.vy_q:.4f} V with no input,"
             f" {ends.c_od * 1e15:.3f} fF at vy {ends.vy_od:.4f} V under the overdrive",
             f"ratio = {ratio:.6g}",
+            f"ratio_wired = {ends.ratio_wired:.6g}",
             f"c_q_ff = {ends.c_q * 1e15:.6g}",
             f"c_od_ff = {ends.c_od * 1e15:.6g}",
             f"vy_q = {ends.vy_q:.6g}",

@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from bench_runs import figures, run_bench, run_post, write_raw
-from measure.cv import capacitance, end_to_end_ratio
+from measure.cv import Ends, capacitance, end_to_end_ratio
 from measure.waves import MeasureError, Waves
 
 BLOCK_FF = 100.0
@@ -87,3 +87,16 @@ def test_no_voltage_at_the_pin_fails():
 def test_more_than_the_carrier_fails():
     with pytest.raises(MeasureError, match="not the carrier alone"):
         capacitance(ac_waves(1e-6j, 1.0, (0.9e9, 1.88e9)))
+
+
+def test_the_wired_ratio_adds_the_wiring_to_both_ends_by_hand():
+    # 225 fF and 102 fF with 15 fF at each end: 240 / 117
+    ends = Ends(0.9e9, 2.37, 1.46, 225e-15, 102e-15, 0.0)
+    assert ends.ratio == pytest.approx(2.20588, rel=1e-5)
+    assert ends.ratio_wired == pytest.approx(2.05128, rel=1e-5)
+    assert Ends(0.9e9, 1.46, 2.37, 102e-15, 225e-15, 0.0).ratio_wired == pytest.approx(1 / 2.05128, rel=1e-5)
+
+
+def test_a_wired_ratio_of_a_negative_end_fails():
+    with pytest.raises(MeasureError):
+        Ends(0.9e9, 2.37, 1.46, 225e-15, -20e-15, 0.0).ratio_wired

@@ -37,6 +37,20 @@ def values(found, name, count, log):
     return picked
 
 
+def step_parts(found, delays, log):
+    """Parts of each carrier's slowest step at a rising zero crossing, the one the sizing predicts."""
+    parts = {name: values(found, f"{name}_ns", 8, log) for name in ("rectifier", "filter", "loop")}
+    rows = []
+    for first, megahertz in ((0, 900), (4, 1880)):
+        # a step at a rising crossing waits a blocking half, so its rectifier part is the longer one
+        waits = parts["rectifier"][first : first + 4]
+        longest = max(waits)
+        rising = [first + k for k, wait in enumerate(waits) if wait > longest / 2]
+        slowest = max(rising, key=lambda k: delays[k])
+        rows += [(f"{name}_{megahertz}mhz_ns", parts[name][slowest]) for name in ("rectifier", "filter", "loop")]
+    return rows
+
+
 def corner_rows(spec, corner):
     rows = []
 
@@ -51,6 +65,9 @@ def corner_rows(spec, corner):
     ratios = values(found, "ratio", 2, log)
     rows.append(("cv_ratio_900mhz", ratios[0]))
     rows.append(("cv_ratio_1880mhz", ratios[1]))
+    wired = values(found, "ratio_wired", 2, log)
+    rows.append(("cv_ratio_wired_900mhz", wired[0]))
+    rows.append(("cv_ratio_wired_1880mhz", wired[1]))
     rows.append(("vgw_od_v", max(1.0 - vy for vy in values(found, "vy_od", 2, log))))
 
     log = spec / "stress" / corner / "command.log"
@@ -64,9 +81,11 @@ def corner_rows(spec, corner):
     rows.append(("envelope_bw_mhz", min(values(figures(log), "bw_mhz", 2, log))))
 
     log = spec / "step" / corner / "post.log"
-    delays = values(figures(log), "delay_ns", 8, log)
+    found = figures(log)
+    delays = values(found, "delay_ns", 8, log)
     rows.append(("step_delay_900mhz_ns", max(delays[:4])))
     rows.append(("step_delay_1880mhz_ns", max(delays[4:])))
+    rows += step_parts(found, delays, log)
 
     log = spec / "transfer" / corner / "post.log"
     found = figures(log)
