@@ -5,10 +5,12 @@ The cases below were found in the design reviews of the plan of the phase inject
 the injector was built. Each row holds a case that was shown to fail, the fix taken into the plan
 and the test or run that covers it in the project. Rows 1 to 10 come from the first review, rows
 11 and 12 from the second, whose cases were tried with the study decks named in the last column,
-rows 13 to 17 from the third and rows 18 to 21 from the review of the transimpedance shaper. The
-injector's schematic, its sizing code and all seven of its benches on the schematic are built
-(supply, cv, quiescent, stress, envelope, step and transfer); the layout and the extracted runs
-are not, and the column says so where a row waits for them. A row that cites a simulated figure
+rows 13 to 17 from the third, rows 18 to 21 from the review of the transimpedance shaper and rows
+22 to 28 from the reviews of the delay budget and of the follower buffer (rows 24, 26 and 29,
+which concern the extraction, follow with it). The injector's schematic, its sizing code and all
+eight of its benches on the schematic are built (supply, cv, quiescent, stress, envelope, step,
+transfer and stability); the layout and the extracted runs are not, and the column says so where
+a row waits for them. A row that cites a simulated figure
 of the block points to the README's results table, which names the signoff run that made it, and
 a row that cites a design step points to its change in the design study
 (``doc/phase_injector_study.rst``). Findings made while the primitives were built follow in a
@@ -271,6 +273,58 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - The formula counts every quiescent current into m (M1's and the feed of Mlr).
      - ``cargo test`` (the sizing code's quiescent point against the hand formula); quiescent
        bench at every corner beside the sizing report.
+   * - 22
+     - The three-part delay budget does not close. 0.11 / f_d is 1.10 ns at 100 MHz, so the
+       rectifier (0.55 ns), the filter and a 1.3 ns loop come to 2.95 ns against 2.50 ns, and
+       probes found the loop at 1.67 ns to 2.1 ns with class-AB controls and 2.46 ns even for
+       an ideal 50 mS output stage with the RC pole dominant.
+     - high
+     - No class-AB control is taken; the RC pole stays sized for carrier rejection and
+       rf_length_x4 stays on the pending list; the full-wave detector, the anti-series varactor
+       and the class-AB control stay in reserve with their measured costs. The follower buffer
+       was tried in six recorded attempts and is not in the block.
+     - Step bench's three parts (``rectifier_ns``, ``filter_ns``, ``loop_ns``) at every corner
+       beside the sizing report's predictions (``make sizing-report``); the design study's step
+       "follower buffer" with its six attempts (``benches/study/buffer_attempts.py``).
+   * - 23
+     - A delay split that reads M1's drain current needs device names, which extraction
+       renumbers, so the post script would fail and void step_delay on every extracted run.
+     - high
+     - The split reads labelled nets only: the rectifier part from v(rfin), the filter part
+       from the one-period mean of vx, the loop part from vx to vy.
+     - ``tests/test_step.py`` (stand-ins of known parts in both orders, missing vx or rfin,
+       a flat vx, vy ahead of vx). The step bench on an extracted netlist waits for the layout.
+   * - 25
+     - A lever that adds bias legs overruns the supply at the fast corner: the class-AB controls
+       and the full-wave detector drew 1.53 mA at ff_rbcs_cbcs at the overdrive.
+     - medium
+     - Any lever is budgeted at ff_rbcs_cbcs at the overdrive with every bias leg counted.
+     - Supply bench at every corner beside the sizing report's supply section; the supply of
+       each follower-buffer attempt at ff_rbcs_cbcs (design study, step "follower buffer").
+   * - 27
+     - The port ratio falls once INJ is extracted: 15 fF of wiring at both ends takes the
+       design's 2.18 at ss_rbcs_cbcs to about 2.03, and a follower buffer's clamp lift leaves no
+       room to win it back with the clamp level.
+     - high
+     - The ratio is budgeted at ss_rbcs_cbcs and ff_rbcs_cbcs with 15 fF at both ends, at least
+       2.15, before a design change is taken; a clamp lift is removed by DC gain in the clamp
+       loop, not by moving the clamp level.
+     - The cv bench's ``ratio_wired`` at every corner (stretch row cv_ratio_wired, at least 2.15,
+       unmet and on the pending list) beside the sizing report's port ratio with 15 fF
+       (``tests/test_cv.py`` checks the figure by hand). The extracted cv run waits for the
+       layout.
+   * - 28
+     - A buffer whose local loop rings or oscillates passes every gated figure, because the
+       envelope tones stop at 305 MHz, the cv figure comes from an AC run and the other figures
+       are means.
+     - high
+     - A stability bench prints the peak of vy's output impedance to 2 GHz at rest and with the
+       clamp engaged and vy's peak-to-peak after a kick at rest, each held by a goal, and the
+       main loop's margin from a loop-gain run at rest and at A_mid.
+     - Stability bench (``benches/stability.py``) at every corner on the schematic with its
+       goals (README, results); ``tests/test_stability.py`` (an RLC of known peak, a sine of
+       known amplitude, a two-pole loop of known margin, and failing inputs). The extracted run
+       waits for the layout.
 
 Findings while building the benches
 -----------------------------------

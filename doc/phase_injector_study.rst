@@ -89,11 +89,95 @@ Design steps
        200 fF with Rz 6 kohm: 33.2%, 2.477 ns. Cc 250 fF with Rz 6 kohm: 26.1%, 2.488 ns. Cc
        300 fF with Rz 7 kohm: 24.7%, 2.467 ns. Cc 300 fF with Rz 6 kohm was kept, the design as
        it stands.
+   * - follower buffer
+     - M2, M3, Cac, Rb3, Cc and Rz replaced by a class-AB flipped voltage follower from g2 to vy,
+       in six attempts (section "Follower buffer")
+     - No attempt kept every binding row at least as good as the design before it, so the
+       design keeps its output stage.
 
 The varactor was lowered from 14 units to 6 in the step "fewer units" because the step
 delay did not close, and the 6 units buy 0.23 to 0.55 degrees over the top 10 dB at the report
 corners (sizing report), because Ml's limit margin leaves V_GW at A_hi near -0.8 V, halfway along
 the inversion edge.
+
+Follower buffer
+---------------
+
+In every attempt the follower Mf (sg13_hv_pmos, 40 um, in an n-well of its own on vy) takes g2 on
+its gate, and its drain x gates the pull-down Mpd directly and the pull-up Mpu through a level
+shift, so the follower's local loop drives both edges of vy. The pair's inputs are swapped (m on
+Mp2), because the follower does not invert, Mn1 and Mn2 are 40 um wide so that Mn2 stays near
+saturation with g2 at 0.4 V to 0.5 V under the clamp, and a series Rz and Cc from g2 to VSS sets
+the main loop's dominant pole. The netlists are in ``benches/study/buffer``.
+``benches/study/buffer_attempts.py`` runs the step, supply, cv, transfer, envelope and stability
+benches on each with ``signoff sim`` at all seven corners and both carriers (2026-12-21), and the
+figures below are the worst of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Attempt
+     - Change
+     - Figures
+   * - 1
+     - Mxd as a diode and a 20 kohm rppd at x, Mpd 20 um, Mpu 48 um, a PMOS level-shift
+       follower at 50 uA, Cc about 250 fF with Rz about 2 kohm
+     - Step 2.941 ns (ss_rwcs_cwcs), slower than the design, because x falls only through the
+       rppd once Mf cuts off. Supply 1.121 mA, ratio 2.187, transfer 0.276 dB, bandwidth
+       194.3 MHz. Phase margin 17.8 degrees and zout peak 4.08 kohm at ss_rbcs_cbcs.
+   * - 2
+     - A 100 uA NMOS sink and a 10 kohm rppd at x, Mxd 10 um, Mpd 30 um, Mpu 64 um, tail 160 um,
+       Cc about 180 fF with Rz about 3 kohm
+     - Step 2.208 ns at ss_rwcs_cwcs, loop part 1.32 ns to 1.62 ns there. vy oscillates at
+       ss_rbcs_cbcs (255 mV peak-to-peak in the stability bench, the step never settles, the
+       envelope bench reads 7.3 MHz and the transfer 2.90 dB) and nearly does at ss_rwcs_cwcs
+       (phase margin -1.5 to 3.2 degrees, zout peak 5.20 kohm, where the step, envelope and
+       transfer benches pass). Supply 1.462 mA.
+   * - 3
+     - Attempt 2 with a 75 uA sink and an 8 kohm rppd, tail 128 um, Cc about 250 fF
+     - Step 2.318 ns where it settles, none at ss_rbcs_cbcs, where the stability bench reads a
+       zout peak of 17.9 kohm and a phase margin of -20 degrees. Supply 1.345 mA, ratio 2.171,
+       transfer 0.290 dB, bandwidth 209.5 MHz.
+   * - 4
+     - A floating class-AB control in place of the level-shift follower (Mfn and Mfp between
+       the gates of Mpd and Mpu, biased from two stacked diode replicas), Mpd and Mxd equal, a
+       162 uA sink at x against 62 uA into Mpu's gate, 1.35 pF from x to Mpu's gate, Mpu 72 um,
+       Cc about 380 fF with Rz about 4.5 kohm
+     - Step 2.331 ns (ss_rwcs_cwcs), loop part up to 1.750 ns there. Supply 1.188 mA, bandwidth
+       243.8 MHz, phase margin 72.9 to 74.8 degrees, zout peak 651 ohm, loop gain 23.3 dB to
+       24.5 dB. Ratio 2.153 and transfer 0.289 dB at ss_rbcs_cbcs, both worse than the design.
+   * - 5
+     - Attempt 4 with g2 shifted about 0.4 V above Mf's gate (an rppd of about 16 kohm bypassed
+       by a cap_cmim and fed by a PMOS source and an NMOS sink)
+     - Step 2.378 ns, loop part up to 1.795 ns at ss_rwcs_cwcs. Supply 1.217 mA, bandwidth
+       224.5 MHz, phase margin 75.4 to 88.8 degrees, zout peak 623 ohm, loop gain 14.6 dB to
+       21.6 dB, transfer 0.262 dB. Ratio 2.154 at ss_rbcs_cbcs. vy with no input lies 19 mV
+       (ss_rbcs_cbcs) and 39 mV (ff_rbcs_cbcs) below the design's.
+   * - 6
+     - Attempt 5 with Cbyp 2.0 pF (five plates in place of four)
+     - Step 2.487 ns (ss_rwcs_cwcs, 9 ps under the design's), loop part up to 1.902 ns there.
+       Ratio 2.204 (ss_rbcs_cbcs), with 15 fF of wiring 2.052. Supply 1.217 mA, transfer
+       0.262 dB, phase margin 70.2 to 84.2 degrees, zout peak 574 ohm, quiescent sigma 10.58 mV.
+       Bandwidth 211.5 MHz at ss_rwcs_cwcs, 1.1 MHz under the design's.
+
+Attempts 1 to 3 set the output stage's standing current by three devices in series across VDD
+(Mpd's gate-source voltage, the level-shift follower's and Mpu's), so it follows the process. At
+the slow corners Mpd starves and the follower's local loop peaks (the stability figures above),
+and at ff_rbcs_cbcs the supply climbs to 1.35 mA and 1.46 mA in attempts 3 and 2. The floating control of attempt 4 sets it from a reference current
+instead, and every stability figure holds with margin. The port ratio is what none of the
+attempts keeps. At ss_rbcs_cbcs and 0.9 GHz attempt 4 reads 221.8 fF with no input and 103.0 fF
+under the overdrive, against 225.4 fF and 103.3 fF for the design, and at ff_rbcs_cbcs 235.8 fF
+against 240.7 fF. The loss is at the quiescent end, where the clamp's level plays no part, so it
+comes from vy's RF ground: the buffer's devices on vy are smaller than M2 and M3, so Cbyp in
+series with the varactor loses more. The clamp does sit higher under the overdrive (vy 1.481 V
+against 1.402 V at ss_rbcs_cbcs), because the main loop's DC gain is 23 dB to 25 dB against 48 dB
+to 52 dB, but at ss_rbcs_cbcs the capacitance there lies on the window's flat floor. Attempt 6
+buys the quiescent end back with 0.4 pF more Cbyp, which uses up the delay that the buffer had
+won and leaves the envelope bandwidth 1.1 MHz short of the design's. Every attempt leaves the
+step at 2.2 ns or more and its loop part at 1.3 ns or more at ss_rwcs_cwcs, so none comes near
+the aim of 2.0 ns, and none reaches a ratio of 2.15 with 15 fF of INJ wiring, which with six rows
+needs about 2.3 on the schematic and therefore still more Cbyp.
 
 Predictions against simulation
 ------------------------------
@@ -123,14 +207,27 @@ prediction lifts vx above VDD through M1's gate-drain overlap alone. The g1 swin
 Riso's body voltage, agrees within 0.4%.
 
 The step delay is predicted at 0.61 ns to 0.91 ns and simulated at 1.86 ns to 2.50 ns at the
-report corners. The prediction takes the closed loop as a real pole at its -3 dB frequency. In
-the step bench vy moves by 5% of the step only 0.6 ns to 1.4 ns after it (the later figures at
-the rising zero crossing, where a blocking half of the carrier comes first), and then overshoots
-by 8% to 22% of the step at the seven corners, where the prediction's real pole has none. The
-envelope bandwidth is predicted at 290 MHz to 380 MHz and simulated at 213 MHz to 261 MHz. The
-simulated response peaks by 1.8 dB to 3.4 dB near 155 MHz (205 MHz at ff_rbcs_cbcs), where the
-loop model, at 70 to 73 degrees of phase margin, predicts none. That was not checked with a loop
-run at A_mid.
+report corners. The step bench splits each delay into its rectifier, filter and loop parts, and
+``make sizing-report`` sets the parts of each carrier's slowest step at a rising zero crossing
+beside their predictions. The rectifier part agrees within 0.4% (0.5556 ns predicted, 0.557 ns
+simulated at 0.9 GHz, RFIN lagging its source by about 2 ps). The filter part agrees within 15%
+at 1.88 GHz. At 0.9 GHz it is the difference of the detector pole's 50% time and a quarter
+carrier period, both near 0.28 ns, so it is predicted at -0.10 ns to -0.05 ns and simulated at
+-0.06 ns to +0.02 ns, within 0.07 ns of each other but not within 25%. The loop part is predicted
+at 0.69 ns to 1.02 ns and simulated at 1.53 ns to 1.93 ns, about half. The prediction takes the
+closed loop as one pole and adds the rising edge's time over half the step at M3's current
+through Cac. The study deck ``step_nodes.sp`` runs the slowest step (ss_rwcs_cwcs, 0.9 GHz,
+falling envelope at a rising crossing) and shows the cause. g2 falls only from 0.831 V to
+0.683 V, so M2 cuts off while M3's gate moves by 118 mV through Cac, and vy rises at no more than
+0.29 V/ns, against the 0.43 V/ns predicted. At that rate about 2.1 pF takes 1.0 ns over half of
+the 0.6 V step. In the same bench vy overshoots by 8% to 22% of the step at the seven corners,
+where the prediction's real pole has none.
+
+The envelope bandwidth is predicted at 290 MHz to 380 MHz and simulated at 213 MHz to 261 MHz. The
+simulated response peaks by 1.8 dB to 3.4 dB near 155 MHz (205 MHz at ff_rbcs_cbcs), where the loop
+model, at 70 to 73 degrees of phase margin, predicts none. The stability bench's loop-gain run
+gives 43.8 to 49.5 degrees at rest and at A_mid at the seven corners, with the crossover at 137 MHz
+to 161 MHz, which fits the peaking.
 
 The carrier ripple at A_hi is predicted at 11 to 18 times the simulated one (9.3 mV simulated at
 tt and 0.9 GHz). The amplifier model keeps a gain floor above its nulling zero, omega Cc (Rz -
@@ -138,6 +235,9 @@ tt and 0.9 GHz). The amplifier model keeps a gain floor above its nulling zero, 
 In the step "overshoot", when Cc and Rz went from 150 fF and 4 kohm to 300 fF and 6 kohm, the
 predicted ripple rose from 52 mV to 123 mV at tt while the simulated one moved from 9.0 mV to
 9.3 mV, which fits that floor.
+
+The port ratio with 15 fF of INJ wiring at both ends is predicted within 2% (2.023 predicted and
+2.033 simulated at ss_rbcs_cbcs and 0.9 GHz).
 
 With RF four times longer (6 kohm, ``signoff sim`` on the schematic) the envelope bench gives
 207 MHz at tt and 178 MHz at ss_rwcs_cwcs, against 134 MHz and 112 MHz predicted, so the fault

@@ -255,28 +255,38 @@ figures from its run folder, and the configuration names it as each bench's post
 | Bench | Stimulus | Figures |
 |---|---|---|
 | supply | no input, A_hi and the overdrive | `idd_ma` for each state |
-| cv | the overdrive, then AC at INJ with CTL held through a bias tee at each end | `ratio` = C(no input) / C(overdrive), `vy_od` |
+| cv | the overdrive, then AC at INJ with CTL held through a bias tee at each end | `ratio` = C(no input) / C(overdrive), `ratio_wired` with 15 fF added at both ends, `vy_od` |
 | quiescent | no input, 30 mismatch samples at tt | `vy_mv`, `vgw_v` |
 | stress | A_lo, A_hi and the overdrive, on the netlist signoff hands it | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it |
 | envelope | twelve 1% tones at A_mid | `bw_mhz`, -3 dB by projection over 200 ns |
-| step | A_lo to A_hi and back at both zero crossings | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct` |
+| step | A_lo to A_hi and back at both zero crossings | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct`, and each delay's `rectifier_ns`, `filter_ns` and `loop_ns` |
 | transfer | eleven levels from A_lo to A_hi | `dev_db` against a least-squares power law, `range_db`, `ripple_mv` at A_hi |
+| stability | AC current into CTL at rest and with the clamp engaged, a 100 uA kick at rest, a loop-gain run broken at the gain stage's input at rest and at A_mid | `zout_peak_ohm` to 2 GHz, `vy_pp_mv` from 150 ns to 200 ns, `loop_gain_db`, `crossover_mhz`, `phase_margin_deg` |
 
 The step bench's envelope steps are the stepped envelope of the specification, and the Verilog-A
-model's bench (not built yet) will drive the same steps. Every bench prints the drift of vy over
-each window, held within 2 mV by goals, and goals hold the V_GW delay at 3 ns and the settling
-time at 150 ns. Goals read only the figures of checks, so each bound figure comes from a stretch
-row of the project's configuration with the same bounds, and the goals name
-`spec.ROW.schematic` while the block has no layout.
+model's bench (not built yet) will drive the same steps. Each delay is split from labelled nets
+only, so the split also runs on an extracted netlist: the rectifier part from the step to the first
+downward zero crossing of RFIN (M1's first conducting half-cycle), the filter part from there to 50%
+of the one-period mean of vx, and the loop part from there to vy's 50% crossing. The mean is
+centred, so the filter part is negative where vx runs ahead of the first half-cycle's middle. The
+stability bench works on a copy of the netlist signoff hands it. It engages the clamp with 1 kohm
+from VDD to vx, moves the gate of every MOS device on m to a break net fed through 1 kH from m and 1
+F from the AC drive, and finds the A_mid state as the DC current into vx that gives vy's mean in a
+transient at a_mid. Every bench but stability prints the drift of vy over each window, held within 2
+mV by goals, and goals hold the V_GW delay at 3 ns, the settling time at 150 ns, vy's output
+impedance peak at 1.5 kohm and its peak-to-peak after the kick at 1 mV. Goals read only the figures
+of checks, so each bound figure comes from a stretch row of the project's configuration with the
+same bounds, and the goals name `spec.ROW.schematic` while the block has no layout.
 
 ### Results
 
-The figures below come from the `signoff run signoff/phase_injector.toml` inside `.ci/run` on a
-clean clone at commit bf14925 (2026-12-20), on the schematic at all seven corners and both
-carriers, with 30 mismatch samples at tt. The run ends in SIGNOFF OPEN, because the rows that
-need a layout, an extraction or a bench not built yet stand on the pending list. Other documents
-point to this table instead of repeating its figures. A row of the specification is named by its
-key, a bound of the project's configuration by its figure.
+The figures below come from `signoff run signoff/phase_injector.toml -v` at commit 8c923d5
+(2026-12-21), on the schematic at all seven corners and both carriers, with 30 mismatch samples
+at tt. The run ends in SIGNOFF OPEN, because the rows that need a layout, an extraction or a
+bench not built yet stand on the pending list. Every figure that the run at bf14925 also made
+came out the same to its printed digits. Other documents point to this table instead of
+repeating its figures. A row of the specification is named by its key, a bound of the project's
+configuration by its figure.
 
 | Figure | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -297,10 +307,19 @@ key, a bound of the project's configuration by its figure.
 | `cv.vy_od`, the clamp | 1.2 V to 1.45 V in the plan | 1.248 V to 1.402 V | ff_rwcs_cwcs to ss_rbcs_cbcs |
 | `transfer.ripple_mv` at A_hi | none | 13.8 mV | ff_rbcs_cbcs, 0.9 GHz |
 | `stress.rppd_body_v` | none | 4.00 V, Riso | ff_rwcs_cwcs, 1.88 GHz |
+| `step.rectifier_ns`, `step.filter_ns`, `step.loop_ns` | none | 0.557 ns, 0.019 ns and 1.919 ns in the slowest step | ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing |
+| `step.loop_ns` at ss_rwcs_cwcs | at most 1.3 ns, the aim of the follower buffer | 1.927 ns, unmet | ss_rwcs_cwcs, 1.88 GHz |
+| `cv.ratio_wired` (stretch) | at least 2.15 | 2.033, unmet | ss_rbcs_cbcs, 0.9 GHz |
+| `stability.zout_peak_ohm` (goal) | at most 1.5 kohm | 938 ohm at 168 MHz, no input | ss_rwcs_cwcs |
+| `stability.vy_pp_mv` (goal) | at most 1 mV | 0.0026 mV | ss_rwcs_cwcs |
+| `stability.phase_margin_deg` | none | 43.8 to 49.5 degrees, crossover 137 MHz to 161 MHz | ff_rwcs_cwcs to ss_rbcs_cbcs |
+| `stability.loop_gain_db` | none | 48.0 dB to 51.6 dB | ff_rbcs_cbcs to ss_rwcs_cwcs |
 
-In the same run the envelope response peaks by 1.8 dB to 3.4 dB near 155 MHz (205 MHz at
-ff_rbcs_cbcs). With RF four times longer the envelope bench gives too high a bandwidth to catch
-rf_length_x4 (design study, predictions against simulation).
+The follower buffer's aims, a worst step of 2.0 ns, a loop part of 1.3 ns at ss_rwcs_cwcs and a
+ratio of 2.15 with 15 fF of INJ wiring, are unmet, because the buffer is not in the block (design
+study, follower buffer). In the same run the envelope response peaks by 1.8 dB to 3.4 dB near 155
+MHz (205 MHz at ff_rbcs_cbcs). With RF four times longer the envelope bench gives too high a
+bandwidth to catch rf_length_x4 (design study, predictions against simulation).
 
 ### Run time
 
@@ -316,19 +335,21 @@ sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core 
 | envelope | 0.35 us | 65 s |
 | step | 0.95 us | 153 s |
 | transfer | 1.36 us | 217 s |
+| stability | 0.2 us after a kick, 0.2 us at a_mid, a DC sweep and four AC sweeps | 31 s to 38 s |
 
-That is 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for the
-whole configuration. On two cores the injector's spec check alone takes 31 to 37 minutes against
+The stability bench was timed at tt in a run of its own while other runs shared the machine. The
+other benches take 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for
+the whole configuration. On two cores the injector's spec check alone takes 31 to 37 minutes against
 the plan's 20-minute budget, before any extraction. `.ci/run` on a clean clone held to two cores
-with taskset took 44 min 10 s at the commit that added the varactor's tie strips, 31 min 26 s of
-it in the injector's spec check, and 46 min 31 s at f846c68, the commit that wrote the bench setup
-once (36 min 31 s in the injector's spec check, 2026-12-20). The primitives' signoff run takes
-under 5 minutes. The simulated time is the same in both, and the summed run times of the
-injector's benches, read from the run folders' file times, differed by 11% to 12% between runs
-of the same benches on this machine. An extracted netlist runs slower again by a factor not yet
-measured (the plan estimates about three), so the extracted run at seven corners on two cores
-would take 60 to 120 minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and
-45 minutes for CI, are missed as the benches stand.
+with taskset took 44 min 10 s at the commit that added the varactor's tie strips, 31 min 26 s of it
+in the injector's spec check, and 46 min 31 s at f846c68, the commit that wrote the bench setup once
+(36 min 31 s in the injector's spec check, 2026-12-20). The primitives' signoff run takes under 5
+minutes. The simulated time is the same in both, and the summed run times of the injector's benches,
+read from the run folders' file times, differed by 11% to 12% between runs of the same benches on
+this machine. An extracted netlist runs slower again by a factor not yet measured (the plan
+estimates about three), so the extracted run at seven corners on two cores would take 60 to 120
+minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and 45 minutes for CI, are
+missed as the benches stand.
 
 ## Primitive results
 
@@ -386,7 +407,7 @@ agrees.
 | `src/` | the crate and the `irolay` binary |
 | `src/design/phase_injector/` | the injector's description, its sizing code, and the device and C-V tables (generated) |
 | `benches/` | the parity bench and its deck generator, the varactor C-V deck, the injector's seven benches |
-| `benches/study/` | ngspice decks of the studies in `doc/design_review.rst` and `doc/phase_injector_study.rst` |
+| `benches/study/` | ngspice decks of the studies in `doc/design_review.rst` and `doc/phase_injector_study.rst`, and the follower-buffer attempts with the script that runs the benches on them |
 | `measure/` | Python measurement code: parity figures, extracted-geometry comparison, raw-file windows and drift, the figures of every injector bench, and `measure.post`, the benches' post entry |
 | `tools/` | generators of committed files |
 | `flows/` | KLayout Python (PCell twins, one module per kind in `flows/twins/`) |
