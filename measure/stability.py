@@ -5,7 +5,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
-from spicelib import RawRead
 
 from .stress import check_ports, logical_lines
 from .waves import CARRIER, VY, MeasureError, carrier_hz, mean, read_raw
@@ -330,26 +329,14 @@ def ringing(folder, header, subcircuit):
 
 
 def read_sweep(path):
-    """A dc sweep raw as its swept value and vy, both finite, the sweep rising."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        raw = RawRead(str(path), verbose=False)
-        names = raw.get_trace_names()
-        traces = {name.lower(): numpy.asarray(raw.get_wave(name)).real for name in names}
-        plot = raw.raw_params.get("Plotname", "")
-    except Exception as error:
-        raise MeasureError(f"{path} is not a readable raw file: {type(error).__name__}: {error}") from None
-    if plot.lower() != "dc transfer characteristic" or not names:
-        raise MeasureError(f"{path} holds the plot {plot!r}, not a dc sweep")
-    swept, vy = traces[names[0].lower()], traces.get(VY)
-    if vy is None:
-        raise MeasureError(f"{path.name} has no vector {VY}")
-    if len(swept) < 2 or not (numpy.all(numpy.isfinite(swept)) and numpy.all(numpy.isfinite(vy))):
-        raise MeasureError(f"{path.name} holds too few points or values that are not finite")
+    """A dc sweep raw as its swept value and vy, the sweep rising."""
+    waves = read_raw(path, "dc")
+    swept = next(iter(waves.traces.values())).real
+    vy = waves[VY].real
+    if len(swept) < 2:
+        raise MeasureError(f"{waves.path.name} holds too few points")
     if numpy.any(numpy.diff(swept) <= 0):
-        raise MeasureError(f"{path.name}: the swept current does not rise at every point")
+        raise MeasureError(f"{waves.path.name}: the swept current does not rise at every point")
     return swept, vy
 
 

@@ -10,7 +10,7 @@ WINDOW = "v(window)"
 CARRIER = "v(carrier)"
 ENVELOPE = "v(envelope)"
 VY = "v(ctl)"
-ANALYSES = {"tran": "transient analysis", "ac": "ac analysis", "op": "operating point"}
+ANALYSES = {"tran": "transient analysis", "ac": "ac analysis", "op": "operating point", "dc": "dc transfer characteristic"}
 
 # carriers of the benches, in the order their reports print them
 CARRIERS_MHZ = (900, 1880)
