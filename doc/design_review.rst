@@ -300,7 +300,8 @@ made with the feasibility probe's deck and the detector's RC filter added.
      - medium
      - Any lever is budgeted at ff_rbcs_cbcs at the overdrive with every bias leg counted.
      - Supply bench at every corner beside the sizing report's supply section; the supply of
-       each follower-buffer attempt at ff_rbcs_cbcs (design study, step "follower buffer").
+       each follower-buffer attempt at ff_rbcs_cbcs (design study, step "follower buffer"),
+       where attempts 2 and 3 drew 1.46 mA and 1.35 mA.
    * - 27
      - The port ratio falls once INJ is extracted: 15 fF of wiring at both ends takes the
        design's 2.18 at ss_rbcs_cbcs to about 2.03, and a follower buffer's clamp lift leaves no
@@ -323,8 +324,10 @@ made with the feasibility probe's deck and the detector's RC filter added.
        main loop's margin from a loop-gain run at rest and at A_mid.
      - Stability bench (``benches/stability.py``) at every corner on the schematic with its
        goals (README, results); ``tests/test_stability.py`` (an RLC of known peak, a sine of
-       known amplitude, a two-pole loop of known margin, and failing inputs). The extracted run
-       waits for the layout.
+       known amplitude, a two-pole loop of known margin, and failing inputs). It found attempt 2
+       of the follower buffer at -1.5 to 3.2 degrees of margin with a 5.2 kohm zout peak at
+       ss_rwcs_cwcs, where the step, envelope and transfer benches passed (design study,
+       follower buffer). The extracted run waits for the layout.
 
 Findings while building the benches
 -----------------------------------
