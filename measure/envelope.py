@@ -35,6 +35,11 @@ class Response:
     kind: str
     drift_mv: float
 
+    @property
+    def peaking_db(self):
+        """Greatest rise of any tone over the 5 MHz tone, 0 for a response that never rises."""
+        return max(0.0, max(self.db))
+
 
 def grid(window, period):
     """Whole samples per carrier period over the window, its end left out."""
@@ -137,5 +142,6 @@ def report(responses):
                 " the path is dead"
             )
         lines.append(f"bw_mhz = {run.bw_mhz:.6g}")
+        lines.append(f"peaking_db = {run.peaking_db:.6g}")
         lines.append(f"drift_mv = {run.drift_mv:.6g}")
     return lines

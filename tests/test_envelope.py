@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from bench_runs import copy_raws, figures, run_bench, run_deck, run_post, setup_a_hi
-from measure.envelope import HALF_POWER_DB, TONES_MHZ, bandwidth, measure, response
+from measure.envelope import HALF_POWER_DB, TONES_MHZ, Response, bandwidth, measure, response
 from measure.waves import MeasureError, Window
 
 A_MID = setup_a_hi() / 10 ** (20.5 / 40)
@@ -209,3 +209,15 @@ def test_a_tone_just_past_half_power_crosses(offset, expected):
 @pytest.mark.parametrize("gain, expected", [(0.0099, (0.0, "dead")), (0.0101, (305.0, "lower bound"))])
 def test_a_gain_just_under_the_floor_is_a_dead_path(gain, expected):
     assert bandwidth(gain, [0.0] * len(TONES_MHZ)) == expected
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_the_peaking_is_the_greatest_rise_over_5_mhz_wherever_it_lies(order):
+    db = [0.0, 0.4, 1.8, 3.4, 2.2, -1.0, -6.0] if order == "rising" else [0.0, 3.4, 2.2, 1.8, 0.4, -1.0, -6.0]
+    assert Response(0.9e9, 0.8, db, 150.0, "crossing", 0.0).peaking_db == 3.4
+
+
+def test_a_single_pole_has_no_peaking(rc100_run):
+    _, found = posted(rc100_run)
+    assert found["peaking_db"] == pytest.approx([0.0, 0.0], abs=0.05)
+    assert Response(0.9e9, 0.8, [0.0, -0.5, -3.5], 20.0, "crossing", 0.0).peaking_db == 0.0

@@ -258,7 +258,7 @@ figures from its run folder, and the configuration names it as each bench's post
 | cv | the overdrive, then AC at INJ with CTL held through a bias tee at each end | `ratio` = C(no input) / C(overdrive), `ratio_wired` with 15 fF added at both ends, `vy_od` |
 | quiescent | no input, 30 mismatch samples at tt | `vy_mv`, `vgw_v` |
 | stress | A_lo, A_hi and the overdrive, on the netlist signoff hands it | `max_v` over MOS and MIM terminal pairs, `rppd_body_v` beside it |
-| envelope | twelve 1% tones at A_mid | `bw_mhz`, -3 dB by projection over 200 ns |
+| envelope | twelve 1% tones at A_mid | `bw_mhz`, -3 dB by projection over 200 ns, `peaking_db` over the 5 MHz tone |
 | step | A_lo to A_hi and back at both zero crossings | `delay_ns` of vy, `vgw_delay_ns` of V(INJ) - vy, `inj_kick_mv`, `settle_ns`, `overshoot_pct`, and each delay's `rectifier_ns`, `filter_ns` and `loop_ns` |
 | transfer | eleven levels from A_lo to A_hi | `dev_db` against a least-squares power law, `range_db`, `ripple_mv` at A_hi |
 | stability | AC current into CTL at rest and with the clamp engaged, a 100 uA kick at rest, a loop-gain run broken at the gain stage's input at rest and at A_mid | `zout_peak_ohm` to 2 GHz, `vy_pp_mv` from 150 ns to 200 ns, `loop_gain_db`, `crossover_mhz`, `phase_margin_deg` |
@@ -302,6 +302,7 @@ configuration by its figure.
 | `step.vgw_delay_ns` (goal) | at most 3 ns | 2.508 ns | ss_rwcs_cwcs, 0.9 GHz |
 | `step.settle_ns` (goal) | at most 150 ns | 115.7 ns | ff_rwcs_cwcs |
 | drift of vy, every bench (goals) | within 2 mV | -1.19 mV | cv, ss_rwcs_cwcs |
+| `envelope.peaking_db` | none | 1.81 dB to 3.37 dB | ss_rbcs_cbcs to ff_rwcs_cwcs |
 | `step.overshoot_pct` | none | 8.1% to 21.6% of the step | seven corners |
 | `step.inj_kick_mv` | none | 3.8 mV to 5.9 mV | seven corners |
 | `cv.vy_od`, the clamp | 1.2 V to 1.45 V in the plan | 1.248 V to 1.402 V | ff_rwcs_cwcs to ss_rbcs_cbcs |
@@ -317,9 +318,10 @@ configuration by its figure.
 
 The follower buffer's aims, a worst step of 2.0 ns, a loop part of 1.3 ns at ss_rwcs_cwcs and a
 ratio of 2.15 with 15 fF of INJ wiring, are unmet, because the buffer is not in the block (design
-study, follower buffer). In the same run the envelope response peaks by 1.8 dB to 3.4 dB near 155
-MHz (205 MHz at ff_rbcs_cbcs). With RF four times longer the envelope bench gives too high a
-bandwidth to catch rf_length_x4 (design study, predictions against simulation).
+study, follower buffer). The envelope response peaks near 155 MHz (205 MHz at ff_rbcs_cbcs), and the
+peaking figure in the table comes from `signoff sim ... envelope --schematic` at seven corners on
+the same design, run once the figure was added. With RF four times longer the envelope bench gives
+too high a bandwidth to catch rf_length_x4 (design study, predictions against simulation).
 
 ### Run time
 
