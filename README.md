@@ -341,17 +341,18 @@ sim ... --corner tt --schematic --samples 0` runs side by side on an eight-core 
 
 The stability bench was timed at tt in a run of its own while other runs shared the machine. The
 other benches take 670 s a corner, and with 29 more mismatch samples at tt about 80 CPU minutes for
-the whole configuration. On two cores the injector's spec check alone takes 31 to 37 minutes against
+the whole configuration. On two cores the injector's spec check alone takes 31 to 40 minutes against
 the plan's 20-minute budget, before any extraction. `.ci/run` on a clean clone held to two cores
 with taskset took 44 min 10 s at the commit that added the varactor's tie strips, 31 min 26 s of it
 in the injector's spec check, and 46 min 31 s at f846c68, the commit that wrote the bench setup once
-(36 min 31 s in the injector's spec check, 2026-12-20). The primitives' signoff run takes under 5
-minutes. The simulated time is the same in both, and the summed run times of the injector's benches,
-read from the run folders' file times, differed by 11% to 12% between runs of the same benches on
-this machine. An extracted netlist runs slower again by a factor not yet measured (the plan
-estimates about three), so the extracted run at seven corners on two cores would take 60 to 120
-minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and 45 minutes for CI, are
-missed as the benches stand.
+(36 min 31 s in the injector's spec check, 2026-12-20), and 51 min 30 s at 11ef6e3, the commit after
+the stability bench was added (40 min 7 s in the injector's spec check, 2026-12-21). The primitives'
+signoff run takes under 5 minutes. The simulated time is the same in both, and the summed run times
+of the injector's benches, read from the run folders' file times, differed by 11% to 12% between
+runs of the same benches on this machine. An extracted netlist runs slower again by a factor not yet
+measured (the plan estimates about three), so the extracted run at seven corners on two cores would
+take 60 to 120 minutes at 1.5 to 3 times. Both budgets, 20 minutes for the injector and 45 minutes
+for CI, are missed as the benches stand.
 
 ## Primitive results
 
