@@ -90,6 +90,12 @@ def test_the_parts_are_those_of_the_slowest_step_at_a_rising_crossing(tmp_path, 
     assert found["loop_1880mhz_ns"] == pytest.approx(2.2 - 0.266 - 0.01 * (5 if order == "first" else 4), abs=1e-4)
 
 
+def test_a_carrier_with_no_step_at_a_rising_crossing_fails(tmp_path):
+    write_logs(tmp_path, "tt", [0.8] * 6, rectifier=[0.556, 0.556, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(simulated.SimulatedError, match="no step at 1880 MHz waits"):
+        rows(tmp_path)
+
+
 def test_a_step_without_its_parts_fails(tmp_path):
     write_logs(tmp_path, "tt", [0.8] * 6)
     log = tmp_path / "step" / "tt" / "post.log"

@@ -45,6 +45,8 @@ def step_parts(found, delays, log):
         # a step at a rising crossing waits a blocking half, so its rectifier part is the longer one
         waits = parts["rectifier"][first : first + 4]
         longest = max(waits)
+        if longest <= 0:
+            raise SimulatedError(f"{log}: no step at {megahertz} MHz waits for a conducting half-cycle")
         rising = [first + k for k, wait in enumerate(waits) if wait > longest / 2]
         slowest = max(rising, key=lambda k: delays[k])
         rows += [(f"{name}_{megahertz}mhz_ns", parts[name][slowest]) for name in ("rectifier", "filter", "loop")]
