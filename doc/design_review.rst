@@ -332,8 +332,9 @@ made with the feasibility probe's deck and the detector's RC filter added.
 Findings while building the benches
 -----------------------------------
 
-Each case below was found by a run of the envelope, step or transfer bench on the schematic, or by
-timing the benches, and was mended or stands as a listed miss.
+Each case below was found by a run of the envelope, step or transfer bench on the schematic, by
+timing the benches or, for B5, by a falling step from the overdrive on the schematic, and was
+mended or stands as a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +384,12 @@ timing the benches, and was mended or stands as a listed miss.
        again from the first extracted netlist.
      - The README's bench times and the time of ``.ci/run`` on a clean clone held to two cores
        with taskset.
+   * - B5
+     - A falling step from the overdrive to A_lo takes over 3 ns, because vx charges far above
+       its in-range level while Ml holds its limit.
+     - high
+     - Not mended. step_delay stays on the pending list.
+     - None. The step bench steps between A_lo and A_hi only.
 
 Findings while building the primitives
 --------------------------------------

@@ -242,12 +242,12 @@ led to the design point, and how its predictions compare with simulation, are in
 
 ### Benches
 
-Every bench includes `build/benches/phase_injector_setup.spice`, which `irolay build
-phase_injector` writes from the sizing: the input range (a_hi, a_lo, a_mid, a_od), the lower
-carrier fc, the supply, the block, RFIN's 50 ohm source, INJ's 1.0 V feed behind 50 ohm with the
-2 pF gate load and the 0 V source vpin through which the pin current is taken, and the carrier
-marker. A deck adds its envelope, its window marker and its control block, which runs the deck
-at 0.9 GHz and again at 1.88 GHz and writes one raw file per carrier, named by its frequency
+Every bench includes `build/benches/phase_injector_setup.spice`, which `irolay build phase_injector`
+writes from the sizing: the input range (a_hi, a_lo, a_mid and the overdrive a_od, 10 dB above
+A_hi), the lower carrier fc, the supply, the block, RFIN's 50 ohm source, INJ's 1.0 V feed behind 50
+ohm with the 2 pF gate load and the 0 V source vpin through which the pin current is taken, and the
+carrier marker. A deck adds its envelope, its window marker and its control block, which runs the
+deck at 0.9 GHz and again at 1.88 GHz and writes one raw file per carrier, named by its frequency
 (`step_900mhz.raw`, `step_1880mhz.raw`). The measurement code reads each raw file under that name
 and refuses one whose carrier marker disagrees. `python -m measure.post NAME` prints a bench's
 figures from its run folder, and the configuration names it as each bench's post script.
@@ -263,20 +263,22 @@ figures from its run folder, and the configuration names it as each bench's post
 | transfer | eleven levels from A_lo to A_hi | `dev_db` against a least-squares power law, `range_db`, `ripple_mv` at A_hi |
 | stability | AC current into CTL at rest and with the clamp engaged, a 100 uA kick at rest, a loop-gain run broken at the gain stage's input at rest and at A_mid | `zout_peak_ohm` to 2 GHz, `vy_pp_mv` from 150 ns to 200 ns, `loop_gain_db`, `crossover_mhz`, `phase_margin_deg` |
 
-The step bench's envelope steps are the stepped envelope of the specification, and the Verilog-A
-model's bench (not built yet) will drive the same steps. Each delay is split from labelled nets
-only, so the split also runs on an extracted netlist: the rectifier part from the step to the first
-downward zero crossing of RFIN (M1's first conducting half-cycle), the filter part from there to 50%
-of the one-period mean of vx, and the loop part from there to vy's 50% crossing. The mean is
-centred, so the filter part is negative where vx runs ahead of the first half-cycle's middle. The
-stability bench works on a copy of the netlist signoff hands it. It engages the clamp with 1 kohm
-from VDD to vx, moves the gate of every MOS device on m to a break net fed through 1 kH from m and 1
-F from the AC drive, and finds the A_mid state as the DC current into vx that gives vy's mean in a
-transient at a_mid. Every bench but stability prints the drift of vy over each window, held within 2
-mV by goals, and goals hold the V_GW delay at 3 ns, the settling time at 150 ns, vy's output
-impedance peak at 1.5 kohm and its peak-to-peak after the kick at 1 mV. Goals read only the figures
-of checks, so each bound figure comes from a stretch row of the project's configuration with the
-same bounds, and the goals name `spec.ROW.schematic` while the block has no layout.
+The step bench steps the envelope between A_lo and A_hi, and the Verilog-A model's bench (not built
+yet) will drive the same steps. A falling step out of the limiter's range is slower, because vx
+charges far above its in-range level while Ml holds its limit, and it fails the step_delay row on
+the schematic. Each delay is split from labelled nets only, so the split also runs on an extracted
+netlist: the rectifier part from the step to the first downward zero crossing of RFIN (M1's first
+conducting half-cycle), the filter part from there to 50% of the one-period mean of vx, and the loop
+part from there to vy's 50% crossing. The mean is centred, so the filter part is negative where vx
+runs ahead of the first half-cycle's middle. The stability bench works on a copy of the netlist
+signoff hands it. It engages the clamp with 1 kohm from VDD to vx, moves the gate of every MOS
+device on m to a break net fed through 1 kH from m and 1 F from the AC drive, and finds the A_mid
+state as the DC current into vx that gives vy's mean in a transient at a_mid. Every bench but
+stability prints the drift of vy over each window, held within 2 mV by goals, and goals hold the
+V_GW delay at 3 ns, the settling time at 150 ns, vy's output impedance peak at 1.5 kohm and its
+peak-to-peak after the kick at 1 mV. Goals read only the figures of checks, so each bound figure
+comes from a stretch row of the project's configuration with the same bounds, and the goals name
+`spec.ROW.schematic` while the block has no layout.
 
 ### Results
 
@@ -291,7 +293,7 @@ configuration by its figure.
 | Figure | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | envelope_bw | at least 40 MHz | 212.59 MHz | ss_rwcs_cwcs, 1.88 GHz |
-| step_delay | at most 3 ns | 2.496 ns | ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing |
+| step_delay | at most 3 ns | 2.496 ns | ss_rwcs_cwcs, 0.9 GHz, falling envelope at a rising crossing, steps between A_lo and A_hi |
 | cv_ratio | at least 2.0 | 2.183 | ss_rbcs_cbcs, 0.9 GHz |
 | transfer_dev | at most 1 dB | 0.280 dB | ss_rbcs_cbcs |
 | transfer_range | at least 20 dB | 20.5 dB | every corner |
@@ -315,6 +317,9 @@ configuration by its figure.
 | `stability.vy_pp_mv` (goal) | at most 1 mV | 0.0026 mV | ss_rwcs_cwcs |
 | `stability.phase_margin_deg` | none | 43.8 to 49.5 degrees, crossover 137 MHz to 161 MHz | ff_rwcs_cwcs to ss_rbcs_cbcs |
 | `stability.loop_gain_db` | none | 48.0 dB to 51.6 dB | ff_rbcs_cbcs to ss_rwcs_cwcs |
+
+The step_delay figure holds for steps between A_lo and A_hi only. A falling step from the
+overdrive to A_lo fails step_delay on the schematic.
 
 The follower buffer's aims, a worst step of 2.0 ns, a loop part of 1.3 ns at ss_rwcs_cwcs and a
 ratio of 2.15 with 15 fF of INJ wiring, are unmet, because the buffer is not in the block (design
